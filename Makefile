@@ -1,0 +1,66 @@
+# ============================================================================
+# Makefile  build, run and test the CIM column read-out
+# ============================================================================
+
+CELLS     := cim_cell cim_half_cell cim_mirror cim_fold cim_latch cim_bias
+NETLISTS  := $(CELLS:%=build/xschem/%.spice)
+XSCHEM    := xschem --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -n -s -q -x
+CONFIG    := signoff/cim_readout.toml
+PYTHON    ?= python3
+
+.PHONY: all netlists stimulus check-generated run signoff test headroom clean clean-netlists
+
+all: netlists
+
+# ----------------------------------------------------------------------------
+# Leaf netlists
+# ----------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 even when it writes nothing, so the netlist itself is checked
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Generated bench stimuli, committed beside their generator
+# ----------------------------------------------------------------------------
+
+stimulus:
+	$(PYTHON) scripts/stimulus.py benches/stimulus
+
+check-generated:
+	@rm -rf build/stimulus
+	$(PYTHON) scripts/stimulus.py build/stimulus
+	diff -r build/stimulus benches/stimulus
+
+# ----------------------------------------------------------------------------
+# Main job: the whole column at the typical corner
+# ----------------------------------------------------------------------------
+
+run: netlists
+	signoff sim $(CONFIG) function --corner tt_1v80_27c
+	$(PYTHON) scripts/measure.py errors --list --vdd 1.8 \
+	  build/signoff/cim_readout/sim/function/tt_1v80_27c/function.txt benches/stimulus/function.csv
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+# ----------------------------------------------------------------------------
+# Tests and design runs
+# ----------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+headroom: netlists
+	signoff sim $(CONFIG) headroom --corner sf_1v62_0c
+	signoff sim $(CONFIG) headroom --corner fs_1v62_0c
+
+clean-netlists:
+	rm -rf build/xschem
+
+clean:
+	rm -rf build

@@ -1,0 +1,24 @@
+decision bench, read-enable edge to valid decision at codes 0, 15 and 16
+* ============================================================================
+* decision.sp  decision time at the edge codes
+* ============================================================================
+
+.include $ROOT/spice/cim_column.spice
+.include $ROOT/spice/cim_reference.spice
+.include $ROOT/spice/cim_control.spice
+.include $ROOT/spice/cim_core.spice
+.include $ROOT/spice/cim_readout.spice
+.include $ROOT/benches/harness.inc
+.include $ROOT/benches/stimulus/decision.inc
+
+.save v(clk) v(dout)
+.tran 20p {tstop}
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata decision.txt v(clk) v(dout)
+.endc
+
+.end

@@ -1,0 +1,24 @@
+function bench, written pattern of reads at 100 MHz
+* ============================================================================
+* function.sp  whole-column function over a written pattern
+* ============================================================================
+
+.include $ROOT/spice/cim_column.spice
+.include $ROOT/spice/cim_reference.spice
+.include $ROOT/spice/cim_control.spice
+.include $ROOT/spice/cim_core.spice
+.include $ROOT/spice/cim_readout.spice
+.include $ROOT/benches/harness.inc
+.include $ROOT/benches/stimulus/function.inc
+
+.save v(clk) v(dout)
+.tran 20p {tstop}
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata function.txt v(clk) v(dout)
+.endc
+
+.end

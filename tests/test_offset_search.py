@@ -1,0 +1,42 @@
+# ============================================================================
+# test_offset_search.py  the offset bench's bisection on a known comparator
+# ============================================================================
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def search(tmp_path, flip_current):
+    """The bench's own control block around an ideal comparator on RBL."""
+    text = (ROOT / "benches" / "offset.sp").read_text()
+    control = text[text.index(".control"):text.index(".endc") + len(".endc")]
+    deck = tmp_path / "toy.sp"
+    deck.write_text(
+        "known comparator for the offset search\n"
+        "vdd vdd 0 1.8\n"
+        "itest 0 xdut.rbl dc 0\n"
+        "rsense xdut.rbl 0 1k\n"
+        "bdout dout 0 v = v(xdut.rbl) > %g ? 1.8 : 0\n%s\n.end\n"
+        % (flip_current * 1e3, control))
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True,
+                            text=True, cwd=tmp_path, timeout=120)
+    found = re.findall(r"^offset_units = (\S+)$", result.stdout, re.M)
+    return [float(value) for value in found], result.stdout
+
+
+@pytest.mark.parametrize("flip_current, offset", [(3.6e-6, 0.22), (1.0e-6, -0.30)])
+def test_offset_known_answer(tmp_path, flip_current, offset):
+    found, _ = search(tmp_path, flip_current)
+    assert len(found) == 1
+    assert found[0] == pytest.approx(offset, abs=0.01)
+
+
+def test_offset_outside_range_prints_no_figure(tmp_path):
+    found, output = search(tmp_path, 20e-6)
+    assert found == []
+    assert "outside the search range" in output
