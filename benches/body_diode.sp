@@ -1,0 +1,101 @@
+body_diode bench, p-well junction currents of the mirror cascodes
+* ============================================================================
+* body_diode.sp  cascode body current, full column at codes 0 and 16
+* ============================================================================
+* Each cascode sits in its own p-well in a deep n-well, with its body tied to
+* its gate, VCAS. The p-well's junctions are its source and drain junctions,
+* which the kit's MOSFET model gives as ibs and ibd, and the p-well to deep
+* n-well junction, which the model leaves out and this bench adds as the
+* kit's diode_pw2dn on each well. Every current is signed out of the p-well,
+* so a forward-biased source junction counts positive.
+*   column     the two cascodes of the column mirror
+*   reference  the eight cascodes of the four reference sections
+
+.include $ROOT/spice/cim_column.spice
+.include $ROOT/spice/cim_reference.spice
+.include $ROOT/spice/cim_control.spice
+.include $ROOT/spice/cim_core.spice
+.include $ROOT/spice/cim_readout.spice
+.include $ROOT/benches/harness.inc
+.include $ROOT/benches/stimulus/body_diode.inc
+
+* p-well to deep n-well, one per cascode: 13 um x 9 um p-well around the
+* eight 12 um fingers, 44 um round; the deep n-wells sit at VDD
+vpw_col3 xdut.vcasc pw_col3 0
+vpw_col4 xdut.vcasc pw_col4 0
+xpw_col3 pw_col3 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=117 perim=44
+xpw_col4 pw_col4 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=117 perim=44
+vpw_ref03 xdut.vcasr pw_ref03 0
+vpw_ref04 xdut.vcasr pw_ref04 0
+vpw_ref13 xdut.vcasr pw_ref13 0
+vpw_ref14 xdut.vcasr pw_ref14 0
+vpw_ref23 xdut.vcasr pw_ref23 0
+vpw_ref24 xdut.vcasr pw_ref24 0
+vpw_ref33 xdut.vcasr pw_ref33 0
+vpw_ref34 xdut.vcasr pw_ref34 0
+xpw_ref03 pw_ref03 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=117 perim=44
+xpw_ref04 pw_ref04 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=117 perim=44
+xpw_ref13 pw_ref13 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=117 perim=44
+xpw_ref14 pw_ref14 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=117 perim=44
+xpw_ref23 pw_ref23 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=117 perim=44
+xpw_ref24 pw_ref24 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=117 perim=44
+xpw_ref33 pw_ref33 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=117 perim=44
+xpw_ref34 pw_ref34 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=117 perim=44
+
+.save v(clk) v(dout)
++ i(vpw_col3) i(vpw_col4)
++ i(vpw_ref03) i(vpw_ref04) i(vpw_ref13) i(vpw_ref14)
++ i(vpw_ref23) i(vpw_ref24) i(vpw_ref33) i(vpw_ref34)
++ @m.xdut.xcore.xcolumn.xm3.msky130_fd_pr__nfet_01v8_lvt[ibs]
++ @m.xdut.xcore.xcolumn.xm3.msky130_fd_pr__nfet_01v8_lvt[ibd]
++ @m.xdut.xcore.xcolumn.xm4.msky130_fd_pr__nfet_01v8_lvt[ibs]
++ @m.xdut.xcore.xcolumn.xm4.msky130_fd_pr__nfet_01v8_lvt[ibd]
++ @m.xdut.xcore.xref0.xm3.msky130_fd_pr__nfet_01v8_lvt[ibs]
++ @m.xdut.xcore.xref0.xm3.msky130_fd_pr__nfet_01v8_lvt[ibd]
++ @m.xdut.xcore.xref0.xm4.msky130_fd_pr__nfet_01v8_lvt[ibs]
++ @m.xdut.xcore.xref0.xm4.msky130_fd_pr__nfet_01v8_lvt[ibd]
++ @m.xdut.xcore.xref1.xm3.msky130_fd_pr__nfet_01v8_lvt[ibs]
++ @m.xdut.xcore.xref1.xm3.msky130_fd_pr__nfet_01v8_lvt[ibd]
++ @m.xdut.xcore.xref1.xm4.msky130_fd_pr__nfet_01v8_lvt[ibs]
++ @m.xdut.xcore.xref1.xm4.msky130_fd_pr__nfet_01v8_lvt[ibd]
++ @m.xdut.xcore.xref2.xm3.msky130_fd_pr__nfet_01v8_lvt[ibs]
++ @m.xdut.xcore.xref2.xm3.msky130_fd_pr__nfet_01v8_lvt[ibd]
++ @m.xdut.xcore.xref2.xm4.msky130_fd_pr__nfet_01v8_lvt[ibs]
++ @m.xdut.xcore.xref2.xm4.msky130_fd_pr__nfet_01v8_lvt[ibd]
++ @m.xdut.xcore.xref3.xm3.msky130_fd_pr__nfet_01v8_lvt[ibs]
++ @m.xdut.xcore.xref3.xm3.msky130_fd_pr__nfet_01v8_lvt[ibd]
++ @m.xdut.xcore.xref3.xm4.msky130_fd_pr__nfet_01v8_lvt[ibs]
++ @m.xdut.xcore.xref3.xm4.msky130_fd_pr__nfet_01v8_lvt[ibd]
+.tran 20p {tstop}
+
+.control
+run
+let column = @m.xdut.xcore.xcolumn.xm3.msky130_fd_pr__nfet_01v8_lvt[ibs]
++ + @m.xdut.xcore.xcolumn.xm3.msky130_fd_pr__nfet_01v8_lvt[ibd]
++ + @m.xdut.xcore.xcolumn.xm4.msky130_fd_pr__nfet_01v8_lvt[ibs]
++ + @m.xdut.xcore.xcolumn.xm4.msky130_fd_pr__nfet_01v8_lvt[ibd]
++ + i(vpw_col3) + i(vpw_col4)
+let reference = @m.xdut.xcore.xref0.xm3.msky130_fd_pr__nfet_01v8_lvt[ibs]
++ + @m.xdut.xcore.xref0.xm3.msky130_fd_pr__nfet_01v8_lvt[ibd]
++ + @m.xdut.xcore.xref0.xm4.msky130_fd_pr__nfet_01v8_lvt[ibs]
++ + @m.xdut.xcore.xref0.xm4.msky130_fd_pr__nfet_01v8_lvt[ibd]
++ + @m.xdut.xcore.xref1.xm3.msky130_fd_pr__nfet_01v8_lvt[ibs]
++ + @m.xdut.xcore.xref1.xm3.msky130_fd_pr__nfet_01v8_lvt[ibd]
++ + @m.xdut.xcore.xref1.xm4.msky130_fd_pr__nfet_01v8_lvt[ibs]
++ + @m.xdut.xcore.xref1.xm4.msky130_fd_pr__nfet_01v8_lvt[ibd]
++ + @m.xdut.xcore.xref2.xm3.msky130_fd_pr__nfet_01v8_lvt[ibs]
++ + @m.xdut.xcore.xref2.xm3.msky130_fd_pr__nfet_01v8_lvt[ibd]
++ + @m.xdut.xcore.xref2.xm4.msky130_fd_pr__nfet_01v8_lvt[ibs]
++ + @m.xdut.xcore.xref2.xm4.msky130_fd_pr__nfet_01v8_lvt[ibd]
++ + @m.xdut.xcore.xref3.xm3.msky130_fd_pr__nfet_01v8_lvt[ibs]
++ + @m.xdut.xcore.xref3.xm3.msky130_fd_pr__nfet_01v8_lvt[ibd]
++ + @m.xdut.xcore.xref3.xm4.msky130_fd_pr__nfet_01v8_lvt[ibs]
++ + @m.xdut.xcore.xref3.xm4.msky130_fd_pr__nfet_01v8_lvt[ibd]
++ + i(vpw_ref03) + i(vpw_ref04) + i(vpw_ref13) + i(vpw_ref14)
++ + i(vpw_ref23) + i(vpw_ref24) + i(vpw_ref33) + i(vpw_ref34)
+set wr_singlescale
+set wr_vecnames
+wrdata body_diode.txt v(clk) v(dout) column reference
+.endc
+
+.end

@@ -1,0 +1,134 @@
+headroom bench, Vds less Vdsat of the signal path in the read state
+* ============================================================================
+* headroom.sp  saturation margin of every signal-path device
+* ============================================================================
+* The column holds sixteen ones and every X is high, so the read sums 16.
+* CLK rises at 20 ns and stays high: the read state is held and its operating
+* point taken at 45 ns, once every node has settled. The read is made at code
+* 0 (largest RBL against the smallest reference) and at code 16 (largest
+* reference). For each device the margin is |Vds| - |Vdsat| in mV; the
+* steering switches are left out because they work in triode by design.
+* Prints one line per device and code, and margin_mv, the least of them.
+
+.include $ROOT/spice/cim_column.spice
+.include $ROOT/spice/cim_reference.spice
+.include $ROOT/spice/cim_control.spice
+.include $ROOT/spice/cim_core.spice
+.include $ROOT/spice/cim_readout.spice
+.include $ROOT/benches/harness.inc
+
+* read code, 0 or 16, on the CODE4 pin alone
+.param code=0
+
+* pin sources through kit buffers on the driver supply
+vclk_src  clk_src  0 pwl(0 0 19.95n 0 20.05n {vdd})
+xclk_drv  clk_src  0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
+vrow_src  row_src  0 {vdd}
+xrow_drv  row_src  0 0 vdrv vdrv row sky130_fd_sc_hd__buf_8
+vlow_src  low_src  0 0
+xlow_drv  low_src  0 0 vdrv vdrv low sky130_fd_sc_hd__buf_2
+vcode_src code_src 0 {vdd*code/16}
+xcode_drv code_src 0 0 vdrv vdrv code4 sky130_fd_sc_hd__buf_2
+vx0  x0  row 0
+vx1  x1  row 0
+vx2  x2  row 0
+vx3  x3  row 0
+vx4  x4  row 0
+vx5  x5  row 0
+vx6  x6  row 0
+vx7  x7  row 0
+vx8  x8  row 0
+vx9  x9  row 0
+vx10 x10 row 0
+vx11 x11 row 0
+vx12 x12 row 0
+vx13 x13 row 0
+vx14 x14 row 0
+vx15 x15 row 0
+vwl0  wl0  low 0
+vwl1  wl1  low 0
+vwl2  wl2  low 0
+vwl3  wl3  low 0
+vwl4  wl4  low 0
+vwl5  wl5  low 0
+vwl6  wl6  low 0
+vwl7  wl7  low 0
+vwl8  wl8  low 0
+vwl9  wl9  low 0
+vwl10 wl10 low 0
+vwl11 wl11 low 0
+vwl12 wl12 low 0
+vwl13 wl13 low 0
+vwl14 wl14 low 0
+vwl15 wl15 low 0
+vdin  din  low 0
+vwe   we   low 0
+vtest test low 0
+vcode0 code0 low 0
+vcode1 code1 low 0
+vcode2 code2 low 0
+vcode3 code3 low 0
+
+* sixteen stored ones
+.ic v(xdut.xcolumn.xcell0.q)={vdd}  v(xdut.xcolumn.xcell0.qb)=0
+.ic v(xdut.xcolumn.xcell1.q)={vdd}  v(xdut.xcolumn.xcell1.qb)=0
+.ic v(xdut.xcolumn.xcell2.q)={vdd}  v(xdut.xcolumn.xcell2.qb)=0
+.ic v(xdut.xcolumn.xcell3.q)={vdd}  v(xdut.xcolumn.xcell3.qb)=0
+.ic v(xdut.xcolumn.xcell4.q)={vdd}  v(xdut.xcolumn.xcell4.qb)=0
+.ic v(xdut.xcolumn.xcell5.q)={vdd}  v(xdut.xcolumn.xcell5.qb)=0
+.ic v(xdut.xcolumn.xcell6.q)={vdd}  v(xdut.xcolumn.xcell6.qb)=0
+.ic v(xdut.xcolumn.xcell7.q)={vdd}  v(xdut.xcolumn.xcell7.qb)=0
+.ic v(xdut.xcolumn.xcell8.q)={vdd}  v(xdut.xcolumn.xcell8.qb)=0
+.ic v(xdut.xcolumn.xcell9.q)={vdd}  v(xdut.xcolumn.xcell9.qb)=0
+.ic v(xdut.xcolumn.xcell10.q)={vdd} v(xdut.xcolumn.xcell10.qb)=0
+.ic v(xdut.xcolumn.xcell11.q)={vdd} v(xdut.xcolumn.xcell11.qb)=0
+.ic v(xdut.xcolumn.xcell12.q)={vdd} v(xdut.xcolumn.xcell12.qb)=0
+.ic v(xdut.xcolumn.xcell13.q)={vdd} v(xdut.xcolumn.xcell13.qb)=0
+.ic v(xdut.xcolumn.xcell14.q)={vdd} v(xdut.xcolumn.xcell14.qb)=0
+.ic v(xdut.xcolumn.xcell15.q)={vdd} v(xdut.xcolumn.xcell15.qb)=0
+
+.save v(clk) v(xdut.rbl) v(xdut.rblr) v(xdut.xcore.hz)
+
+.control
+* signal-path devices: column and reference unit sources and cascodes, both
+* mirrors, fold and VR replica
+set devices = ( xcolumn.xcell15.xmu.msky130_fd_pr__pfet_01v8
++ xcolumn.xcell15.xmc.msky130_fd_pr__pfet_01v8_lvt
++ xcolumn.xhalf.xmu.msky130_fd_pr__pfet_01v8
++ xcolumn.xhalf.xmc.msky130_fd_pr__pfet_01v8_lvt
++ xcolumn.xpedestal0.xmu.msky130_fd_pr__pfet_01v8
++ xcolumn.xpedestal0.xmc.msky130_fd_pr__pfet_01v8_lvt
++ xreference.xcell15.xmu.msky130_fd_pr__pfet_01v8
++ xreference.xcell15.xmc.msky130_fd_pr__pfet_01v8_lvt
++ xreference.xhalf.xmu.msky130_fd_pr__pfet_01v8
++ xreference.xhalf.xmc.msky130_fd_pr__pfet_01v8_lvt
++ xcore.xcolumn.xm1.msky130_fd_pr__nfet_01v8
++ xcore.xcolumn.xm2.msky130_fd_pr__nfet_01v8
++ xcore.xcolumn.xm3.msky130_fd_pr__nfet_01v8_lvt
++ xcore.xcolumn.xm4.msky130_fd_pr__nfet_01v8_lvt
++ xcore.xref0.xm1.msky130_fd_pr__nfet_01v8
++ xcore.xref0.xm2.msky130_fd_pr__nfet_01v8
++ xcore.xref0.xm3.msky130_fd_pr__nfet_01v8_lvt
++ xcore.xref0.xm4.msky130_fd_pr__nfet_01v8_lvt
++ xcore.xfold.xmp1.msky130_fd_pr__pfet_01v8_lvt
++ xcore.xfold.xmp2.msky130_fd_pr__pfet_01v8_lvt
++ xcore.xfold.xmr.msky130_fd_pr__pfet_01v8_lvt )
+let least = 1e6
+foreach read 0 16
+  alterparam code=$read
+  reset
+  tran 50p 45n 44.9n
+  foreach device $devices
+    let vds = abs(@m.xdut.$device[vds])
+    let vdsat = abs(@m.xdut.$device[vdsat])
+    let margin = (vds - vdsat) * 1000
+    echo "code $read $device vds $&vds vdsat $&vdsat margin_mv $&margin"
+    if margin < least
+      let least = margin
+    end
+  end
+end
+echo "margin_mv = $&least"
+.endc
+
+.end
