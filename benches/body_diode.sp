@@ -66,7 +66,10 @@ xpw_ref34 pw_ref34 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=117 peri
 + @m.xdut.xcore.xref3.xm3.msky130_fd_pr__nfet_01v8_lvt[ibd]
 + @m.xdut.xcore.xref3.xm4.msky130_fd_pr__nfet_01v8_lvt[ibs]
 + @m.xdut.xcore.xref3.xm4.msky130_fd_pr__nfet_01v8_lvt[ibd]
-.tran 20p {tstop}
+* decisions and averages only: default tolerances, time step set by the
+* truncation error; on two reads at tt the decisions matched a 10 ps fixed
+* step and the delays came out 0.2 ns long
+.tran 1n {tstop}
 
 .control
 run

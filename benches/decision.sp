@@ -12,7 +12,10 @@ decision bench, read-enable edge to valid decision at codes 0, 15 and 16
 .include $ROOT/benches/stimulus/decision.inc
 
 .save v(clk) v(dout)
-.tran 20p {tstop}
+* delays: reltol 3e-4 matched a 10 ps fixed step within 15 ps on two reads
+* at tt, at a quarter of its CPU time
+.option reltol=3e-4
+.tran 1n {tstop}
 
 .control
 run

@@ -12,7 +12,10 @@ fast-rate bench, edge cases at a 200 MHz clock
 .include $ROOT/benches/stimulus/fast_rate.inc
 
 .save v(clk) v(dout)
-.tran 20p {tstop}
+* decisions and averages only: default tolerances, time step set by the
+* truncation error; on two reads at tt the decisions matched a 10 ps fixed
+* step and the delays came out 0.2 ns long
+.tran 1n {tstop}
 
 .control
 run

@@ -117,7 +117,7 @@ let least = 1e6
 foreach read 0 16
   alterparam code=$read
   reset
-  tran 50p 45n 44.9n
+  tran 1n 45n 44.9n
   foreach device $devices
     let vds = abs(@m.xdut.$device[vds])
     let vdsat = abs(@m.xdut.$device[vdsat])

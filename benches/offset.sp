@@ -17,35 +17,47 @@ itest     0 xdut.rbl dc 0
 .save v(dout) v(vdd)
 
 .control
-* bisection of the test current at which the third read decides 1
+* bisection of the test current in one transient: the run stops 6 ns after
+* each read edge, where DOUT holds that read's decision, sets the current of
+* the next read and resumes; the operating point is solved once per sample
 let unit    = 5e-6
-let lower   = -1.0 * unit
-let upper   = 2.0 * unit
+let lower   = -0.5 * unit
+let upper   = 1.5 * unit
 let bottom  = lower
 let top     = upper
-let step    = 0
-while step < 9
-  let middle = (lower + upper) / 2
+let middle  = (lower + upper) / 2
+stop when time = 26n
+stop when time = 36n
+stop when time = 46n
+stop when time = 56n
+stop when time = 66n
+stop when time = 76n
+stop when time = 86n
+stop when time = 96n
+* warm-up read at 20 ns with no test current, not judged
+tran 1n 100n
+let step = 0
+while step < 7
   alter itest = middle
-  tran 20p 46n
-  meas tran level find v(dout) at=45n
-  meas tran supply find v(vdd) at=45n
+  resume
+  let level  = v(dout)[length(v(dout)) - 1]
+  let supply = v(vdd)[length(v(vdd)) - 1]
   if level > supply / 2
     let upper = middle
   else
     let lower = middle
   end
   echo step $&step test current $&middle DOUT $&level
-  destroy all
+  let middle = (lower + upper) / 2
   let step = step + 1
 end
 
 * a flip at either end of the range means the offset lies outside it
 if lower = bottom
-  echo offset outside the search range, below
+  echo offset outside the search range below
 else
   if upper = top
-    echo offset outside the search range, above
+    echo offset outside the search range above
   else
     let offset_units = (lower + upper) / 2 / unit - 0.5
     echo offset_units = $&offset_units

@@ -175,7 +175,8 @@ def errors(columns, scale, cases, vdd, listing=None):
 
 
 def delays(columns, scale, cases, vdd):
-    """Clock edge to DOUT settled at its correct level, for each labelled case."""
+    """Clock edge to DOUT settled at its correct level, for each labelled case
+    that starts from the opposite decision."""
     time = column(columns, scale)
     clock = column(columns, "v(clk)")
     dout = column(columns, "v(dout)")
@@ -189,6 +190,11 @@ def delays(columns, scale, cases, vdd):
         edge = clock_edge(edges, row["edge"])
         stop = clock_edge(edges, cases[index + 1]["edge"])
         low, high = band(row["expected"], vdd)
+        before_low, before_high = band(1 - row["expected"], vdd)
+        # a case counts only from the opposite level, else its delay reads 0
+        if not before_low <= value_at(time, dout, edge) <= before_high:
+            misses.append("%s: DOUT not at the opposite level at the edge" % row["label"])
+            continue
         settled = settle_time(time, dout, edge, stop, low, high)
         if settled is None:
             misses.append("%s: DOUT not at its correct level before the next edge" % row["label"])

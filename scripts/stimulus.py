@@ -300,7 +300,7 @@ PATTERNS = {
     "fast_rate": (lambda: decision(5e-9, 2.5e-9), "edge cases at 200 MHz"),
     "function": (function, "written pattern at 100 MHz"),
     "power": (lambda: steady(8, 8, 22), "half-full column against code 8"),
-    "offset": (lambda: steady(16, 16, 3), "code 16, sum 16"),
+    "offset": (lambda: steady(16, 16, 8), "code 16, sum 16, one warm-up and seven search reads"),
     "body_diode": (body_diode, "reads of sum 16 at codes 0 and 16"),
 }
 

@@ -103,6 +103,18 @@ def test_delay_swapped_decision_gives_no_value(tmp_path):
     assert "miss: code0_sum0" in result.stdout
 
 
+def test_delay_from_the_same_level_gives_no_value(tmp_path):
+    wave = tmp_path / "wave.txt"
+    # the read at 10 ns decides 0 in error, so the read at 20 ns starts at 0
+    dout = dout_steps([(0, 0.0), (32.5e-9, VDD), (43e-9, 0.0)])
+    write_wave(wave, clock_steps([10e-9, 20e-9, 30e-9, 40e-9]), dout)
+    result = run(["delay", str(wave), str(CASES / "two_cases.csv"), "--vdd", "1.8"])
+    values = figures(result.stdout)
+    assert "code0_sum0_ns" not in values
+    assert "miss: code0_sum0: DOUT not at the opposite level" in result.stdout
+    assert values["code0_sum1_ns"] == pytest.approx(2.59, abs=0.02)
+
+
 def test_delay_measures_from_rising_clock_edge(tmp_path):
     wave = tmp_path / "wave.txt"
     # a falling clock edge at 25 ns must not serve as the reference

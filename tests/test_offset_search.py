@@ -36,7 +36,8 @@ def test_offset_known_answer(tmp_path, flip_current, offset):
     assert found[0] == pytest.approx(offset, abs=0.01)
 
 
-def test_offset_outside_range_prints_no_figure(tmp_path):
-    found, output = search(tmp_path, 20e-6)
+@pytest.mark.parametrize("flip_current, side", [(20e-6, "above"), (-5e-6, "below")])
+def test_offset_outside_range_prints_no_figure(tmp_path, flip_current, side):
+    found, output = search(tmp_path, flip_current)
     assert found == []
-    assert "outside the search range" in output
+    assert "outside the search range " + side in output

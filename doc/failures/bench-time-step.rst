@@ -1,0 +1,23 @@
+===============
+Bench time step
+===============
+
+Cause
+=====
+
+The whole-column benches first ran with ``.tran 20p``, which also caps the
+time step at 20 ps. The column holds about 1900 transistors and 11500
+equations, so a 40 ns read at tt took 102 s, and the decision bench at tt had
+not finished after 12 minutes. The operating point alone takes about 22 s
+because it needs gmin stepping.
+
+Fix
+===
+
+The benches use ``.tran 1n`` and let the truncation error set the step. On
+the same 40 ns read at tt, a 10 ps fixed step gave delays of 2.83 ns and
+3.20 ns. reltol = 3e-4 gave 2.84 ns and 3.19 ns at a quarter of its CPU time,
+so the decision bench uses it. The default tolerance gave the same decisions
+with delays about 0.2 ns long, so the benches that count decisions or average
+a current use it. The offset search solves one operating point per sample
+and steps its test current between reads of one transient.
