@@ -114,21 +114,35 @@ set devices = ( xcolumn.xcell15.xmu.msky130_fd_pr__pfet_01v8
 + xcore.xfold.xmp2.msky130_fd_pr__pfet_01v8_lvt
 + xcore.xfold.xmr.msky130_fd_pr__pfet_01v8_lvt )
 let least = 1e6
+let missing = 0
 foreach read 0 16
   alterparam code=$read
   reset
   tran 1n 45n 44.9n
   foreach device $devices
-    let vds = abs(@m.xdut.$device[vds])
-    let vdsat = abs(@m.xdut.$device[vdsat])
-    let margin = (vds - vdsat) * 1000
-    echo "code $read $device vds $&vds vdsat $&vdsat margin_mv $&margin"
-    if margin < least
-      let least = margin
+    * a lookup that fails leaves the old value, so both start below zero
+    let vds = -1
+    let vdsat = -1
+    * braces keep [vds] from being read as an index into the list
+    let vds = abs(@m.xdut.{$device}[vds])
+    let vdsat = abs(@m.xdut.{$device}[vdsat])
+    if vds < 0 or vdsat < 0
+      echo "code $read $device has no operating point"
+      let missing = missing + 1
+    else
+      let margin = (vds - vdsat) * 1000
+      echo "code $read $device vds $&vds vdsat $&vdsat margin_mv $&margin"
+      if margin < least
+        let least = margin
+      end
     end
   end
 end
-echo "margin_mv = $&least"
+if missing > 0
+  echo "headroom incomplete, $&missing devices unread"
+else
+  echo "margin_mv = $&least"
+end
 .endc
 
 .end

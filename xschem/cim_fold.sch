@@ -256,7 +256,7 @@ C {devices/lab_pin.sym} 2420 0 0 0 {name=l52 sig_type=std_logic lab=VDD}
 T {takes the excess of MA over MLR} 2440 36 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=MLO
 L=0.15
-W=5
+W=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -272,7 +272,8 @@ C {devices/lab_pin.sym} 2720 -30 0 0 {name=l53 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2680 0 0 1 {name=l54 sig_type=std_logic lab=YL}
 C {devices/lab_pin.sym} 2720 30 0 0 {name=l55 sig_type=std_logic lab=HZ}
 C {devices/lab_pin.sym} 2720 0 0 0 {name=l56 sig_type=std_logic lab=VDD}
-T {ten times MLK, regular Vt for low leakage} 2740 36 0 0 0.2 0.2 {}
+T {twice MLK, regular Vt for low leakage;
+ten times overshot HZ past the latch sample} 2740 36 0 0 0.2 0.2 {}
 T {HZ window clamp, upper edge} 900 270 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 350 0 0 {name=CB model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 320 0 0 {name=l57 sig_type=std_logic lab=HZ}
@@ -430,7 +431,7 @@ C {devices/lab_pin.sym} 2420 500 0 0 {name=l90 sig_type=std_logic lab=VSS}
 T {takes the excess of MB over MUR} 2440 536 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 500 0 0 {name=MUO
 L=0.15
-W=5
+W=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -446,7 +447,7 @@ C {devices/lab_pin.sym} 2720 470 0 0 {name=l91 sig_type=std_logic lab=HZ}
 C {devices/lab_pin.sym} 2680 500 0 1 {name=l92 sig_type=std_logic lab=YU}
 C {devices/lab_pin.sym} 2720 530 0 0 {name=l93 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2720 500 0 0 {name=l94 sig_type=std_logic lab=VSS}
-T {ten times MUK} 2740 536 0 0 0.2 0.2 {}
+T {twice MUK, see MLO} 2740 536 0 0 0.2 0.2 {}
 T {Equalize} 0 600 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 700 0 0 {name=MEN
 L=0.15
