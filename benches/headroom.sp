@@ -1,14 +1,14 @@
-headroom bench, Vds less Vdsat of the signal path in the read state
+headroom bench, Vds less Vdsat of the signal path at the read
 * ============================================================================
 * headroom.sp  saturation margin of every signal-path device
 * ============================================================================
 * The column holds sixteen ones and every X is high, so the read sums 16.
-* CLK rises at 20 ns and stays high: the read state is held and its operating
-* point taken at 45 ns, once every node has settled. The read is made at code
-* 0 (largest RBL against the smallest reference) and at code 16 (largest
-* reference). For each device the margin is |Vds| - |Vdsat| in mV; the
-* steering switches are left out because they work in triode by design.
-* Prints one line per device and code, and margin_mv, the least of them.
+* CLK rises at 20 ns and stays high. The devices on RBL, RBLR and VGP are
+* judged in the read, 5 ns after the edge. HZ has no DC level in a held read,
+* so the column mirror's output cascode and the fold output are judged at
+* the equalize level, just before the edge. Reads are made at code 0 (largest
+* RBL against the smallest reference) and at code 16 (largest reference).
+* The steering switches are left out because they work in triode by design.
 
 .include $ROOT/spice/cim_column.spice
 .include $ROOT/spice/cim_reference.spice
@@ -90,9 +90,9 @@ vcode3 code3 low 0
 .save v(clk) v(xdut.rbl) v(xdut.rblr) v(xdut.xcore.hz)
 
 .control
-* signal-path devices: column and reference unit sources and cascodes, both
-* mirrors, fold and VR replica
-set devices = ( xcolumn.xcell15.xmu.msky130_fd_pr__pfet_01v8
+* read devices: column and reference unit sources and cascodes, both
+* mirrors, fold diode and VR replica
+set read = ( xcolumn.xcell15.xmu.msky130_fd_pr__pfet_01v8
 + xcolumn.xcell15.xmc.msky130_fd_pr__pfet_01v8_lvt
 + xcolumn.xhalf.xmu.msky130_fd_pr__pfet_01v8
 + xcolumn.xhalf.xmc.msky130_fd_pr__pfet_01v8_lvt
@@ -105,35 +105,48 @@ set devices = ( xcolumn.xcell15.xmu.msky130_fd_pr__pfet_01v8
 + xcore.xcolumn.xm1.msky130_fd_pr__nfet_01v8
 + xcore.xcolumn.xm2.msky130_fd_pr__nfet_01v8
 + xcore.xcolumn.xm3.msky130_fd_pr__nfet_01v8_lvt
-+ xcore.xcolumn.xm4.msky130_fd_pr__nfet_01v8_lvt
 + xcore.xref0.xm1.msky130_fd_pr__nfet_01v8
 + xcore.xref0.xm2.msky130_fd_pr__nfet_01v8
 + xcore.xref0.xm3.msky130_fd_pr__nfet_01v8_lvt
 + xcore.xref0.xm4.msky130_fd_pr__nfet_01v8_lvt
 + xcore.xfold.xmp1.msky130_fd_pr__pfet_01v8_lvt
-+ xcore.xfold.xmp2.msky130_fd_pr__pfet_01v8_lvt
 + xcore.xfold.xmr.msky130_fd_pr__pfet_01v8_lvt )
+
+* equalize devices: the two that drive HZ
+set idle = ( xcore.xcolumn.xm4.msky130_fd_pr__nfet_01v8_lvt
++ xcore.xfold.xmp2.msky130_fd_pr__pfet_01v8_lvt )
+
 let least = 1e6
 let missing = 0
-foreach read 0 16
-  alterparam code=$read
+foreach code 0 16
+  alterparam code=$code
   reset
-  tran 1n 45n 44.9n
-  foreach device $devices
-    * a lookup that fails leaves the old value, so both start below zero
-    let vds = -1
-    let vdsat = -1
-    * braces keep [vds] from being read as an index into the list
-    let vds = abs(@m.xdut.{$device}[vds])
-    let vdsat = abs(@m.xdut.{$device}[vdsat])
-    if vds < 0 or vdsat < 0
-      echo "code $read $device has no operating point"
-      let missing = missing + 1
+  foreach phase 1 2
+    if $phase = 1
+      set state = idle
+      set devices = ( $idle )
+      tran 1n 19.5n 19.4n
     else
-      let margin = (vds - vdsat) * 1000
-      echo "code $read $device vds $&vds vdsat $&vdsat margin_mv $&margin"
-      if margin < least
-        let least = margin
+      set state = read
+      set devices = ( $read )
+      tran 1n 25n 24.9n
+    end
+    foreach device $devices
+      * a lookup that fails leaves the old value, so both start below zero
+      let vds = -1
+      let vdsat = -1
+      * braces keep [vds] from being read as an index into the list
+      let vds = abs(@m.xdut.{$device}[vds])
+      let vdsat = abs(@m.xdut.{$device}[vdsat])
+      if vds < 0 or vdsat < 0
+        echo "code $code $state $device has no operating point"
+        let missing = missing + 1
+      else
+        let margin = (vds - vdsat) * 1000
+        echo "code $code $state $device vds $&vds vdsat $&vdsat margin_mv $&margin"
+        if margin < least
+          let least = margin
+        end
       end
     end
   end

@@ -48,7 +48,10 @@ The findings of the first review are listed in the following table.
        read decides wrong.
      - serious
      - HZ window clamp at VR plus and minus 0.15 V. The latch compares HZ
-       with its own sample taken at release.
+       with its own sample taken at release. The clamp as first drawn pulled
+       HZ back through the sample at the strobe and was weakened, so it no
+       longer holds the window (HZ window clamp failure note). The window
+       stays open on the pending list.
      - ``decision`` and ``function``, each measured read following the
        largest swing of the opposite decision.
    * - R4
@@ -72,7 +75,8 @@ The findings of the first review are listed in the following table.
      - serious
      - Body-to-source bias at most 0.40 V there, sources on inner fingers,
        real as and ps in the schematic.
-     - ``body_diode``.
+     - ``body_diode``. Open: 1.27 uA (column) and 7.50 uA (reference) at
+       ff, 1.98 V, 85 C on the schematic, both on the pending list.
    * - R7
      - The test mode could not compute PASS, and the sequencer had no
        reset.
@@ -195,5 +199,5 @@ following table.
        value into another row.
      - serious
      - Each word line is gated with WE inside the column.
-     - ``function`` (row 3 written 0, then WL4 pulsed with WE low, then
-       reads that count row 4).
+     - ``function`` (the rewrite ends with a 0, then WL4 pulses with WE low
+       while row 4 holds 1, then reads that count row 4).

@@ -118,3 +118,12 @@ def test_missing_device_prints_no_figure(tmp_path):
     found, output = margin(tmp_path, "dn", "dn", block)
     assert found == []
     assert "headroom incomplete" in output
+
+
+def test_hz_devices_judged_before_the_edge(tmp_path):
+    found, output = margin(tmp_path, "dn", "dn")
+    judged = re.findall(r"^code (\d+) (idle|read) (\S+) vds", output, re.M)
+    idle = {device for _, state, device in judged if state == "idle"}
+    assert idle == {"xcore.xcolumn.xm4.msky130_fd_pr__nfet_01v8_lvt",
+                    "xcore.xfold.xmp2.msky130_fd_pr__pfet_01v8_lvt"}
+    assert len(judged) == 2 * 21

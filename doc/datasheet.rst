@@ -1,0 +1,162 @@
+=====================================
+CIM column read-out: datasheet
+=====================================
+
+1 Description
+=============
+
+The read-out decides once per clock whether the summed current of a 16-cell
+binary-weight column exceeds a threshold of CODE + 0.5 units. One unit is
+5 uA, so a full column draws 80 uA. It is built in SKY130 at transistor level
+and runs at 100 MHz from 1.62 V to 1.98 V between 0 C and 85 C.
+
+Each cell stores its weight in 6T storage and steers one unit onto the read
+bitline RBL when its weight and its row input are both 1 during a read. The
+column mirror copies the RBL current and sinks it from the comparison node
+HZ. A static reference column of the same cells sets CODE + 0.5 units on
+RBLR, the reference mirror copies it, and a PMOS mirror (the fold) sources
+that copy into HZ. HZ integrates the difference from the release of the
+equalize switch, and a PMOS-input StrongARM latch compares HZ with its own
+sample taken at release. An SR latch holds the decision on DOUT.
+
+Both mirrors are low-voltage cascode NMOS mirrors whose cascodes sit in
+their own deep n-wells with gate tied to body, the dynamic body bias
+technique of "Bandwidth enhancement of a low-voltage CMOS current mirror by
+the dynamic body bias technique" (Radioengineering, Vol. 23, No. 3, 2014,
+Section 3). A res_high_po_0p69 resistor in series with the gate of the
+input primary sets the damping of the input pole (same paper, Section 2).
+
+2 Pins
+======
+
+The top-level pins are listed in the table below. Digital pins use
+sky130_fd_sc_hd levels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 V to 1.98 V
+   * - IBIAS
+     - input
+     - 10 uA drawn out of the pin, sets the unit
+   * - CLK
+     - input
+     - 100 MHz, its rising edge starts a read
+   * - X[15:0]
+     - input
+     - row inputs, stable from 0.5 ns before the rising CLK edge to its
+       falling edge
+   * - WL[15:0]
+     - input
+     - word lines, active high, one at a time, gated by WE inside the column
+   * - DIN, WE
+     - input
+     - write data and write enable, writes end 1 ns before a rising CLK edge
+   * - CODE[4:0]
+     - input
+     - static threshold code, codes 17 to 31 act as 16
+   * - TEST
+     - input
+     - test mode select; the test sequencer is not built, and its code is
+       held at 0
+   * - DOUT
+     - output
+     - 1 when the column sum exceeds CODE + 0.5, valid 5 ns after the CLK
+       edge until the next decision
+
+3 Operation
+===========
+
+While CLK is low the column is idle. Rows whose thermometer bit is set
+steer their units onto RBL, the half-unit precharge cell is on, HZ is
+equalized to VR and the StrongARM is reset, so the column mirror already
+carries the threshold current. The rising CLK edge starts a read. Each row
+driver applies X AND RE, a cell steers onto RBL only if it stores 1 and its
+row input is 1, and the precharge cells steer away. The equalize and
+sampling switches open about 0.4 ns after the edge, HZ integrates, and the
+strobe fires about 2.4 ns after the edge at tt. The falling CLK edge returns
+the column to idle.
+
+A pedestal of 2 units flows in both bitlines, and below code 8 a top-up
+pedestal of 8 - CODE units joins it, so that the idle current of the column
+mirror is never below 10.5 units. The reference cells have their word lines
+tied high and their bitlines driven by the thermometer decoder, so they
+follow a change of CODE at once. The reference current then settles through
+the fold, and the benches hold CLK low for 200 ns after a code change that
+moves it.
+
+A write uses WL, DIN and WE while CLK is low. A word line raised with WE low
+reaches no cell.
+
+4 Blocks
+========
+
+The blocks and their main devices are listed in the table below. Leaf blocks
+are xschem schematics, and the levels above them are SPICE netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Main devices
+   * - cim_cell
+     - 6T storage at minimum size, pfet_01v8 unit source W/L 14/7,
+       pfet_01v8_lvt cascode 4/0.7, lvt steering switches 1/0.35
+   * - cim_half_cell
+     - the read port at half a unit, no storage
+   * - cim_mirror
+     - nfet_01v8 primaries 16/1.8 (four fingers), nfet_01v8_lvt cascodes
+       96/0.35 (eight fingers) with body on gate, res_high_po_0p69 of
+       L = 4 um (about 2.4 kOhm) in series with the input primary's gate
+   * - cim_fold
+     - pfet_01v8_lvt mirror 250/4 (ten fingers) each side, VR replica
+       48/4, HZ clamp, equalize switch
+   * - cim_latch
+     - sampling switch and MIM capacitor, PMOS lvt StrongARM, SR latch
+   * - cim_bias
+     - VBP, VBC, VCASC, VCASR and VBN from IBIAS, each cascode bias
+       decoupled
+   * - cim_column
+     - 16 cells, half precharge cell, pedestals, dump diodes, RBL
+       excursion clamp, row and write drivers
+   * - cim_reference
+     - 16 cells written by the thermometer code, half cell, pedestals
+   * - cim_core
+     - column mirror, reference mirror of four column-sized sections,
+       fold and latch
+   * - cim_control
+     - code multiplexer, clamp of codes 17 to 31, thermometer and top-up
+       decoders, read enable, equalize release and strobe delays
+
+5 Characteristics
+=================
+
+The figures are those of the results table in the README, from runs on the
+schematic. The mirror's response at tt is shown below, beside the
+conventional mirror of the same sizes with each cascode body on its source.
+
+.. image:: mirror_ac.png
+
+The technique gives about 3 % less bandwidth than the conventional mirror
+at tt and lowers its peaking (0.27 dB against 0.44 dB at 0 C). The bandwidth
+extension over a plain cascode comes from the series resistor.
+
+6 Limitations
+=============
+
+The following are not met or not built in this release. The pending list
+(signoff/pending) holds each with its figure.
+
+* The body-diode current of the cascodes exceeds 0.5 uA at ff, 1.98 V, 85 C,
+  and it skews decisions there towards 1.
+* The HZ clamp does not hold the window of VR plus and minus 0.15 V.
+* No layout is drawn, so bandwidth and decision time are figures of the
+  schematic.
+* The model and the production test logic are not built.
