@@ -451,7 +451,7 @@ T {twice MUK, see MLO} 2740 536 0 0 0.2 0.2 {}
 T {Equalize} 0 600 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 700 0 0 {name=MEN
 L=0.15
-W=2
+W=4
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -467,10 +467,11 @@ C {devices/lab_pin.sym} 120 670 0 0 {name=l95 sig_type=std_logic lab=HZ}
 C {devices/lab_pin.sym} 80 700 0 1 {name=l96 sig_type=std_logic lab=EQ}
 C {devices/lab_pin.sym} 120 730 0 0 {name=l97 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 120 700 0 0 {name=l98 sig_type=std_logic lab=VSS}
-T {settles HZ to 1 mV in the idle time} 140 736 0 0 0.2 0.2 {}
+T {with MEP, returns HZ from a full
+swing before the next edge} 140 736 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 700 0 0 {name=MEP
 L=0.35
-W=2
+W=8
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -486,10 +487,11 @@ C {devices/lab_pin.sym} 420 670 0 0 {name=l99 sig_type=std_logic lab=HZ}
 C {devices/lab_pin.sym} 380 700 0 1 {name=l100 sig_type=std_logic lab=EQB}
 C {devices/lab_pin.sym} 420 730 0 0 {name=l101 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 420 700 0 0 {name=l102 sig_type=std_logic lab=VDD}
-T {carries the low-VDD corners} 440 736 0 0 0.2 0.2 {}
+T {W = 2 left HZ 9 mV off VR after
+a full swing, a 0.3-unit memory} 440 736 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 850 0 0 {name=MED
 L=0.35
-W=1
+W=3
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -505,7 +507,8 @@ C {devices/lab_pin.sym} 720 820 0 0 {name=l103 sig_type=std_logic lab=HZ}
 C {devices/lab_pin.sym} 680 850 0 1 {name=l104 sig_type=std_logic lab=EQ}
 C {devices/lab_pin.sym} 720 880 0 0 {name=l105 sig_type=std_logic lab=HZ}
 C {devices/lab_pin.sym} 720 850 0 0 {name=l106 sig_type=std_logic lab=VDD}
-T {half of MEP, takes back its channel charge} 740 886 0 0 0.2 0.2 {}
+T {takes back most of the channel charge of MEP;
+W = 3 centres the threshold at tt} 740 886 0 0 0.2 0.2 {}
 T {Wire loads} 1100 600 0 0 0.25 0.25 {}
 C {devices/capa.sym} 1200 700 0 0 {name=CWH m=1 value=10f}
 C {devices/lab_pin.sym} 1200 670 0 0 {name=l107 sig_type=std_logic lab=HZ}

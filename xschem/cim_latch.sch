@@ -18,7 +18,7 @@ C {devices/iopin.sym} -200 240 0 0 {name=p7 lab=VSS}
 T {Sampling switch and capacitor} 0 -80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MSN
 L=0.15
-W=0.42
+W=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -34,10 +34,11 @@ C {devices/lab_pin.sym} 120 -30 0 0 {name=l1 sig_type=std_logic lab=HZ}
 C {devices/lab_pin.sym} 80 0 0 1 {name=l2 sig_type=std_logic lab=EQ}
 C {devices/lab_pin.sym} 120 30 0 0 {name=l3 sig_type=std_logic lab=VS}
 C {devices/lab_pin.sym} 120 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {minimum, sets the injection} 140 36 0 0 0.2 0.2 {}
+T {with MSP, VS follows HZ
+in the idle time} 140 36 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MSP
 L=0.35
-W=1
+W=4
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
