@@ -6,11 +6,23 @@ CELLS     := cim_cell cim_half_cell cim_mirror cim_fold cim_latch cim_bias
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 XSCHEM    := xschem --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -n -s -q -x
 CONFIG    := signoff/cim_readout.toml
-PYTHON    ?= python3
+VENV      := build/venv
+PYTHON    := $(VENV)/bin/python
 
-.PHONY: all netlists stimulus check-generated run signoff test headroom clean clean-netlists
+.PHONY: all venv netlists stimulus check-generated run signoff test headroom plots clean clean-netlists
 
-all: netlists
+all: venv netlists
+
+# ----------------------------------------------------------------------------
+# Python packages of the measurements, tests and plots
+# ----------------------------------------------------------------------------
+
+venv: $(PYTHON)
+
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # ----------------------------------------------------------------------------
 # Leaf netlists
@@ -28,10 +40,10 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 # Generated bench stimuli, committed beside their generator
 # ----------------------------------------------------------------------------
 
-stimulus:
+stimulus: venv
 	$(PYTHON) scripts/stimulus.py benches/stimulus
 
-check-generated:
+check-generated: venv
 	@rm -rf build/stimulus
 	$(PYTHON) scripts/stimulus.py build/stimulus
 	diff -r build/stimulus benches/stimulus
@@ -40,10 +52,11 @@ check-generated:
 # Main job: the whole column at the typical corner
 # ----------------------------------------------------------------------------
 
-run: netlists
-	signoff sim $(CONFIG) function --corner tt_1v80_27c
+run: venv netlists
+	rm -rf build/run
+	signoff sim $(CONFIG) function --corner tt_1v80_27c --out build/run
 	$(PYTHON) scripts/measure.py errors --list --vdd 1.8 \
-	  build/signoff/cim_readout/sim/function/tt_1v80_27c/function.txt benches/stimulus/function.csv
+	  build/run/spec/function/tt_1v80_27c/function.txt benches/stimulus/function.csv
 
 signoff: netlists
 	signoff run $(CONFIG)
@@ -52,12 +65,18 @@ signoff: netlists
 # Tests and design runs
 # ----------------------------------------------------------------------------
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 headroom: netlists
-	signoff sim $(CONFIG) headroom --corner sf_1v62_0c
-	signoff sim $(CONFIG) headroom --corner fs_1v62_0c
+	signoff sim $(CONFIG) headroom --corner sf_1v62_0c --out build/headroom_sf
+	signoff sim $(CONFIG) headroom --corner fs_1v62_0c --out build/headroom_fs
+
+# datasheet curves from the typical runs of mirror_ac and decision
+plots: venv netlists
+	signoff sim $(CONFIG) mirror_ac --corner tt_1v80_27c --out build/plots/mirror_ac
+	signoff sim $(CONFIG) decision --corner tt_1v80_27c --out build/plots/decision
+	$(PYTHON) scripts/plots.py
 
 clean-netlists:
 	rm -rf build/xschem
