@@ -16,19 +16,7 @@ TOY = """known devices for the headroom margin
 .global dn dm dw gn gp vhigh
 .model toyn nmos level=1 vto=0.5 kp=100u
 .model toyp pmos level=1 vto=-0.5 kp=50u
-.subckt sky130_fd_pr__nfet_01v8 d g s b
-msky130_fd_pr__nfet_01v8 d g s b toyn w=1u l=1u
-.ends
-.subckt sky130_fd_pr__nfet_01v8_lvt d g s b
-msky130_fd_pr__nfet_01v8_lvt d g s b toyn w=1u l=1u
-.ends
-.subckt sky130_fd_pr__pfet_01v8 d g s b
-msky130_fd_pr__pfet_01v8 d g s b toyp w=1u l=1u
-.ends
-.subckt sky130_fd_pr__pfet_01v8_lvt d g s b
-msky130_fd_pr__pfet_01v8_lvt d g s b toyp w=1u l=1u
-.ends
-.subckt unit
+%s.subckt unit
 xmu gp gp vhigh vhigh sky130_fd_pr__pfet_01v8
 xmc gp gp vhigh vhigh sky130_fd_pr__pfet_01v8_lvt
 .ends
@@ -82,6 +70,12 @@ vdw dw 0 {0.65 - 0.1 * code / 16}
 """
 
 
+KIT = "".join(".subckt sky130_fd_pr__%s d g s b\nmsky130_fd_pr__%s d g s b %s w=1u l=1u\n.ends\n"
+              % (device, device, model) for device, model in [
+                  ("nfet_01v8", "toyn"), ("nfet_01v8_lvt", "toyn"),
+                  ("pfet_01v8", "toyp"), ("pfet_01v8_lvt", "toyp")])
+
+
 def control():
     text = (ROOT / "benches" / "headroom.sp").read_text()
     return text[text.index(".control"):text.index(".endc") + len(".endc")]
@@ -89,7 +83,7 @@ def control():
 
 def margin(tmp_path, reference_drain, column_drain, block=None):
     deck = tmp_path / "toy.sp"
-    deck.write_text(TOY % (reference_drain, column_drain, block or control()))
+    deck.write_text(TOY % (KIT, reference_drain, column_drain, block or control()))
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True,
                             text=True, cwd=tmp_path, timeout=120)
     found = re.findall(r"^margin_mv = (\S+)$", result.stdout, re.M)

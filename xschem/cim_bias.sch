@@ -104,8 +104,7 @@ C {devices/lab_pin.sym} 620 -530 0 1 {name=l16 lab=VBN}
 C {devices/lab_pin.sym} 580 -560 0 0 {name=l17 lab=VBP}
 C {devices/lab_pin.sym} 620 -590 0 1 {name=l18 lab=VDD}
 C {devices/lab_pin.sym} 620 -560 0 1 {name=l19 lab=VDD}
-T {half unit, 2.5 uA to VBN; the bias
-branches were halved to hold 0.9 mW} 750 -590 0 0 0.18 0.18 {}
+T {half unit, 2.5 uA to VBN} 750 -590 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -440 0 0 {name=MU1
 L=7
 W=14
@@ -166,18 +165,18 @@ C {devices/lab_pin.sym} 60 40 0 1 {name=l31 lab=VSS}
 T {VBN diode, 1.25 uA per um at L = 2} 190 10 0 0 0.18 0.18 {}
 T {Cell cascode bias VBC} 1160 -640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1220 -560 0 0 {name=RC
-L=150
+L=75
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1220 -530 0 1 {name=l32 lab=cell_source}
 C {devices/lab_pin.sym} 1220 -590 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 1200 -560 0 0 {name=l34 lab=VSS}
-T {2.5 uA drop sets the unit-source Vsd
+T {5 uA drop sets the unit-source Vsd
 0.34 V to 0.43 V over corners (bias op run)} 1370 -590 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -440 0 0 {name=MC
 L=0.7
-W=2
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -193,10 +192,11 @@ C {devices/lab_pin.sym} 1220 -410 0 1 {name=l35 lab=VBC}
 C {devices/lab_pin.sym} 1180 -440 0 0 {name=l36 lab=VBC}
 C {devices/lab_pin.sym} 1220 -470 0 1 {name=l37 lab=cell_source}
 C {devices/lab_pin.sym} 1220 -440 0 1 {name=l38 lab=VDD}
-T {cell cascode replica at 2.5 uA} 1350 -470 0 0 0.18 0.18 {}
+T {cell cascode replica at 5 uA; at 2.5 uA
+VBC settled too slowly after a read} 1350 -470 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -320 0 0 {name=MN1
 L=2
-W=2
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -212,7 +212,7 @@ C {devices/lab_pin.sym} 1220 -350 0 1 {name=l39 lab=VBC}
 C {devices/lab_pin.sym} 1180 -320 0 0 {name=l40 lab=VBN}
 C {devices/lab_pin.sym} 1220 -290 0 1 {name=l41 lab=VSS}
 C {devices/lab_pin.sym} 1220 -320 0 1 {name=l42 lab=VSS}
-T {2.5 uA sink, same size as MN0} 1350 -350 0 0 0.18 0.18 {}
+T {5 uA sink, twice MN0} 1350 -350 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 -180 0 0 {name=CBC
 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -210 0 1 {name=l43 lab=VBC}
