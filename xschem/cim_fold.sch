@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 120 370 0 0 {name=l13 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 80 400 0 1 {name=l14 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 120 430 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 400 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {1:1 with the VBN diode, 10 uA} 140 436 0 0 0.2 0.2 {}
+T {same density as the VBN diode, 2.5 uA} 140 436 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=CR model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 270 0 0 {name=l17 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 400 330 0 0 {name=l18 sig_type=std_logic lab=VSS}
