@@ -12,9 +12,9 @@ function bench, written pattern of reads at 100 MHz
 .include $ROOT/benches/stimulus/function.inc
 
 .save v(clk) v(dout)
-* decisions and averages only: default tolerances, time step set by the
-* truncation error; on two reads at tt the decisions matched a 10 ps fixed
-* step and the delays came out 0.2 ns long
+* half-unit decisions need reltol 5e-4; at the default 1e-3 the function
+* bench at tt decided 10 of 113 reads wrong that 5e-4 and 3e-4 decide right
+.option reltol=5e-4
 .tran 1n {tstop}
 
 .control

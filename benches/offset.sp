@@ -16,6 +16,9 @@ itest     0 xdut.rbl dc 0
 
 .save v(dout) v(vdd)
 
+* half-unit decisions need reltol 5e-4 (see the function bench)
+.option reltol=5e-4
+
 .control
 * bisection of the test current in one transient: the run stops 6 ns after
 * each read edge, where DOUT holds that read's decision, sets the current of
