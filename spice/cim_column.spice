@@ -208,11 +208,12 @@ xhold_cap    VSS hold VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
 
 * current comparison, sense devices 0.05 and 0.067 of the primary's W/L 8.9,
-* at half the first cut's 10 uA to hold the supply power
-xsense_rbl   sense_mirror RBL VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.89 nf=1
+* at half the first cut's 10 uA to hold the supply power; narrow rather than
+* long, because L = 2 loaded RBL enough to cost 17 MHz at fs, 85 C
+xsense_rbl   sense_mirror RBL VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.445 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xsense_hold  clamp_gate hold VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.19 nf=1
+xsense_hold  clamp_gate hold VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.595 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
 xsense_diode sense_mirror sense_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1

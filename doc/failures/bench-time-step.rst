@@ -17,7 +17,14 @@ Fix
 The benches use ``.tran 1n`` and let the truncation error set the step. On
 the same 40 ns read at tt, a 10 ps fixed step gave delays of 2.83 ns and
 3.20 ns. reltol = 3e-4 gave 2.84 ns and 3.19 ns at a quarter of its CPU time,
-so the decision bench uses it. The default tolerance gave the same decisions
-with delays about 0.2 ns long, so the benches that count decisions or average
-a current use it. The offset search solves one operating point per sample
-and steps its test current between reads of one transient.
+so the decision bench uses it.
+
+The default tolerance gave the same two decisions with delays about 0.2 ns
+long, and the function bench first ran with it. It then decided 10 of 113
+reads wrong at tt, all of them half-unit decisions after a large swing.
+With reltol = 5e-4 and with 3e-4 the same circuit decided every read right,
+in 20 and 24 minutes of one core. The circuit was the same in all
+three runs, so the errors were numerical. The benches that judge
+half-unit decisions (function, fast_rate and offset) use 5e-4. The offset
+search solves one operating point per sample and steps its test current
+between reads of one transient.

@@ -81,33 +81,47 @@ corners.
 ## 2 Commands
 
 The main job runs the whole column at the typical corner through the function
-bench, then lists every judged decision:
+bench and lists every judged decision, with its code, sum and DOUT level:
 
     make run
 
-The tests (the sign-off run on every configuration, then the project's own
-tests) are run by CI through:
+The project's own tests (measurement scripts against known answers, the
+bisection and headroom blocks against known devices) run with the command
+below, which CI calls after the sign-off run:
 
     make test
 
-`make test` runs the measurement tests alone, and `.ci/run` runs both. The
-headroom run is `make headroom`, and `make plots` redraws the datasheet
-curves.
+CI is `.ci/run`. It builds the netlists and the bench stimuli from source,
+prints the pending list, runs `signoff run` on every configuration in
+signoff/ and then `make test`. `make headroom` runs the headroom bench at sf
+and fs, and `make plots` redraws the datasheet curves.
 
 The project needs `signoff`, the sign-off command installed on this kind of
 machine (`signoff help`), beside ngspice 45, xschem and the SKY130 kit under
 PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-Until every row is met and every part is built, the verdict is SIGNOFF OPEN
-with the pending list printed by CI.
+While rows are unmet or parts are not built, the verdict is SIGNOFF OPEN and
+the open items are those of signoff/pending, which CI prints.
 
-## 3 CPU time
+## 3 Headroom
 
-Each bench is one single-threaded ngspice run per corner and temperature.
-The times below were taken at tt from the run folders (wall time of each
-run, with at most eight runs sharing the eight cores).
+The headroom run (`make headroom`) takes the operating points at sf and fs,
+1.62 V, 0 C, with a read of sum 16 at codes 0 and 16. The devices on RBL,
+RBLR and VGP are judged 5 ns into the read, and the two devices that drive
+HZ at the equalize level just before the edge. The least Vds less Vdsat is
+HEADROOM_FS at fs, where every device is saturated, and HEADROOM_SF at sf,
+where the fold output MP2 is in triode at the equalize level (see the VR
+replica sink failure note). The row stands on the pending list.
 
-| Bench | Runs at one corner | Time per run |
-|---|---|---|
+## 4 CPU time
+
+Each bench is one single-threaded ngspice run per corner and temperature, or
+per sample for the offset bench. The times below were taken from the run
+folders at tt (ff for body_diode, sf and fs for headroom), as wall time of
+each run with up to ten runs sharing the eight cores, so they overstate the
+CPU time somewhat.
+
+| Bench | Runs at one corner | Time per run | Tolerance |
+|---|---|---|---|
 CPU_TABLE
 
 The plan allows 220 core-minutes for a whole sign-off run and 15 minutes for
