@@ -33,7 +33,10 @@ The findings of the first review are listed in the following table.
      - Fold, VR replica, cell cascodes and steering switches are
        pfet_01v8_lvt. Headroom is budgeted at sf and fs, 1.62 V, 0 C.
      - ``make headroom`` (operating points at sf and fs, 1.62 V, 0 C,
-       codes 0 and 16, Vds less Vdsat of every signal-path device).
+       codes 0 and 16, Vds less Vdsat of every signal-path device), also
+       the project's headroom row. Open: 14 mV at fs, but -157 mV at sf,
+       where MP2 is in triode at the equalize level (VR replica sink
+       failure note).
    * - R2
      - The body tie cannot double the mirror bandwidth because the cascode
        body is an AC ground. 57 um2 primaries gave 226 MHz at ff, 85 C.
@@ -75,7 +78,7 @@ The findings of the first review are listed in the following table.
      - serious
      - Body-to-source bias at most 0.40 V there, sources on inner fingers,
        real as and ps in the schematic.
-     - ``body_diode``. Open: 1.27 uA (column) and 7.50 uA (reference) at
+     - ``body_diode``. Open: 3.93 uA (column) and 2.29 uA (reference) at
        ff, 1.98 V, 85 C on the schematic, both on the pending list.
    * - R7
      - The test mode could not compute PASS, and the sequencer had no

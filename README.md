@@ -51,26 +51,26 @@ their figures.
 
 | Row | Limit | tt figure | Run | Status at tt |
 |---|---|---|---|---|
-| mirror_bw | at least 250 MHz | 292.4 MHz (85 C), 389.3 MHz (0 C) | mirror_ac, tt | met |
-| mirror_peaking | at most 1 dB | 0.27 dB (0 C) | mirror_ac, tt | met |
-| mirror_bw_stretch | at least 400 MHz | 292.4 MHz | mirror_ac, tt | stretch, missed |
-| conventional mirror, for comparison | none | 300.2 MHz (85 C), 401.1 MHz (0 C) | mirror_ac, tt | printed |
-| decision_code0_sum0 | at most 5 ns | 3.32 ns | decision, tt | met |
-| decision_code0_sum1 | at most 5 ns | 3.25 ns | decision, tt | met |
-| decision_code15_sum15 | at most 5 ns | 3.47 ns | decision, tt | met |
-| decision_code15_sum16 | at most 5 ns | 3.33 ns | decision, tt | met |
-| decision_code16_sum16 | at most 5 ns | 3.40 ns | decision, tt | met |
-| decision_code8_sum8_top (own) | at most 5 ns | 3.33 ns | decision, tt | met |
-| decision_code8_sum9_top (own) | at most 5 ns | 3.31 ns | decision, tt | met |
-| decision_rate_stretch | 0 errors at 200 MHz | FAST_RATE | fast_rate, tt | FAST_STATUS |
-| function_typical | 0 errors | FUNCTION_ERRORS | function, tt | FUNCTION_STATUS |
+| mirror_bw | at least 250 MHz | 298.1 MHz (85 C), 396.8 MHz (0 C) | mirror_ac, tt | met |
+| mirror_peaking | at most 1 dB | 0.33 dB (0 C) | mirror_ac, tt | met |
+| mirror_bw_stretch | at least 400 MHz | 298.1 MHz | mirror_ac, tt | stretch, missed |
+| conventional mirror, for comparison | none | 306.1 MHz (85 C), 408.8 MHz (0 C), 0.51 dB | mirror_ac, tt | printed |
+| decision_code0_sum0 | at most 5 ns | 3.35 ns | decision, tt | met |
+| decision_code0_sum1 | at most 5 ns | 3.28 ns | decision, tt | met |
+| decision_code15_sum15 | at most 5 ns | 3.49 ns | decision, tt | met |
+| decision_code15_sum16 | at most 5 ns | 3.39 ns | decision, tt | met |
+| decision_code16_sum16 | at most 5 ns | 3.44 ns | decision, tt | met |
+| decision_code8_sum8_top (own) | at most 5 ns | 3.34 ns | decision, tt | met |
+| decision_code8_sum9_top (own) | at most 5 ns | 3.33 ns | decision, tt | met |
+| decision_rate_stretch | 0 errors at 200 MHz | 9 of 15 wrong (0 C and 85 C) | fast_rate, tt | stretch, missed |
+| function_typical | 0 errors | 0 wrong of 113 | function, tt | met |
 | function_decisions | at least 100 | 113 | function, tt | met |
 | function_sums | at least 17 | 17 | function, tt | met |
-| offset_sigma | at most 0.15 unit | OFFSET | offset, tt, 30 samples | OFFSET_STATUS |
-| body_diode_column | at most 0.5 uA | 1.27 uA | body_diode, ff_1v98_85c | missed |
-| body_diode_reference | at most 0.5 uA | 7.50 uA | body_diode, ff_1v98_85c | missed |
+| offset_sigma | at most 0.15 unit | 0.285 unit (mean -0.16 unit) | offset, tt, 30 samples, before the last switch and tolerance changes | missed |
+| body_diode_column | at most 0.5 uA | 3.93 uA | body_diode, ff_1v98_85c | missed |
+| body_diode_reference | at most 0.5 uA | 2.29 uA | body_diode, ff_1v98_85c | missed |
 | power | at most 0.9 mW | 0.893 mW | power, tt | met |
-| headroom (own) | at least 0 mV | HEADROOM | headroom, sf_1v62_0c and fs_1v62_0c | HEADROOM_STATUS |
+| headroom (own) | at least 0 mV | -157 mV (sf), 14 mV (fs) | headroom, sf_1v62_0c and fs_1v62_0c | missed at sf |
 | model_bw | at most 15 % | none | model not built | pending |
 | logic and flow rows | | none | test logic not built | pending |
 
@@ -108,7 +108,7 @@ The headroom run (`make headroom`) takes the operating points at sf and fs,
 1.62 V, 0 C, with a read of sum 16 at codes 0 and 16. The devices on RBL,
 RBLR and VGP are judged 5 ns into the read, and the two devices that drive
 HZ at the equalize level just before the edge. The least Vds less Vdsat is
-HEADROOM_FS at fs, where every device is saturated, and HEADROOM_SF at sf,
+14 mV at fs, where every device is saturated, and -157 mV at sf,
 where the fold output MP2 is in triode at the equalize level (see the VR
 replica sink failure note). The row stands on the pending list.
 
@@ -116,13 +116,23 @@ replica sink failure note). The row stands on the pending list.
 
 Each bench is one single-threaded ngspice run per corner and temperature, or
 per sample for the offset bench. The times below were taken from the run
-folders at tt (ff for body_diode, sf and fs for headroom), as wall time of
-each run with up to ten runs sharing the eight cores, so they overstate the
-CPU time somewhat.
+folders at tt (ff for body_diode, sf and fs for headroom) as the wall time of
+each run. The number of runs that shared the eight cores is given with each,
+and where it exceeded eight the figure overstates the CPU time.
 
 | Bench | Runs at one corner | Time per run | Tolerance |
 |---|---|---|---|
-CPU_TABLE
+| mirror_ac | 2 (0 C and 85 C) | 7 s to 13 s | default |
+| decision | 2 | 260 s to 300 s (up to 8 runs), 480 s to 510 s (14 runs) | reltol 3e-4 |
+| fast_rate | 2 | 380 s to 410 s (14 runs) | reltol 5e-4 |
+| function | 1 | 1210 s (8 runs) to 1380 s (14 runs) | reltol 5e-4 |
+| offset | 30 samples | 95 s to 145 s per sample at the default tolerance (8 runs) | reltol 5e-4 |
+| body_diode | 1 (ff only) | 330 s (2 runs) | default |
+| power | 1 (tt only) | 375 s (14 runs) | default |
+| headroom | 1 each (sf and fs) | 850 s to 870 s (10 runs) | default |
 
 The plan allows 220 core-minutes for a whole sign-off run and 15 minutes for
-the function bench at one corner. CI_TIME
+the function bench at one corner. The function bench takes 20 to 23
+minutes at one corner, over the plan, because its half-unit decisions need
+the tighter tolerance (bench time step failure note). The benches at every
+corner sum to more than the 220 core-minutes.
