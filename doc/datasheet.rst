@@ -145,8 +145,17 @@ conventional mirror of the same sizes with each cascode body on its source.
 .. image:: mirror_ac.png
 
 The technique gives about 3 % less bandwidth than the conventional mirror
-at tt and lowers its peaking (0.27 dB against 0.44 dB at 0 C). The bandwidth
+at tt and lowers its peaking (0.33 dB against 0.51 dB at 0 C). The bandwidth
 extension over a plain cascode comes from the series resistor.
+
+The reads of the decision bench at codes 0 and 8, at tt and 0 C, are shown
+below. Each read follows the opposite decision with the largest swing that
+its code allows, and DOUT settles 3.2 ns to 3.3 ns after the clock edge.
+
+.. image:: decision.png
+
+Both figures were drawn by scripts/plots.py (make plots) from runs of the
+schematic.
 
 6 Limitations
 =============

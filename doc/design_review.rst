@@ -152,12 +152,15 @@ The findings of the first review are listed in the following table.
      - minor
      - Design target 0.124 unit. Systematic terms stay below 0.1 unit
        together.
-     - ``offset`` (30 fixed-seed samples).
+     - ``offset`` (30 fixed-seed samples). Open: 0.167 unit sigma and a
+       mean of -0.24 unit at tt in the CI sign-off run.
    * - m12
      - A whole run was estimated at 220 to 300 core-minutes.
      - minor
      - Shared write phase, codes started from their own operating point.
-     - CPU time of each bench recorded in the README.
+     - CPU time of each bench recorded in the README. Open: the CI run took
+       298 core-minutes and the function bench 21 to 25 minutes at one
+       corner, because half-unit decisions need reltol 5e-4.
    * - m13
      - ss at 0 C was not the headroom corner.
      - minor

@@ -31,19 +31,23 @@ body, and a res_high_po resistor between the primary gates sets the damping.
           v                                           |
  +-----------------+                                  |
  |   cim_latch     |<---------------------------------+
- | sample, StrongARM, SR latch |---> DOUT
+ | sample switch,  |
+ | StrongARM,      |
+ | SR latch        |---> DOUT
  +-----------------+
        cim_bias: VBP, VBC, VCASC, VCASR, VBN from IBIAS
 ```
 
-The design is described in the datasheet (doc/datasheet.rst), and the
-project's review of the plan in doc/design_review.rst.
+The design is described in the datasheet, and the review of the plan in the
+design review table, both under doc/. Design failures met on the way are
+kept as short notes under doc/failures/.
 
 ## 1 Results
 
 The table below gives each row of the specification at the typical corner
 (tt, 1.8 V), from `signoff sim signoff/cim_readout.toml BENCH --corner
-tt_1v80_27c` runs on the schematic with estimated wire loads. A row with a
+tt_1v80_27c` runs on the schematic with estimated wire loads, except the
+offset, which comes from the CI sign-off run of the same design. A row with a
 temperature sweep gives the worse of 0 C and 85 C. No layout is drawn yet,
 so no figure is extracted. The status is that of the typical corner; rows
 that fail at other corners stand on the pending list (signoff/pending) with
@@ -66,7 +70,7 @@ their figures.
 | function_typical | 0 errors | 0 wrong of 113 | function, tt | met |
 | function_decisions | at least 100 | 113 | function, tt | met |
 | function_sums | at least 17 | 17 | function, tt | met |
-| offset_sigma | at most 0.15 unit | 0.285 unit (mean -0.16 unit) | offset, tt, 30 samples, before the last switch and tolerance changes | missed |
+| offset_sigma | at most 0.15 unit | 0.167 unit (mean -0.24 unit) | offset, tt, 30 samples, in the CI sign-off run | missed |
 | body_diode_column | at most 0.5 uA | 3.93 uA | body_diode, ff_1v98_85c | missed |
 | body_diode_reference | at most 0.5 uA | 2.29 uA | body_diode, ff_1v98_85c | missed |
 | power | at most 0.9 mW | 0.893 mW | power, tt | met |
@@ -115,24 +119,26 @@ replica sink failure note). The row stands on the pending list.
 ## 4 CPU time
 
 Each bench is one single-threaded ngspice run per corner and temperature, or
-per sample for the offset bench. The times below were taken from the run
-folders at tt (ff for body_diode, sf and fs for headroom) as the wall time of
-each run. The number of runs that shared the eight cores is given with each,
-and where it exceeded eight the figure overstates the CPU time.
+per sample for the offset bench. The table below gives the wall time of
+each run in the CI sign-off run, where eight runs shared the eight cores, at
+tt (ff for body_diode, sf and fs for headroom), and the sum over every run
+of the bench.
 
-| Bench | Runs at one corner | Time per run | Tolerance |
-|---|---|---|---|
-| mirror_ac | 2 (0 C and 85 C) | 7 s to 13 s | default |
-| decision | 2 | 260 s to 300 s (up to 8 runs), 480 s to 510 s (14 runs) | reltol 3e-4 |
-| fast_rate | 2 | 380 s to 410 s (14 runs) | reltol 5e-4 |
-| function | 1 | 1210 s (8 runs) to 1380 s (14 runs) | reltol 5e-4 |
-| offset | 30 samples | 95 s to 145 s per sample at the default tolerance (8 runs) | reltol 5e-4 |
-| body_diode | 1 (ff only) | 330 s (2 runs) | default |
-| power | 1 (tt only) | 375 s (14 runs) | default |
-| headroom | 1 each (sf and fs) | 850 s to 870 s (10 runs) | default |
+| Bench | Runs | Time per run at tt | All runs | Tolerance |
+|---|---|---|---|---|
+| mirror_ac | 10 | 5 s to 6 s | 0.9 min | default |
+| decision | 10 | 277 s to 290 s | 47.5 min | reltol 3e-4 |
+| fast_rate | 10 | 200 s to 217 s | 35.6 min | reltol 5e-4 |
+| function | 5 | 1435 s | 115.8 min | reltol 5e-4 |
+| offset | 30 samples | 100 s to 149 s | 61.1 min | reltol 5e-4 |
+| body_diode | 1 (ff) | 406 s | 6.8 min | default |
+| power | 1 (tt) | 215 s | 3.6 min | default |
+| headroom | 2 (sf, fs) | 854 s to 887 s | 29.0 min | default |
 
 The plan allows 220 core-minutes for a whole sign-off run and 15 minutes for
-the function bench at one corner. The function bench takes 20 to 23
-minutes at one corner, over the plan, because its half-unit decisions need
-the tighter tolerance (bench time step failure note). The benches at every
-corner sum to more than the 220 core-minutes.
+the function bench at one corner. The function bench takes 21 to 25 minutes
+at one corner, over the plan, because its half-unit decisions need the
+tighter tolerance (bench time step failure note). The whole CI run
+(`.ci/run` in a fresh clone with an empty HOME) took 47.7 minutes of wall
+time and 298 core-minutes, also over the plan, and the headroom and function
+runs end it.
