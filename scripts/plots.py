@@ -5,6 +5,7 @@
 """Draws doc/mirror_ac.png and doc/decision.png from the folders of
 `signoff sim` runs at tt (make plots)."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -28,7 +29,7 @@ def mirror_plot(target):
         frequency = [value / 1e6 for value in columns[scale]]
         for name, label in [("body", "body biased"), ("conventional", "conventional")]:
             gain = columns[name]
-            decibels = [20 * measure.math.log10(value / gain[0]) for value in gain]
+            decibels = [20 * math.log10(value / gain[0]) for value in gain]
             axes.semilogx(frequency, decibels, style, label="%s, %d C" % (label, temp))
     axes.set_xlim(10, 3000)
     axes.set_ylim(-12, 3)

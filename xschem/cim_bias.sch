@@ -192,8 +192,7 @@ C {devices/lab_pin.sym} 1220 -410 0 1 {name=l35 lab=VBC}
 C {devices/lab_pin.sym} 1180 -440 0 0 {name=l36 lab=VBC}
 C {devices/lab_pin.sym} 1220 -470 0 1 {name=l37 lab=cell_source}
 C {devices/lab_pin.sym} 1220 -440 0 1 {name=l38 lab=VDD}
-T {cell cascode replica at 5 uA; at 2.5 uA
-VBC settled too slowly after a read} 1350 -470 0 0 0.18 0.18 {}
+T {cell cascode replica at 5 uA} 1350 -470 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -320 0 0 {name=MN1
 L=2
 W=4
