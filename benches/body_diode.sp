@@ -9,7 +9,7 @@ body_diode bench, p-well junction currents of the mirror cascodes
 * kit's diode_pw2dn on each well. Every current is signed out of the p-well,
 * so a forward-biased source junction counts positive.
 *   column     the two cascodes of the column mirror
-*   reference  the eight cascodes of the four reference sections
+*   reference  the two cascodes of the reference mirror
 
 .include $ROOT/spice/cim_column.spice
 .include $ROOT/spice/cim_reference.spice
@@ -27,45 +27,19 @@ xpw_col3 pw_col3 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=117 perim=
 xpw_col4 pw_col4 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=117 perim=44
 vpw_ref03 xdut.vcasr pw_ref03 0
 vpw_ref04 xdut.vcasr pw_ref04 0
-vpw_ref13 xdut.vcasr pw_ref13 0
-vpw_ref14 xdut.vcasr pw_ref14 0
-vpw_ref23 xdut.vcasr pw_ref23 0
-vpw_ref24 xdut.vcasr pw_ref24 0
-vpw_ref33 xdut.vcasr pw_ref33 0
-vpw_ref34 xdut.vcasr pw_ref34 0
 xpw_ref03 pw_ref03 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=117 perim=44
 xpw_ref04 pw_ref04 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=117 perim=44
-xpw_ref13 pw_ref13 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=117 perim=44
-xpw_ref14 pw_ref14 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=117 perim=44
-xpw_ref23 pw_ref23 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=117 perim=44
-xpw_ref24 pw_ref24 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=117 perim=44
-xpw_ref33 pw_ref33 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=117 perim=44
-xpw_ref34 pw_ref34 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=117 perim=44
 
 .save v(clk) v(dout)
 + i(vpw_col3) i(vpw_col4)
-+ i(vpw_ref03) i(vpw_ref04) i(vpw_ref13) i(vpw_ref14)
-+ i(vpw_ref23) i(vpw_ref24) i(vpw_ref33) i(vpw_ref34)
 + @m.xdut.xcore.xcolumn.xm3.msky130_fd_pr__nfet_01v8_lvt[ibs]
 + @m.xdut.xcore.xcolumn.xm3.msky130_fd_pr__nfet_01v8_lvt[ibd]
 + @m.xdut.xcore.xcolumn.xm4.msky130_fd_pr__nfet_01v8_lvt[ibs]
 + @m.xdut.xcore.xcolumn.xm4.msky130_fd_pr__nfet_01v8_lvt[ibd]
-+ @m.xdut.xcore.xref0.xm3.msky130_fd_pr__nfet_01v8_lvt[ibs]
-+ @m.xdut.xcore.xref0.xm3.msky130_fd_pr__nfet_01v8_lvt[ibd]
-+ @m.xdut.xcore.xref0.xm4.msky130_fd_pr__nfet_01v8_lvt[ibs]
-+ @m.xdut.xcore.xref0.xm4.msky130_fd_pr__nfet_01v8_lvt[ibd]
-+ @m.xdut.xcore.xref1.xm3.msky130_fd_pr__nfet_01v8_lvt[ibs]
-+ @m.xdut.xcore.xref1.xm3.msky130_fd_pr__nfet_01v8_lvt[ibd]
-+ @m.xdut.xcore.xref1.xm4.msky130_fd_pr__nfet_01v8_lvt[ibs]
-+ @m.xdut.xcore.xref1.xm4.msky130_fd_pr__nfet_01v8_lvt[ibd]
-+ @m.xdut.xcore.xref2.xm3.msky130_fd_pr__nfet_01v8_lvt[ibs]
-+ @m.xdut.xcore.xref2.xm3.msky130_fd_pr__nfet_01v8_lvt[ibd]
-+ @m.xdut.xcore.xref2.xm4.msky130_fd_pr__nfet_01v8_lvt[ibs]
-+ @m.xdut.xcore.xref2.xm4.msky130_fd_pr__nfet_01v8_lvt[ibd]
-+ @m.xdut.xcore.xref3.xm3.msky130_fd_pr__nfet_01v8_lvt[ibs]
-+ @m.xdut.xcore.xref3.xm3.msky130_fd_pr__nfet_01v8_lvt[ibd]
-+ @m.xdut.xcore.xref3.xm4.msky130_fd_pr__nfet_01v8_lvt[ibs]
-+ @m.xdut.xcore.xref3.xm4.msky130_fd_pr__nfet_01v8_lvt[ibd]
++ @m.xdut.xcore.xreference.xm3.msky130_fd_pr__nfet_01v8_lvt[ibs]
++ @m.xdut.xcore.xreference.xm3.msky130_fd_pr__nfet_01v8_lvt[ibd]
++ @m.xdut.xcore.xreference.xm4.msky130_fd_pr__nfet_01v8_lvt[ibs]
++ @m.xdut.xcore.xreference.xm4.msky130_fd_pr__nfet_01v8_lvt[ibd]
 * decisions and averages only: default tolerances, time step set by the
 * truncation error; on two reads at tt the decisions matched a 10 ps fixed
 * step and the delays came out 0.2 ns long
@@ -78,24 +52,10 @@ let column = @m.xdut.xcore.xcolumn.xm3.msky130_fd_pr__nfet_01v8_lvt[ibs]
 + + @m.xdut.xcore.xcolumn.xm4.msky130_fd_pr__nfet_01v8_lvt[ibs]
 + + @m.xdut.xcore.xcolumn.xm4.msky130_fd_pr__nfet_01v8_lvt[ibd]
 + + i(vpw_col3) + i(vpw_col4)
-let reference = @m.xdut.xcore.xref0.xm3.msky130_fd_pr__nfet_01v8_lvt[ibs]
-+ + @m.xdut.xcore.xref0.xm3.msky130_fd_pr__nfet_01v8_lvt[ibd]
-+ + @m.xdut.xcore.xref0.xm4.msky130_fd_pr__nfet_01v8_lvt[ibs]
-+ + @m.xdut.xcore.xref0.xm4.msky130_fd_pr__nfet_01v8_lvt[ibd]
-+ + @m.xdut.xcore.xref1.xm3.msky130_fd_pr__nfet_01v8_lvt[ibs]
-+ + @m.xdut.xcore.xref1.xm3.msky130_fd_pr__nfet_01v8_lvt[ibd]
-+ + @m.xdut.xcore.xref1.xm4.msky130_fd_pr__nfet_01v8_lvt[ibs]
-+ + @m.xdut.xcore.xref1.xm4.msky130_fd_pr__nfet_01v8_lvt[ibd]
-+ + @m.xdut.xcore.xref2.xm3.msky130_fd_pr__nfet_01v8_lvt[ibs]
-+ + @m.xdut.xcore.xref2.xm3.msky130_fd_pr__nfet_01v8_lvt[ibd]
-+ + @m.xdut.xcore.xref2.xm4.msky130_fd_pr__nfet_01v8_lvt[ibs]
-+ + @m.xdut.xcore.xref2.xm4.msky130_fd_pr__nfet_01v8_lvt[ibd]
-+ + @m.xdut.xcore.xref3.xm3.msky130_fd_pr__nfet_01v8_lvt[ibs]
-+ + @m.xdut.xcore.xref3.xm3.msky130_fd_pr__nfet_01v8_lvt[ibd]
-+ + @m.xdut.xcore.xref3.xm4.msky130_fd_pr__nfet_01v8_lvt[ibs]
-+ + @m.xdut.xcore.xref3.xm4.msky130_fd_pr__nfet_01v8_lvt[ibd]
-+ + i(vpw_ref03) + i(vpw_ref04) + i(vpw_ref13) + i(vpw_ref14)
-+ + i(vpw_ref23) + i(vpw_ref24) + i(vpw_ref33) + i(vpw_ref34)
+let reference = @m.xdut.xcore.xreference.xm3.msky130_fd_pr__nfet_01v8_lvt[ibs]
++ + @m.xdut.xcore.xreference.xm3.msky130_fd_pr__nfet_01v8_lvt[ibd]
++ + @m.xdut.xcore.xreference.xm4.msky130_fd_pr__nfet_01v8_lvt[ibs]
++ + @m.xdut.xcore.xreference.xm4.msky130_fd_pr__nfet_01v8_lvt[ibd]
 set wr_singlescale
 set wr_vecnames
 wrdata body_diode.txt v(clk) v(dout) column reference

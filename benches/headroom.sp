@@ -105,10 +105,10 @@ set read = ( xcolumn.xcell15.xmu.msky130_fd_pr__pfet_01v8
 + xcore.xcolumn.xm1.msky130_fd_pr__nfet_01v8
 + xcore.xcolumn.xm2.msky130_fd_pr__nfet_01v8
 + xcore.xcolumn.xm3.msky130_fd_pr__nfet_01v8_lvt
-+ xcore.xref0.xm1.msky130_fd_pr__nfet_01v8
-+ xcore.xref0.xm2.msky130_fd_pr__nfet_01v8
-+ xcore.xref0.xm3.msky130_fd_pr__nfet_01v8_lvt
-+ xcore.xref0.xm4.msky130_fd_pr__nfet_01v8_lvt
++ xcore.xreference.xm1.msky130_fd_pr__nfet_01v8
++ xcore.xreference.xm2.msky130_fd_pr__nfet_01v8
++ xcore.xreference.xm3.msky130_fd_pr__nfet_01v8_lvt
++ xcore.xreference.xm4.msky130_fd_pr__nfet_01v8_lvt
 + xcore.xfold.xmp1.msky130_fd_pr__pfet_01v8_lvt
 + xcore.xfold.xmr.msky130_fd_pr__pfet_01v8_lvt )
 

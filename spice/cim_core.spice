@@ -7,11 +7,8 @@
 * column mirror, RBL copy sunk from HZ
 xcolumn   RBL  HZ  VCASC VBCOL VSS cim_mirror
 
-* reference mirror, four column-sized sections in parallel
-xref0     RBLR VGP VCASR VBREF VSS cim_mirror
-xref1     RBLR VGP VCASR VBREF VSS cim_mirror
-xref2     RBLR VGP VCASR VBREF VSS cim_mirror
-xref3     RBLR VGP VCASR VBREF VSS cim_mirror
+* reference mirror, one section of four times the column's primary area
+xreference RBLR VGP VCASR VBREF VSS cim_mirror_reference
 
 * fold sources the reference copy into HZ
 xfold     VGP HZ VR EQ EQB VBN VDD VSS cim_fold

@@ -266,7 +266,7 @@ T {own 1.3 pF, so a column read
 never reaches VCASR} 1970 -330 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -560 0 0 {name=MKR
 L=0.35
-W=24
+W=6
 nf=2
 mult=1
 ad="'int((nf+2)/2) * W/nf * 0.29'"
@@ -282,11 +282,11 @@ C {devices/lab_pin.sym} 2420 -590 0 1 {name=l55 lab=VCASR}
 C {devices/lab_pin.sym} 2380 -560 0 0 {name=l56 lab=VCASR}
 C {devices/lab_pin.sym} 2420 -530 0 1 {name=l57 lab=vcasr_source}
 C {devices/lab_pin.sym} 2420 -560 0 1 {name=l58 lab=VCASR}
-T {reference cascode replica, 5 uA in 24 um
-against 13 to 23 uA per 96 um section} 2550 -590 0 0 0.18 0.18 {}
+T {reference cascode replica, gate on body
+5 uA in 6 um, the column replica's density} 2550 -590 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -440 0 0 {name=MPR
-L=1.8
-W=4
+L=3.6
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -302,7 +302,8 @@ C {devices/lab_pin.sym} 2420 -470 0 1 {name=l59 lab=vcasr_source}
 C {devices/lab_pin.sym} 2380 -440 0 0 {name=l60 lab=VCASR}
 C {devices/lab_pin.sym} 2420 -410 0 1 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 2420 -440 0 1 {name=l62 lab=VSS}
-T {primary replica at the reference density} 2550 -470 0 0 0.18 0.18 {}
+T {primary replica at the reference primary's
+W/L and length} 2550 -470 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2420 -300 0 0 {name=CKR
 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -330 0 1 {name=l63 lab=VCASR}
