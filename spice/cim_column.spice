@@ -108,23 +108,23 @@ xpedestal1 VDD RBL VSS VBP VBC VDD VSS cim_half_cell
 xpedestal2 VDD RBL VSS VBP VBC VDD VSS cim_half_cell
 xpedestal3 VDD RBL VSS VBP VBC VDD VSS cim_half_cell
 
-* top-up, one unit per U bit
-xtopup0a U0 RBL VSS VBP VBC VDD VSS cim_half_cell
-xtopup0b U0 RBL VSS VBP VBC VDD VSS cim_half_cell
-xtopup1a U1 RBL VSS VBP VBC VDD VSS cim_half_cell
-xtopup1b U1 RBL VSS VBP VBC VDD VSS cim_half_cell
-xtopup2a U2 RBL VSS VBP VBC VDD VSS cim_half_cell
-xtopup2b U2 RBL VSS VBP VBC VDD VSS cim_half_cell
-xtopup3a U3 RBL VSS VBP VBC VDD VSS cim_half_cell
-xtopup3b U3 RBL VSS VBP VBC VDD VSS cim_half_cell
-xtopup4a U4 RBL VSS VBP VBC VDD VSS cim_half_cell
-xtopup4b U4 RBL VSS VBP VBC VDD VSS cim_half_cell
-xtopup5a U5 RBL VSS VBP VBC VDD VSS cim_half_cell
-xtopup5b U5 RBL VSS VBP VBC VDD VSS cim_half_cell
-xtopup6a U6 RBL VSS VBP VBC VDD VSS cim_half_cell
-xtopup6b U6 RBL VSS VBP VBC VDD VSS cim_half_cell
-xtopup7a U7 RBL VSS VBP VBC VDD VSS cim_half_cell
-xtopup7b U7 RBL VSS VBP VBC VDD VSS cim_half_cell
+* top-up, one unit per U bit, off (dump at VDD) while not selected
+xtopup0a U0 RBL VDD VBP VBC VDD VSS cim_half_cell
+xtopup0b U0 RBL VDD VBP VBC VDD VSS cim_half_cell
+xtopup1a U1 RBL VDD VBP VBC VDD VSS cim_half_cell
+xtopup1b U1 RBL VDD VBP VBC VDD VSS cim_half_cell
+xtopup2a U2 RBL VDD VBP VBC VDD VSS cim_half_cell
+xtopup2b U2 RBL VDD VBP VBC VDD VSS cim_half_cell
+xtopup3a U3 RBL VDD VBP VBC VDD VSS cim_half_cell
+xtopup3b U3 RBL VDD VBP VBC VDD VSS cim_half_cell
+xtopup4a U4 RBL VDD VBP VBC VDD VSS cim_half_cell
+xtopup4b U4 RBL VDD VBP VBC VDD VSS cim_half_cell
+xtopup5a U5 RBL VDD VBP VBC VDD VSS cim_half_cell
+xtopup5b U5 RBL VDD VBP VBC VDD VSS cim_half_cell
+xtopup6a U6 RBL VDD VBP VBC VDD VSS cim_half_cell
+xtopup6b U6 RBL VDD VBP VBC VDD VSS cim_half_cell
+xtopup7a U7 RBL VDD VBP VBC VDD VSS cim_half_cell
+xtopup7b U7 RBL VDD VBP VBC VDD VSS cim_half_cell
 
 * --------------------------------------------------------------------------
 * Dump loads
@@ -133,7 +133,8 @@ xtopup7b U7 RBL VSS VBP VBC VDD VSS cim_half_cell
 * gives the RBL voltage of the idle column (10.5 units into a mirror
 * primary of W/L 8.9, so W/L 0.85). A unit that steers onto RBL then finds its cascode
 * drain already near the RBL level and draws almost no charge from RBL.
-* The pedestal and top-up units never switch during a read and dump to VSS.
+* The pedestal units never dump, and the top-up units never switch during a
+* read, so an unselected top-up unit turns its current off instead.
 xdump0     dump0     dump0     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
@@ -232,6 +233,27 @@ xclamp_reset clamp_gate REB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
 xclamp       RBL clamp_gate VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2
++ ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
++ nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
+
+* low-side twin: when the RBL current falls below 0.75 times the idle
+* current, the deficit is mirrored into a pull-up on RBL, so a far read of
+* 0 leaves the fold at most a few units of excess on HZ
+xsense_load2 deficit sense_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1
++ ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
++ nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
+* W/L 0.334, 0.75 of the RBL sense device
+xsense_hold2 deficit hold VSS VSS sky130_fd_pr__nfet_01v8 L=1.26 W=0.42 nf=1
++ ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
++ nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
+xlift_diode  deficit deficit VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=0.42 nf=1
++ ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
++ nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
+xlift_reset  deficit RE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
++ ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
++ nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
+* the pull-down's gain, about 4 units of RBL current per unit of deficit
+xlift        RBL deficit VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=2
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
 

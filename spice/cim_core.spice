@@ -2,7 +2,8 @@
 * cim_core.spice  mirrors, fold and latch of the read-out
 * ============================================================================
 
-.subckt cim_core RBL RBLR VCASC VCASR VBCOL VBREF EQ EQB STB DOUT VBN VDD VSS
+* HZ and VR are ports only so that a bench can hold HZ at the equalize level
+.subckt cim_core RBL RBLR VCASC VCASR VBCOL VBREF EQ EQB STB DOUT VBN VBP HZ VR VDD VSS
 
 * column mirror, RBL copy sunk from HZ
 xcolumn   RBL  HZ  VCASC VBCOL VSS cim_mirror
@@ -11,9 +12,9 @@ xcolumn   RBL  HZ  VCASC VBCOL VSS cim_mirror
 xreference RBLR VGP VCASR VBREF VSS cim_mirror_reference
 
 * fold sources the reference copy into HZ
-xfold     VGP HZ VR EQ EQB VBN VDD VSS cim_fold
+xfold     VGP HZ VR EQ EQB VBN VBP VDD VSS cim_fold
 
-* sampled comparison of HZ
-xlatch    HZ EQ EQB STB DOUT VDD VSS cim_latch
+* HZ against its twin sample node
+xlatch    HZ VR EQ EQB STB DOUT VDD VSS cim_latch
 
 .ends cim_core

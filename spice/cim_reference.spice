@@ -11,60 +11,64 @@
 * Bitline drivers
 * --------------------------------------------------------------------------
 * Word lines are tied high, so every cell follows its T bit continuously.
-xbitline_b0  T0    VSS VSS VDD VDD blb0  sky130_fd_sc_hd__inv_1
-xbitline0    blb0  VSS VSS VDD VDD bl0   sky130_fd_sc_hd__inv_1
-xbitline_b1  T1    VSS VSS VDD VDD blb1  sky130_fd_sc_hd__inv_1
-xbitline1    blb1  VSS VSS VDD VDD bl1   sky130_fd_sc_hd__inv_1
-xbitline_b2  T2    VSS VSS VDD VDD blb2  sky130_fd_sc_hd__inv_1
-xbitline2    blb2  VSS VSS VDD VDD bl2   sky130_fd_sc_hd__inv_1
-xbitline_b3  T3    VSS VSS VDD VDD blb3  sky130_fd_sc_hd__inv_1
-xbitline3    blb3  VSS VSS VDD VDD bl3   sky130_fd_sc_hd__inv_1
-xbitline_b4  T4    VSS VSS VDD VDD blb4  sky130_fd_sc_hd__inv_1
-xbitline4    blb4  VSS VSS VDD VDD bl4   sky130_fd_sc_hd__inv_1
-xbitline_b5  T5    VSS VSS VDD VDD blb5  sky130_fd_sc_hd__inv_1
-xbitline5    blb5  VSS VSS VDD VDD bl5   sky130_fd_sc_hd__inv_1
-xbitline_b6  T6    VSS VSS VDD VDD blb6  sky130_fd_sc_hd__inv_1
-xbitline6    blb6  VSS VSS VDD VDD bl6   sky130_fd_sc_hd__inv_1
-xbitline_b7  T7    VSS VSS VDD VDD blb7  sky130_fd_sc_hd__inv_1
-xbitline7    blb7  VSS VSS VDD VDD bl7   sky130_fd_sc_hd__inv_1
-xbitline_b8  T8    VSS VSS VDD VDD blb8  sky130_fd_sc_hd__inv_1
-xbitline8    blb8  VSS VSS VDD VDD bl8   sky130_fd_sc_hd__inv_1
-xbitline_b9  T9    VSS VSS VDD VDD blb9  sky130_fd_sc_hd__inv_1
-xbitline9    blb9  VSS VSS VDD VDD bl9   sky130_fd_sc_hd__inv_1
-xbitline_b10 T10   VSS VSS VDD VDD blb10 sky130_fd_sc_hd__inv_1
-xbitline10   blb10 VSS VSS VDD VDD bl10  sky130_fd_sc_hd__inv_1
-xbitline_b11 T11   VSS VSS VDD VDD blb11 sky130_fd_sc_hd__inv_1
-xbitline11   blb11 VSS VSS VDD VDD bl11  sky130_fd_sc_hd__inv_1
-xbitline_b12 T12   VSS VSS VDD VDD blb12 sky130_fd_sc_hd__inv_1
-xbitline12   blb12 VSS VSS VDD VDD bl12  sky130_fd_sc_hd__inv_1
-xbitline_b13 T13   VSS VSS VDD VDD blb13 sky130_fd_sc_hd__inv_1
-xbitline13   blb13 VSS VSS VDD VDD bl13  sky130_fd_sc_hd__inv_1
-xbitline_b14 T14   VSS VSS VDD VDD blb14 sky130_fd_sc_hd__inv_1
-xbitline14   blb14 VSS VSS VDD VDD bl14  sky130_fd_sc_hd__inv_1
-xbitline_b15 T15   VSS VSS VDD VDD blb15 sky130_fd_sc_hd__inv_1
-xbitline15   blb15 VSS VSS VDD VDD bl15  sky130_fd_sc_hd__inv_1
+* The drivers are inv_2 because an inv_1 pulling a bitline high loses to the
+* cell's pull-down and access pair at sf, 0 C, and the cell then holds its
+* old value against the driver.
+xbitline_b0  T0    VSS VSS VDD VDD blb0  sky130_fd_sc_hd__inv_2
+xbitline0    blb0  VSS VSS VDD VDD bl0   sky130_fd_sc_hd__inv_2
+xbitline_b1  T1    VSS VSS VDD VDD blb1  sky130_fd_sc_hd__inv_2
+xbitline1    blb1  VSS VSS VDD VDD bl1   sky130_fd_sc_hd__inv_2
+xbitline_b2  T2    VSS VSS VDD VDD blb2  sky130_fd_sc_hd__inv_2
+xbitline2    blb2  VSS VSS VDD VDD bl2   sky130_fd_sc_hd__inv_2
+xbitline_b3  T3    VSS VSS VDD VDD blb3  sky130_fd_sc_hd__inv_2
+xbitline3    blb3  VSS VSS VDD VDD bl3   sky130_fd_sc_hd__inv_2
+xbitline_b4  T4    VSS VSS VDD VDD blb4  sky130_fd_sc_hd__inv_2
+xbitline4    blb4  VSS VSS VDD VDD bl4   sky130_fd_sc_hd__inv_2
+xbitline_b5  T5    VSS VSS VDD VDD blb5  sky130_fd_sc_hd__inv_2
+xbitline5    blb5  VSS VSS VDD VDD bl5   sky130_fd_sc_hd__inv_2
+xbitline_b6  T6    VSS VSS VDD VDD blb6  sky130_fd_sc_hd__inv_2
+xbitline6    blb6  VSS VSS VDD VDD bl6   sky130_fd_sc_hd__inv_2
+xbitline_b7  T7    VSS VSS VDD VDD blb7  sky130_fd_sc_hd__inv_2
+xbitline7    blb7  VSS VSS VDD VDD bl7   sky130_fd_sc_hd__inv_2
+xbitline_b8  T8    VSS VSS VDD VDD blb8  sky130_fd_sc_hd__inv_2
+xbitline8    blb8  VSS VSS VDD VDD bl8   sky130_fd_sc_hd__inv_2
+xbitline_b9  T9    VSS VSS VDD VDD blb9  sky130_fd_sc_hd__inv_2
+xbitline9    blb9  VSS VSS VDD VDD bl9   sky130_fd_sc_hd__inv_2
+xbitline_b10 T10   VSS VSS VDD VDD blb10 sky130_fd_sc_hd__inv_2
+xbitline10   blb10 VSS VSS VDD VDD bl10  sky130_fd_sc_hd__inv_2
+xbitline_b11 T11   VSS VSS VDD VDD blb11 sky130_fd_sc_hd__inv_2
+xbitline11   blb11 VSS VSS VDD VDD bl11  sky130_fd_sc_hd__inv_2
+xbitline_b12 T12   VSS VSS VDD VDD blb12 sky130_fd_sc_hd__inv_2
+xbitline12   blb12 VSS VSS VDD VDD bl12  sky130_fd_sc_hd__inv_2
+xbitline_b13 T13   VSS VSS VDD VDD blb13 sky130_fd_sc_hd__inv_2
+xbitline13   blb13 VSS VSS VDD VDD bl13  sky130_fd_sc_hd__inv_2
+xbitline_b14 T14   VSS VSS VDD VDD blb14 sky130_fd_sc_hd__inv_2
+xbitline14   blb14 VSS VSS VDD VDD bl14  sky130_fd_sc_hd__inv_2
+xbitline_b15 T15   VSS VSS VDD VDD blb15 sky130_fd_sc_hd__inv_2
+xbitline15   blb15 VSS VSS VDD VDD bl15  sky130_fd_sc_hd__inv_2
 
 * --------------------------------------------------------------------------
 * Cells
 * --------------------------------------------------------------------------
 * RD high and PRE low put cell i on RBLR exactly when it holds T_i.
-* DUMP goes to VSS because no reference cell switches during a read.
-xcell0  VDD bl0  blb0  VDD VSS RBLR VSS VBP VBC VDD VSS cim_cell
-xcell1  VDD bl1  blb1  VDD VSS RBLR VSS VBP VBC VDD VSS cim_cell
-xcell2  VDD bl2  blb2  VDD VSS RBLR VSS VBP VBC VDD VSS cim_cell
-xcell3  VDD bl3  blb3  VDD VSS RBLR VSS VBP VBC VDD VSS cim_cell
-xcell4  VDD bl4  blb4  VDD VSS RBLR VSS VBP VBC VDD VSS cim_cell
-xcell5  VDD bl5  blb5  VDD VSS RBLR VSS VBP VBC VDD VSS cim_cell
-xcell6  VDD bl6  blb6  VDD VSS RBLR VSS VBP VBC VDD VSS cim_cell
-xcell7  VDD bl7  blb7  VDD VSS RBLR VSS VBP VBC VDD VSS cim_cell
-xcell8  VDD bl8  blb8  VDD VSS RBLR VSS VBP VBC VDD VSS cim_cell
-xcell9  VDD bl9  blb9  VDD VSS RBLR VSS VBP VBC VDD VSS cim_cell
-xcell10 VDD bl10 blb10 VDD VSS RBLR VSS VBP VBC VDD VSS cim_cell
-xcell11 VDD bl11 blb11 VDD VSS RBLR VSS VBP VBC VDD VSS cim_cell
-xcell12 VDD bl12 blb12 VDD VSS RBLR VSS VBP VBC VDD VSS cim_cell
-xcell13 VDD bl13 blb13 VDD VSS RBLR VSS VBP VBC VDD VSS cim_cell
-xcell14 VDD bl14 blb14 VDD VSS RBLR VSS VBP VBC VDD VSS cim_cell
-xcell15 VDD bl15 blb15 VDD VSS RBLR VSS VBP VBC VDD VSS cim_cell
+* DUMP is tied to VDD, so a cell that holds 0 carries no current. No
+* reference cell switches during a read, so nothing needs its dump level.
+xcell0  VDD bl0  blb0  VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
+xcell1  VDD bl1  blb1  VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
+xcell2  VDD bl2  blb2  VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
+xcell3  VDD bl3  blb3  VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
+xcell4  VDD bl4  blb4  VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
+xcell5  VDD bl5  blb5  VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
+xcell6  VDD bl6  blb6  VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
+xcell7  VDD bl7  blb7  VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
+xcell8  VDD bl8  blb8  VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
+xcell9  VDD bl9  blb9  VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
+xcell10 VDD bl10 blb10 VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
+xcell11 VDD bl11 blb11 VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
+xcell12 VDD bl12 blb12 VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
+xcell13 VDD bl13 blb13 VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
+xcell14 VDD bl14 blb14 VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
+xcell15 VDD bl15 blb15 VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
 
 * --------------------------------------------------------------------------
 * Half unit, pedestal and top-up
@@ -77,23 +81,23 @@ xpedestal1 VDD RBLR VSS VBP VBC VDD VSS cim_half_cell
 xpedestal2 VDD RBLR VSS VBP VBC VDD VSS cim_half_cell
 xpedestal3 VDD RBLR VSS VBP VBC VDD VSS cim_half_cell
 
-* top-up, one unit per U bit
-xtopup0a U0 RBLR VSS VBP VBC VDD VSS cim_half_cell
-xtopup0b U0 RBLR VSS VBP VBC VDD VSS cim_half_cell
-xtopup1a U1 RBLR VSS VBP VBC VDD VSS cim_half_cell
-xtopup1b U1 RBLR VSS VBP VBC VDD VSS cim_half_cell
-xtopup2a U2 RBLR VSS VBP VBC VDD VSS cim_half_cell
-xtopup2b U2 RBLR VSS VBP VBC VDD VSS cim_half_cell
-xtopup3a U3 RBLR VSS VBP VBC VDD VSS cim_half_cell
-xtopup3b U3 RBLR VSS VBP VBC VDD VSS cim_half_cell
-xtopup4a U4 RBLR VSS VBP VBC VDD VSS cim_half_cell
-xtopup4b U4 RBLR VSS VBP VBC VDD VSS cim_half_cell
-xtopup5a U5 RBLR VSS VBP VBC VDD VSS cim_half_cell
-xtopup5b U5 RBLR VSS VBP VBC VDD VSS cim_half_cell
-xtopup6a U6 RBLR VSS VBP VBC VDD VSS cim_half_cell
-xtopup6b U6 RBLR VSS VBP VBC VDD VSS cim_half_cell
-xtopup7a U7 RBLR VSS VBP VBC VDD VSS cim_half_cell
-xtopup7b U7 RBLR VSS VBP VBC VDD VSS cim_half_cell
+* top-up, one unit per U bit, off (dump at VDD) while not selected
+xtopup0a U0 RBLR VDD VBP VBC VDD VSS cim_half_cell
+xtopup0b U0 RBLR VDD VBP VBC VDD VSS cim_half_cell
+xtopup1a U1 RBLR VDD VBP VBC VDD VSS cim_half_cell
+xtopup1b U1 RBLR VDD VBP VBC VDD VSS cim_half_cell
+xtopup2a U2 RBLR VDD VBP VBC VDD VSS cim_half_cell
+xtopup2b U2 RBLR VDD VBP VBC VDD VSS cim_half_cell
+xtopup3a U3 RBLR VDD VBP VBC VDD VSS cim_half_cell
+xtopup3b U3 RBLR VDD VBP VBC VDD VSS cim_half_cell
+xtopup4a U4 RBLR VDD VBP VBC VDD VSS cim_half_cell
+xtopup4b U4 RBLR VDD VBP VBC VDD VSS cim_half_cell
+xtopup5a U5 RBLR VDD VBP VBC VDD VSS cim_half_cell
+xtopup5b U5 RBLR VDD VBP VBC VDD VSS cim_half_cell
+xtopup6a U6 RBLR VDD VBP VBC VDD VSS cim_half_cell
+xtopup6b U6 RBLR VDD VBP VBC VDD VSS cim_half_cell
+xtopup7a U7 RBLR VDD VBP VBC VDD VSS cim_half_cell
+xtopup7b U7 RBLR VDD VBP VBC VDD VSS cim_half_cell
 
 * --------------------------------------------------------------------------
 * Estimated wire loads

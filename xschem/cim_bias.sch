@@ -220,8 +220,8 @@ T {VBC decoupling, 0.8 pF} 1370 -210 0 0 0.18 0.18 {}
 T {Mirror cascode biases VCASC and VCASR} 1760 -640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -560 0 0 {name=MKC
 L=0.35
-W=6
-nf=2
+W=2.7
+nf=1
 mult=1
 ad="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -237,9 +237,9 @@ C {devices/lab_pin.sym} 1780 -560 0 0 {name=l46 lab=VCASC}
 C {devices/lab_pin.sym} 1820 -530 0 1 {name=l47 lab=vcasc_source}
 C {devices/lab_pin.sym} 1820 -560 0 1 {name=l48 lab=VCASC}
 T {column cascode replica, gate on body
-5 uA in 6 um against 90 uA in 96 um} 1950 -590 0 0 0.18 0.18 {}
+5 uA in 2.7 um against 90 uA in 48 um} 1950 -590 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -440 0 0 {name=MPC
-L=1.8
+L=3
 W=1
 nf=1
 mult=1
@@ -256,8 +256,8 @@ C {devices/lab_pin.sym} 1820 -470 0 1 {name=l49 lab=vcasc_source}
 C {devices/lab_pin.sym} 1780 -440 0 0 {name=l50 lab=VCASC}
 C {devices/lab_pin.sym} 1820 -410 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 1820 -440 0 1 {name=l52 lab=VSS}
-T {primary replica at the column density
-puts D1 near Vdsat + 0.1 V} 1950 -470 0 0 0.18 0.18 {}
+T {primary replica below the column density
+puts D1 near Vdsat + 0.15 V} 1950 -470 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 -300 0 0 {name=CKC
 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -330 0 1 {name=l53 lab=VCASC}
@@ -266,8 +266,8 @@ T {own 1.3 pF, so a column read
 never reaches VCASR} 1970 -330 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -560 0 0 {name=MKR
 L=0.35
-W=6
-nf=2
+W=2.7
+nf=1
 mult=1
 ad="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -283,9 +283,9 @@ C {devices/lab_pin.sym} 2380 -560 0 0 {name=l56 lab=VCASR}
 C {devices/lab_pin.sym} 2420 -530 0 1 {name=l57 lab=vcasr_source}
 C {devices/lab_pin.sym} 2420 -560 0 1 {name=l58 lab=VCASR}
 T {reference cascode replica, gate on body
-5 uA in 6 um, the column replica's density} 2550 -590 0 0 0.18 0.18 {}
+the column replica's density} 2550 -590 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -440 0 0 {name=MPR
-L=3.6
+L=6
 W=2
 nf=1
 mult=1

@@ -9,10 +9,10 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 120 80 120 {}
-L 4 -80 -20 -80 120 {}
-L 4 80 -20 80 120 {}
-T {@symname} -40 125 0 0 0.25 0.25 {}
+L 4 -80 140 80 140 {}
+L 4 -80 -20 -80 140 {}
+L 4 80 -20 80 140 {}
+T {@symname} -40 145 0 0 0.25 0.25 {}
 T {@name} -40 -40 0 0 0.25 0.25 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VGP dir=inout}
 L 4 -100 0 -80 0 {}
@@ -32,6 +32,9 @@ T {EQB} -75 74 0 0 0.2 0.2 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=VBN dir=in}
 L 4 -100 100 -80 100 {}
 T {VBN} -75 94 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=VBP dir=in}
+L 4 -100 120 -80 120 {}
+T {VBP} -75 114 0 0 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=VDD dir=inout}
 L 4 80 0 100 0 {}
 T {VDD} 75 -6 0 1 0.2 0.2 {}

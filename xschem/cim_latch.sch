@@ -6,19 +6,21 @@ V {}
 S {}
 E {}
 T {============================================================
-cim_latch.sch  sampling switch, StrongARM and SR latch
+cim_latch.sch  sample node, StrongARM and SR latch
 ============================================================} -40 -260 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -200 0 0 0 {name=p1 lab=HZ}
+C {devices/iopin.sym} -200 -40 0 0 {name=p8 lab=VR}
 C {devices/ipin.sym} -200 40 0 0 {name=p2 lab=EQ}
 C {devices/ipin.sym} -200 80 0 0 {name=p3 lab=EQB}
 C {devices/ipin.sym} -200 120 0 0 {name=p4 lab=STB}
 C {devices/opin.sym} -200 160 0 0 {name=p5 lab=DOUT}
 C {devices/iopin.sym} -200 200 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -200 240 0 0 {name=p7 lab=VSS}
-T {Sampling switch and capacitor} 0 -80 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MSN
+T {Sample node, equalized beside HZ} 0 -80 0 0 0.25 0.25 {}
+T {VS is equalized to VR by a twin of the fold equalize switch and released with it, so the release charge is common mode.} 0 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=TEN
 L=0.15
-W=1
+W=4
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -30,15 +32,14 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 -30 0 0 {name=l1 sig_type=std_logic lab=HZ}
-C {devices/lab_pin.sym} 80 0 0 1 {name=l2 sig_type=std_logic lab=EQ}
-C {devices/lab_pin.sym} 120 30 0 0 {name=l3 sig_type=std_logic lab=VS}
-C {devices/lab_pin.sym} 120 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {with MSP, VS follows HZ
-in the idle time} 140 36 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MSP
+C {devices/lab_pin.sym} 120 -30 0 0 {name=l901 sig_type=std_logic lab=VS}
+C {devices/lab_pin.sym} 80 0 0 1 {name=l902 sig_type=std_logic lab=EQ}
+C {devices/lab_pin.sym} 120 30 0 0 {name=l903 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 120 0 0 0 {name=l904 sig_type=std_logic lab=VSS}
+T {twin of MEN} 140 36 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=TEP
 L=0.35
-W=4
+W=8
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -50,15 +51,34 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=HZ}
-C {devices/lab_pin.sym} 380 0 0 1 {name=l6 sig_type=std_logic lab=EQB}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=VS}
-C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {cancels the NMOS injection} 440 36 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 30 0 0 {name=CS model=cap_mim_m3_1 W=8.6 L=8.6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 0 0 0 {name=l9 sig_type=std_logic lab=VS}
-C {devices/lab_pin.sym} 700 60 0 0 {name=l10 sig_type=std_logic lab=VSS}
-T {about the HZ capacitance, so kickback is common mode} 720 66 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l905 sig_type=std_logic lab=VS}
+C {devices/lab_pin.sym} 380 0 0 1 {name=l906 sig_type=std_logic lab=EQB}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l907 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l908 sig_type=std_logic lab=VDD}
+T {twin of MEP} 440 36 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=TED
+L=0.35
+W=3
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 -30 0 0 {name=l909 sig_type=std_logic lab=VS}
+C {devices/lab_pin.sym} 680 0 0 1 {name=l910 sig_type=std_logic lab=EQ}
+C {devices/lab_pin.sym} 720 30 0 0 {name=l911 sig_type=std_logic lab=VS}
+C {devices/lab_pin.sym} 720 0 0 0 {name=l912 sig_type=std_logic lab=VDD}
+T {twin of MED} 740 36 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 30 0 0 {name=CS model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 0 0 0 {name=l913 sig_type=std_logic lab=VS}
+C {devices/lab_pin.sym} 1000 60 0 0 {name=l914 sig_type=std_logic lab=VSS}
+T {matches the HZ capacitance, so kickback and release charge are common mode} 1020 66 0 0 0.2 0.2 {}
 T {StrongARM, reset while STB is low} 0 170 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 250 0 0 {name=MT
 L=0.35

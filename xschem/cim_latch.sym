@@ -17,6 +17,9 @@ T {@name} -40 -40 0 0 0.25 0.25 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=HZ dir=in}
 L 4 -100 0 -80 0 {}
 T {HZ} -75 -6 0 0 0.2 0.2 {}
+B 5 97.5 57.5 102.5 62.5 {name=VR dir=inout}
+L 4 80 60 100 60 {}
+T {VR} 75 54 0 1 0.2 0.2 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=EQ dir=in}
 L 4 -100 20 -80 20 {}
 T {EQ} -75 14 0 0 0.2 0.2 {}

@@ -23,8 +23,8 @@ T {Input side} 0 -380 0 0 0.3 0.3 {}
 T {Output side} 920 -380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -280 0 0 {name=M3
 L=0.35
-W=96
-nf=8
+W=48
+nf=4
 mult=1
 ad="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -39,8 +39,8 @@ C {devices/lab_pin.sym} 120 -310 0 1 {name=l1 lab=IN}
 C {devices/lab_pin.sym} 80 -280 0 0 {name=l2 lab=VCAS}
 C {devices/lab_pin.sym} 120 -250 0 1 {name=l3 lab=d1}
 C {devices/lab_pin.sym} 120 -280 0 1 {name=l4 lab=VB}
-T {lvt in its own deep n-well, sources inside
-ff 1.98 V 85 C op run: Vbs 0.39 V, body 0.23 uA} 250 -310 0 0 0.18 0.18 {}
+T {lvt in its own deep n-well, sources inside; half the
+first cut's width raises the d1 pole and halves the source area} 250 -310 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -80 0 0 {name=M1
 L=1.8
 W=16
@@ -62,19 +62,19 @@ C {devices/lab_pin.sym} 120 -80 0 1 {name=l8 lab=VSS}
 T {primary, 28.8 um2 at short L for bandwidth
 pair sigma 0.60 % in a 100-sample tt_mm run} 250 -110 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 560 -80 0 0 {name=R1
-L=4
+L=4.5
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 560 -50 0 1 {name=l9 lab=g1}
 C {devices/lab_pin.sym} 560 -110 0 1 {name=l10 lab=IN}
 C {devices/lab_pin.sym} 540 -80 0 0 {name=l11 lab=VSS}
-T {2.4 kOhm at tt, sized at ss and sf, 0 C
-for 0.6 dB peaking in mirror_ac} 710 -110 0 0 0.18 0.18 {}
+T {about 2.7 kOhm at tt, the most that keeps
+peaking under 1 dB at sf, 0 C} 710 -110 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 -280 0 0 {name=M4
 L=0.35
-W=96
-nf=8
+W=48
+nf=4
 mult=1
 ad="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -21,8 +21,8 @@ T {Input side} 0 -380 0 0 0.3 0.3 {}
 T {Output side} 920 -380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -280 0 0 {name=M3
 L=0.35
-W=96
-nf=8
+W=48
+nf=4
 mult=1
 ad="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 120 -80 0 1 {name=l8 lab=VSS}
 T {primary, four times the column primary's area at its W/L,
 so its Vov and gm/Id match and its mismatch is half} 250 -110 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 560 -80 0 0 {name=R1
-L=4
+L=4.5
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -71,8 +71,8 @@ T {as in the column mirror; the reference is static,
 so only its settling after a code change matters} 710 -110 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 -280 0 0 {name=M4
 L=0.35
-W=96
-nf=8
+W=48
+nf=4
 mult=1
 ad="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+2)/2) * (W/nf + 0.29)'"
