@@ -102,13 +102,14 @@ xcell15  word15 bl blb rd15 pre15 RBL dump15 VBP VBC VDD VSS cim_cell
 xprecharge_half REB VDD VSS VSS VDD VDD pre_half sky130_fd_sc_hd__and2_1
 xhalf           pre_half RBL dump_half VBP VBC VDD VSS cim_half_cell
 
-* pedestal, two units
-xpedestal0 VDD RBL VSS VBP VBC VDD VSS cim_half_cell
-xpedestal1 VDD RBL VSS VBP VBC VDD VSS cim_half_cell
-xpedestal2 VDD RBL VSS VBP VBC VDD VSS cim_half_cell
-xpedestal3 VDD RBL VSS VBP VBC VDD VSS cim_half_cell
+* pedestal, two units; always on, dump switch tied across itself
+xpedestal0 VDD RBL RBL VBP VBC VDD VSS cim_half_cell
+xpedestal1 VDD RBL RBL VBP VBC VDD VSS cim_half_cell
+xpedestal2 VDD RBL RBL VBP VBC VDD VSS cim_half_cell
+xpedestal3 VDD RBL RBL VBP VBC VDD VSS cim_half_cell
 
-* top-up, one unit per U bit, off (dump at VDD) while not selected
+* top-up, one unit per U bit, off (dump at VDD) while not selected; the
+* reference's top-up is the same, so their switch leakage cancels
 xtopup0a U0 RBL VDD VBP VBC VDD VSS cim_half_cell
 xtopup0b U0 RBL VDD VBP VBC VDD VSS cim_half_cell
 xtopup1a U1 RBL VDD VBP VBC VDD VSS cim_half_cell
@@ -135,6 +136,8 @@ xtopup7b U7 RBL VDD VBP VBC VDD VSS cim_half_cell
 * drain already near the RBL level and draws almost no charge from RBL.
 * The pedestal units never dump, and the top-up units never switch during a
 * read, so an unselected top-up unit turns its current off instead.
+* The dump level also keeps the off steering switch of a cell near zero
+* drain-source voltage, where its leakage at 85 C is small.
 xdump0     dump0     dump0     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1

@@ -50,38 +50,41 @@ xbitline15   blb15 VSS VSS VDD VDD bl15  sky130_fd_sc_hd__inv_2
 * --------------------------------------------------------------------------
 * Cells
 * --------------------------------------------------------------------------
-* RD high and PRE low put cell i on RBLR exactly when it holds T_i.
-* DUMP is tied to VDD, so a cell that holds 0 carries no current. No
-* reference cell switches during a read, so nothing needs its dump level.
-xcell0  VDD bl0  blb0  VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
-xcell1  VDD bl1  blb1  VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
-xcell2  VDD bl2  blb2  VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
-xcell3  VDD bl3  blb3  VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
-xcell4  VDD bl4  blb4  VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
-xcell5  VDD bl5  blb5  VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
-xcell6  VDD bl6  blb6  VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
-xcell7  VDD bl7  blb7  VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
-xcell8  VDD bl8  blb8  VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
-xcell9  VDD bl9  blb9  VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
-xcell10 VDD bl10 blb10 VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
-xcell11 VDD bl11 blb11 VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
-xcell12 VDD bl12 blb12 VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
-xcell13 VDD bl13 blb13 VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
-xcell14 VDD bl14 blb14 VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
-xcell15 VDD bl15 blb15 VDD VSS RBLR VDD VBP VBC VDD VSS cim_cell
+* RD high and PRE low put cell i on RBLR exactly when it holds T_i. A cell
+* that holds 0 dumps into its own diode at the bitline level, as in the
+* column, so that its off switch sees no drain-source voltage and the two
+* bitlines leak alike at 85 C.
+xcell0  VDD bl0  blb0  VDD VSS RBLR dump0 VBP VBC VDD VSS cim_cell
+xcell1  VDD bl1  blb1  VDD VSS RBLR dump1 VBP VBC VDD VSS cim_cell
+xcell2  VDD bl2  blb2  VDD VSS RBLR dump2 VBP VBC VDD VSS cim_cell
+xcell3  VDD bl3  blb3  VDD VSS RBLR dump3 VBP VBC VDD VSS cim_cell
+xcell4  VDD bl4  blb4  VDD VSS RBLR dump4 VBP VBC VDD VSS cim_cell
+xcell5  VDD bl5  blb5  VDD VSS RBLR dump5 VBP VBC VDD VSS cim_cell
+xcell6  VDD bl6  blb6  VDD VSS RBLR dump6 VBP VBC VDD VSS cim_cell
+xcell7  VDD bl7  blb7  VDD VSS RBLR dump7 VBP VBC VDD VSS cim_cell
+xcell8  VDD bl8  blb8  VDD VSS RBLR dump8 VBP VBC VDD VSS cim_cell
+xcell9  VDD bl9  blb9  VDD VSS RBLR dump9 VBP VBC VDD VSS cim_cell
+xcell10 VDD bl10 blb10 VDD VSS RBLR dump10 VBP VBC VDD VSS cim_cell
+xcell11 VDD bl11 blb11 VDD VSS RBLR dump11 VBP VBC VDD VSS cim_cell
+xcell12 VDD bl12 blb12 VDD VSS RBLR dump12 VBP VBC VDD VSS cim_cell
+xcell13 VDD bl13 blb13 VDD VSS RBLR dump13 VBP VBC VDD VSS cim_cell
+xcell14 VDD bl14 blb14 VDD VSS RBLR dump14 VBP VBC VDD VSS cim_cell
+xcell15 VDD bl15 blb15 VDD VSS RBLR dump15 VBP VBC VDD VSS cim_cell
 
 * --------------------------------------------------------------------------
 * Half unit, pedestal and top-up
 * --------------------------------------------------------------------------
-xhalf      VDD RBLR VSS VBP VBC VDD VSS cim_half_cell
+* always on, so the dump switch is tied across itself and cannot leak
+xhalf      VDD RBLR RBLR VBP VBC VDD VSS cim_half_cell
 
 * pedestal, two units
-xpedestal0 VDD RBLR VSS VBP VBC VDD VSS cim_half_cell
-xpedestal1 VDD RBLR VSS VBP VBC VDD VSS cim_half_cell
-xpedestal2 VDD RBLR VSS VBP VBC VDD VSS cim_half_cell
-xpedestal3 VDD RBLR VSS VBP VBC VDD VSS cim_half_cell
+xpedestal0 VDD RBLR RBLR VBP VBC VDD VSS cim_half_cell
+xpedestal1 VDD RBLR RBLR VBP VBC VDD VSS cim_half_cell
+xpedestal2 VDD RBLR RBLR VBP VBC VDD VSS cim_half_cell
+xpedestal3 VDD RBLR RBLR VBP VBC VDD VSS cim_half_cell
 
-* top-up, one unit per U bit, off (dump at VDD) while not selected
+* top-up, one unit per U bit, off (dump at VDD) while not selected; the
+* column's top-up is the same, so their switch leakage cancels
 xtopup0a U0 RBLR VDD VBP VBC VDD VSS cim_half_cell
 xtopup0b U0 RBLR VDD VBP VBC VDD VSS cim_half_cell
 xtopup1a U1 RBLR VDD VBP VBC VDD VSS cim_half_cell
@@ -98,6 +101,59 @@ xtopup6a U6 RBLR VDD VBP VBC VDD VSS cim_half_cell
 xtopup6b U6 RBLR VDD VBP VBC VDD VSS cim_half_cell
 xtopup7a U7 RBLR VDD VBP VBC VDD VSS cim_half_cell
 xtopup7b U7 RBLR VDD VBP VBC VDD VSS cim_half_cell
+
+* --------------------------------------------------------------------------
+* Dump loads
+* --------------------------------------------------------------------------
+* The column's dump diodes, W/L 0.85, one per cell.
+xdump0     dump0     dump0     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
++ ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
++ nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
+xdump1     dump1     dump1     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
++ ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
++ nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
+xdump2     dump2     dump2     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
++ ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
++ nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
+xdump3     dump3     dump3     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
++ ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
++ nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
+xdump4     dump4     dump4     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
++ ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
++ nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
+xdump5     dump5     dump5     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
++ ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
++ nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
+xdump6     dump6     dump6     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
++ ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
++ nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
+xdump7     dump7     dump7     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
++ ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
++ nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
+xdump8     dump8     dump8     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
++ ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
++ nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
+xdump9     dump9     dump9     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
++ ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
++ nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
+xdump10    dump10    dump10    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
++ ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
++ nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
+xdump11    dump11    dump11    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
++ ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
++ nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
+xdump12    dump12    dump12    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
++ ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
++ nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
+xdump13    dump13    dump13    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
++ ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
++ nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
+xdump14    dump14    dump14    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
++ ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
++ nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
+xdump15    dump15    dump15    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
++ ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
++ nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
 
 * --------------------------------------------------------------------------
 * Estimated wire loads
