@@ -239,27 +239,6 @@ xclamp       RBL clamp_gate VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
 
-* low-side twin: when the RBL current falls below 0.75 times the idle
-* current, the deficit is mirrored into a pull-up on RBL, so a far read of
-* 0 leaves the fold at most a few units of excess on HZ
-xsense_load2 deficit sense_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1
-+ ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
-+ nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-* W/L 0.334, 0.75 of the RBL sense device
-xsense_hold2 deficit hold VSS VSS sky130_fd_pr__nfet_01v8 L=1.26 W=0.42 nf=1
-+ ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
-+ nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xlift_diode  deficit deficit VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=0.42 nf=1
-+ ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
-+ nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xlift_reset  deficit RE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
-+ ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
-+ nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-* the pull-down's gain, about 4 units of RBL current per unit of deficit
-xlift        RBL deficit VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=2
-+ ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
-+ nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-
 * --------------------------------------------------------------------------
 * Estimated wire loads
 * --------------------------------------------------------------------------

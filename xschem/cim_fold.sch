@@ -234,8 +234,8 @@ C {devices/lab_pin.sym} 1420 30 0 0 {name=l47 sig_type=std_logic lab=SU}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l48 sig_type=std_logic lab=VDD}
 T {feeds the replica MRU, 0.54 uA} 1440 36 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 150 0 0 {name=MRU
-L=0.5
-W=5
+L=1
+W=15
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -291,8 +291,8 @@ C {devices/lab_pin.sym} 1720 30 0 0 {name=l59 sig_type=std_logic lab=GL}
 C {devices/lab_pin.sym} 1720 0 0 0 {name=l60 sig_type=std_logic lab=VDD}
 T {replica feed, 0.54 uA} 1740 36 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 150 0 0 {name=MRL
-L=0.5
-W=5
+L=0.35
+W=10
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -330,10 +330,18 @@ C {devices/lab_pin.sym} 1720 300 0 0 {name=l68 sig_type=std_logic lab=VSS}
 T {returns the replica current} 1740 336 0 0 0.2 0.2 {}
 T {HZ window clamps} 2000 -80 0 0 0.25 0.25 {}
 T {Each clamp is a follower four times its replica, so it carries about 2 uA when HZ reaches SU or SL and tens of nA at VR.} 2000 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 600 0 0 {name=CGU model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 570 0 0 {name=l69 sig_type=std_logic lab=GU}
+C {devices/lab_pin.sym} 2400 630 0 0 {name=l70 sig_type=std_logic lab=VSS}
+T {holds GU against the clamp Cgs as HZ swings} 2420 636 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 600 0 0 {name=CGL model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 570 0 0 {name=l71 sig_type=std_logic lab=GL}
+C {devices/lab_pin.sym} 2700 630 0 0 {name=l72 sig_type=std_logic lab=VSS}
+T {holds GL likewise} 2720 636 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 0 0 0 {name=MCU
-L=0.5
-W=20
-nf=2
+L=1
+W=60
+nf=4
 ad="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 as="'int((nf+1)/2) * W/nf * 0.29'"
@@ -344,15 +352,15 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 -30 0 0 {name=l69 sig_type=std_logic lab=HZ}
-C {devices/lab_pin.sym} 2080 0 0 1 {name=l70 sig_type=std_logic lab=GU}
-C {devices/lab_pin.sym} 2120 30 0 0 {name=l71 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2120 0 0 0 {name=l72 sig_type=std_logic lab=VDD}
-T {upper edge, sinks the fold excess, HZ on the inner finger} 2140 36 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2120 -30 0 0 {name=l73 sig_type=std_logic lab=HZ}
+C {devices/lab_pin.sym} 2080 0 0 1 {name=l74 sig_type=std_logic lab=GU}
+C {devices/lab_pin.sym} 2120 30 0 0 {name=l75 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2120 0 0 0 {name=l76 sig_type=std_logic lab=VDD}
+T {upper edge, sinks up to 78 uA of fold excess; L = 1 cuts the DIBL leak at 85 C} 2140 36 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 200 0 0 {name=MCL
-L=0.5
-W=20
-nf=2
+L=0.35
+W=40
+nf=4
 ad="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 as="'int((nf+1)/2) * W/nf * 0.29'"
@@ -363,11 +371,11 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 170 0 0 {name=l73 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2080 200 0 1 {name=l74 sig_type=std_logic lab=GL}
-C {devices/lab_pin.sym} 2120 230 0 0 {name=l75 sig_type=std_logic lab=HZ}
-C {devices/lab_pin.sym} 2120 200 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {lower edge, sources the column excess} 2140 236 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2120 170 0 0 {name=l77 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2080 200 0 1 {name=l78 sig_type=std_logic lab=GL}
+C {devices/lab_pin.sym} 2120 230 0 0 {name=l79 sig_type=std_logic lab=HZ}
+C {devices/lab_pin.sym} 2120 200 0 0 {name=l80 sig_type=std_logic lab=VSS}
+T {lower edge, sources up to 78 uA of column excess} 2140 236 0 0 0.2 0.2 {}
 T {Equalize switch} 2400 -80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=MEN
 L=0.15
@@ -383,10 +391,10 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2520 -30 0 0 {name=l77 sig_type=std_logic lab=HZ}
-C {devices/lab_pin.sym} 2480 0 0 1 {name=l78 sig_type=std_logic lab=EQ}
-C {devices/lab_pin.sym} 2520 30 0 0 {name=l79 sig_type=std_logic lab=VR}
-C {devices/lab_pin.sym} 2520 0 0 0 {name=l80 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2520 -30 0 0 {name=l81 sig_type=std_logic lab=HZ}
+C {devices/lab_pin.sym} 2480 0 0 1 {name=l82 sig_type=std_logic lab=EQ}
+C {devices/lab_pin.sym} 2520 30 0 0 {name=l83 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 2520 0 0 0 {name=l84 sig_type=std_logic lab=VSS}
 T {the latch holds a twin of these three} 2540 36 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 200 0 0 {name=MEP
 L=0.35
@@ -402,10 +410,10 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2520 170 0 0 {name=l81 sig_type=std_logic lab=HZ}
-C {devices/lab_pin.sym} 2480 200 0 1 {name=l82 sig_type=std_logic lab=EQB}
-C {devices/lab_pin.sym} 2520 230 0 0 {name=l83 sig_type=std_logic lab=VR}
-C {devices/lab_pin.sym} 2520 200 0 0 {name=l84 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2520 170 0 0 {name=l85 sig_type=std_logic lab=HZ}
+C {devices/lab_pin.sym} 2480 200 0 1 {name=l86 sig_type=std_logic lab=EQB}
+C {devices/lab_pin.sym} 2520 230 0 0 {name=l87 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 2520 200 0 0 {name=l88 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 400 0 0 {name=MED
 L=0.35
 W=3
@@ -420,21 +428,21 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2520 370 0 0 {name=l85 sig_type=std_logic lab=HZ}
-C {devices/lab_pin.sym} 2480 400 0 1 {name=l86 sig_type=std_logic lab=EQ}
-C {devices/lab_pin.sym} 2520 430 0 0 {name=l87 sig_type=std_logic lab=HZ}
-C {devices/lab_pin.sym} 2520 400 0 0 {name=l88 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2520 370 0 0 {name=l89 sig_type=std_logic lab=HZ}
+C {devices/lab_pin.sym} 2480 400 0 1 {name=l90 sig_type=std_logic lab=EQ}
+C {devices/lab_pin.sym} 2520 430 0 0 {name=l91 sig_type=std_logic lab=HZ}
+C {devices/lab_pin.sym} 2520 400 0 0 {name=l92 sig_type=std_logic lab=VDD}
 T {dummy, takes back part of the channel charge} 2540 436 0 0 0.2 0.2 {}
 T {Estimated wire loads} 1000 620 0 0 0.25 0.25 {}
 C {devices/capa.sym} 1100 700 0 0 {name=CWH m=1 value=10f}
-C {devices/lab_pin.sym} 1100 670 0 0 {name=l89 sig_type=std_logic lab=HZ}
-C {devices/lab_pin.sym} 1100 730 0 0 {name=l90 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1100 670 0 0 {name=l93 sig_type=std_logic lab=HZ}
+C {devices/lab_pin.sym} 1100 730 0 0 {name=l94 sig_type=std_logic lab=VSS}
 T {HZ, 80 um met2 at 0.12 fF/um} 1120 736 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1400 700 0 0 {name=CWG m=1 value=12f}
-C {devices/lab_pin.sym} 1400 670 0 0 {name=l91 sig_type=std_logic lab=VGP}
-C {devices/lab_pin.sym} 1400 730 0 0 {name=l92 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1400 670 0 0 {name=l95 sig_type=std_logic lab=VGP}
+C {devices/lab_pin.sym} 1400 730 0 0 {name=l96 sig_type=std_logic lab=VSS}
 T {VGP, 100 um met2 at 0.12 fF/um} 1420 736 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1700 700 0 0 {name=CWR m=1 value=6f}
-C {devices/lab_pin.sym} 1700 670 0 0 {name=l93 sig_type=std_logic lab=VR}
-C {devices/lab_pin.sym} 1700 730 0 0 {name=l94 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1700 670 0 0 {name=l97 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 1700 730 0 0 {name=l98 sig_type=std_logic lab=VSS}
 T {VR, 50 um met2 at 0.12 fF/um} 1720 736 0 0 0.2 0.2 {}
