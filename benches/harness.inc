@@ -18,3 +18,8 @@ xdut      vdd 0 ibias clk
 * DOUT load: a kit inverter input and 20 fF of wire
 xload     dout 0 0 vdrv vdrv dout_load sky130_fd_sc_hd__inv_4
 cdout     dout  0   20f
+
+* The operating point has a second, false solution with VCASC below ground
+* and the column mirror off, which the gmin steps reach at ff, 85 C. The
+* node set starts the search at the real bias.
+.nodeset v(xdut.vcasc)=0.85 v(xdut.vcasr)=0.85

@@ -79,7 +79,7 @@ xreference high high high high high high high high high high high high high high
 +       0 0 0 0 0 0 0 0 rblr vbp vbc vdd 0 cim_reference
 * cascode bodies tied to VCASC through a probe for their current
 Vbody   vcasc vb 0
-xcore   rbl rblr vcasc vcasr vb vcasr high 0 0 dout vbn vbp hz vr vdd 0 cim_core
+xcore   rbl rblr vcasc vcasr vb vb vcasr vcasr high 0 0 dout vbn vbp hz vr vdd 0 cim_core
 Vhz     hz vr 0
 
 * --------------------------------------------------------------------------

@@ -8,12 +8,14 @@ figures as "name = number".
 
   measure.py errors  WAVE CASES [--list]       wrong decisions, decisions, sums
   measure.py delay   WAVE CASES                edge to settled DOUT per labelled case
-  measure.py average WAVE NAME=VECTOR*SCALE --window T0:T1 [--window ...]
+  measure.py average WAVE NAME=TERM*SCALE --window T0:T1 [--window ...]
   measure.py ac      TABLE                     mirror bandwidth and peaking
 
-The supply comes from --vdd or SIGNOFF_VDD. An average is the magnitude of the
-time mean over each window, and the largest of them is printed; SCALE is a
-product of numbers and the word vdd."""
+The supply comes from --vdd or SIGNOFF_VDD. TERM is a vector, whose figure is
+the magnitude of its time mean over each window, or max(V1,V2,...), whose
+figure is the largest signed time mean of the vectors (a forward current of
+any one device). The largest over the windows is printed; SCALE is a product
+of numbers and the word vdd."""
 
 import argparse
 import csv
@@ -270,11 +272,20 @@ def window_of(text):
 
 
 def product_of(item, vdd_argument):
-    """NAME=VECTOR*F1*F2..., where a factor is a number or vdd."""
+    """NAME=TERM*F1*F2..., where TERM is a vector or max(V1,V2,...) and a
+    factor is a number or vdd."""
     name, _, expression = item.partition("=")
-    vector, *factors = expression.split("*")
-    if not name or not vector:
+    term, *factors = expression.split("*")
+    if not name or not term:
         raise MeasureError("item %r is not NAME=VECTOR*SCALE" % item)
+    if term.startswith("max(") and term.endswith(")"):
+        vectors = [vector.strip().lower() for vector in term[4:-1].split(",")]
+        if len(vectors) < 2 or not all(vectors):
+            raise MeasureError("item %r needs two or more vectors in max()" % item)
+    elif "(" in term and not term.startswith(("i(", "v(")):
+        raise MeasureError("item %r has an unknown function" % item)
+    else:
+        vectors = [term.lower()]
     product = 1.0
     for factor in factors:
         if factor == "vdd":
@@ -284,7 +295,18 @@ def product_of(item, vdd_argument):
             product *= float(factor)
         except ValueError:
             raise MeasureError("factor %r of %r is not a number" % (factor, item))
-    return name, vector.lower(), product
+    return name, vectors, product
+
+
+def windowed(columns, scale, vectors, factor, windows):
+    """The figure of one item: the magnitude of the scaled mean for a single
+    vector, or for max() the largest signed scaled mean of its vectors; in
+    both cases the largest over the windows."""
+    if len(vectors) == 1:
+        return max(abs(factor * average(columns, scale, vectors[0], start, stop))
+                   for start, stop in windows)
+    return max(factor * average(columns, scale, vector, start, stop)
+               for vector in vectors for start, stop in windows)
 
 
 def run(argv):
@@ -307,9 +329,8 @@ def run(argv):
         windows = [window_of(text) for text in options.window]
         figures = {}
         for item in options.items:
-            name, vector, factor = product_of(item, options.vdd)
-            figures[name] = max(abs(factor * average(columns, scale, vector, start, stop))
-                                for start, stop in windows)
+            name, vectors, factor = product_of(item, options.vdd)
+            figures[name] = windowed(columns, scale, vectors, factor, windows)
     else:
         if len(options.items) != 1:
             raise MeasureError("%s needs one cases file" % options.mode)

@@ -25,7 +25,7 @@ xreference T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 +         U0 U1 U2 U3 U4 U5 U6 U7 RBLR VBP VBC VDD VSS cim_reference
 
 * mirrors, fold and latch; cascode bodies tied to their gates
-xcore     RBL RBLR VCASC VCASR VCASC VCASR EQ EQB STB DECISION VBN VBP HZ VR VDD VSS cim_core
+xcore     RBL RBLR VCASC VCASR VCASC VCASC VCASR VCASR EQ EQB STB DECISION VBN VBP HZ VR VDD VSS cim_core
 
 * output pin driver
 xdout     DECISION VSS VSS VDD VDD DOUT sky130_fd_sc_hd__buf_4

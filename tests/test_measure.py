@@ -189,6 +189,44 @@ def test_average_bad_window_fails(tmp_path):
         assert result.returncode != 0
 
 
+def device_wave(path, first, second):
+    """Two p-well currents: `first` steps from 0.1 uA to its value at 10 ns,
+    `second` holds its value throughout."""
+    rows = ["time col3 col4"]
+    for index in range(201):
+        when = index * 0.1e-9
+        rows.append("%.6e %.6e %.6e" % (when, 0.1e-6 if when < 10e-9 else first, second))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_largest_device_in_either_order(tmp_path):
+    wave = tmp_path / "wave.txt"
+    for first, second in ((0.6e-6, 0.25e-6), (0.25e-6, 0.6e-6)):
+        device_wave(wave, first, second)
+        values = figures(run(["average", str(wave), "column_ua=max(col3,col4)*1e6",
+                              "--window", "0:10e-9", "--window", "10e-9:20e-9"]).stdout)
+        assert values["column_ua"] == pytest.approx(0.6, rel=0.01)
+
+
+def test_largest_device_keeps_the_sign(tmp_path):
+    wave = tmp_path / "wave.txt"
+    # a reverse current of 0.9 uA is larger in size but is no forward current
+    device_wave(wave, -0.9e-6, 0.3e-6)
+    values = figures(run(["average", str(wave), "column_ua=max(col3,col4)*1e6",
+                          "--window", "10e-9:20e-9"]).stdout)
+    assert values["column_ua"] == pytest.approx(0.3, rel=0.01)
+
+
+@pytest.mark.parametrize("item", ["column_ua=max(col3)*1e6", "column_ua=max(col3,)*1e6",
+                                  "column_ua=min(col3,col4)*1e6", "column_ua=max(col3,col9)*1e6"])
+def test_largest_device_bad_item_fails(tmp_path, item):
+    wave = tmp_path / "wave.txt"
+    device_wave(wave, 0.6e-6, 0.25e-6)
+    result = run(["average", str(wave), item, "--window", "0:10e-9"])
+    assert result.returncode != 0
+    assert "column_ua" not in result.stdout
+
+
 def ac_table(path, poles):
     """Body-biased: two poles with the given Q; conventional: one pole."""
     f0, quality, f1 = poles

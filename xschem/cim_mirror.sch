@@ -11,13 +11,14 @@ T {Low-voltage cascode mirror of Fig. 1 with the series resistor of Fig. 2 and t
 gate-to-body cascodes of Fig. 5, after "Bandwidth enhancement of a low-voltage
 CMOS current mirror by the dynamic body bias technique", Radioengineering 2014.
 R1 feeds the gate of M1, so its zero (Section 3.3) cancels the input pole.} -420 -520 0 0 0.2 0.2 {}
-T {M3 and M4 each sit in their own deep n-well with the p-well on VB. Well diodes
+T {M3 and M4 each sit in their own deep n-well, with the p-wells on VBI and VBO. Well diodes
 are not drawn because LVS extraction has none, so testbenches add them.} -420 120 0 0 0.2 0.2 {}
 T {Ports} -420 -380 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -340 0 0 {name=p1 lab=IN}
 C {devices/iopin.sym} -400 -310 0 0 {name=p2 lab=OUT}
 C {devices/ipin.sym} -400 -280 0 0 {name=p3 lab=VCAS}
-C {devices/iopin.sym} -400 -250 0 0 {name=p4 lab=VB}
+C {devices/iopin.sym} -400 -250 0 0 {name=p4 lab=VBI}
+C {devices/iopin.sym} -400 -190 0 0 {name=p6 lab=VBO}
 C {devices/iopin.sym} -400 -220 0 0 {name=p5 lab=VSS}
 T {Input side} 0 -380 0 0 0.3 0.3 {}
 T {Output side} 920 -380 0 0 0.3 0.3 {}
@@ -38,7 +39,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 120 -310 0 1 {name=l1 lab=IN}
 C {devices/lab_pin.sym} 80 -280 0 0 {name=l2 lab=VCAS}
 C {devices/lab_pin.sym} 120 -250 0 1 {name=l3 lab=d1}
-C {devices/lab_pin.sym} 120 -280 0 1 {name=l4 lab=VB}
+C {devices/lab_pin.sym} 120 -280 0 1 {name=l4 lab=VBI}
 T {lvt in its own deep n-well, sources inside; half the
 first cut's width raises the d1 pole and halves the source area} 250 -310 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -80 0 0 {name=M1
@@ -88,7 +89,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1040 -310 0 1 {name=l12 lab=OUT}
 C {devices/lab_pin.sym} 1000 -280 0 0 {name=l13 lab=VCAS}
 C {devices/lab_pin.sym} 1040 -250 0 1 {name=l14 lab=d2}
-C {devices/lab_pin.sym} 1040 -280 0 1 {name=l15 lab=VB}
+C {devices/lab_pin.sym} 1040 -280 0 1 {name=l15 lab=VBO}
 T {matches M3, so M1 and M2 see one Vds} 1170 -310 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 -80 0 0 {name=M2
 L=1.8

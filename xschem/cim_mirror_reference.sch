@@ -9,13 +9,14 @@ cim_mirror_reference.sch  static reference cascode mirror
 ==========================================================} -420 -620 0 0 0.3 0.3 {}
 T {The column mirror's topology with four times its primary area. The reference
 current changes only with CODE, so the larger, slower primaries cost no read time.} -420 -520 0 0 0.2 0.2 {}
-T {M3 and M4 each sit in their own deep n-well with the p-well on VB. Well diodes
+T {M3 and M4 each sit in their own deep n-well, with the p-wells on VBI and VBO. Well diodes
 are not drawn because LVS extraction has none, so testbenches add them.} -420 120 0 0 0.2 0.2 {}
 T {Ports} -420 -380 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -340 0 0 {name=p1 lab=IN}
 C {devices/iopin.sym} -400 -310 0 0 {name=p2 lab=OUT}
 C {devices/ipin.sym} -400 -280 0 0 {name=p3 lab=VCAS}
-C {devices/iopin.sym} -400 -250 0 0 {name=p4 lab=VB}
+C {devices/iopin.sym} -400 -250 0 0 {name=p4 lab=VBI}
+C {devices/iopin.sym} -400 -190 0 0 {name=p6 lab=VBO}
 C {devices/iopin.sym} -400 -220 0 0 {name=p5 lab=VSS}
 T {Input side} 0 -380 0 0 0.3 0.3 {}
 T {Output side} 920 -380 0 0 0.3 0.3 {}
@@ -36,7 +37,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 120 -310 0 1 {name=l1 lab=IN}
 C {devices/lab_pin.sym} 80 -280 0 0 {name=l2 lab=VCAS}
 C {devices/lab_pin.sym} 120 -250 0 1 {name=l3 lab=d1}
-C {devices/lab_pin.sym} 120 -280 0 1 {name=l4 lab=VB}
+C {devices/lab_pin.sym} 120 -280 0 1 {name=l4 lab=VBI}
 T {lvt in its own deep n-well, sources inside
 ff 1.98 V 85 C op run: Vbs 0.39 V, body 0.23 uA} 250 -310 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -80 0 0 {name=M1
@@ -86,7 +87,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1040 -310 0 1 {name=l12 lab=OUT}
 C {devices/lab_pin.sym} 1000 -280 0 0 {name=l13 lab=VCAS}
 C {devices/lab_pin.sym} 1040 -250 0 1 {name=l14 lab=d2}
-C {devices/lab_pin.sym} 1040 -280 0 1 {name=l15 lab=VB}
+C {devices/lab_pin.sym} 1040 -280 0 1 {name=l15 lab=VBO}
 T {matches M3, so M1 and M2 see one Vds} 1170 -310 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 -80 0 0 {name=M2
 L=3.6
