@@ -2,7 +2,7 @@
 # Makefile  build, run and test the CIM column read-out
 # ============================================================================
 
-CELLS     := cim_cell cim_half_cell cim_mirror cim_mirror_reference cim_fold cim_latch cim_bias
+CELLS     := cim_cell cim_half_cell cim_mirror cim_mirror_reference cim_fold cim_latch cim_bias cim_timing
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 XSCHEM    := xschem --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -n -s -q -x
 CONFIG    := signoff/cim_readout.toml

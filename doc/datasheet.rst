@@ -79,9 +79,12 @@ equalized to VR and the StrongARM is reset, so the column mirror already
 carries the threshold current. The rising CLK edge starts a read. Each row
 driver applies X AND RE, a cell steers onto RBL only if it stores 1 and its
 row input is 1, and the precharge cells steer away. The equalize and
-sampling switches open about 0.4 ns after the edge, HZ integrates, and the
-strobe fires about 2.4 ns after the edge at tt. The falling CLK edge returns
-the column to idle.
+sampling switches open about 0.3 ns after the edge at tt, and HZ integrates
+until the strobe. The strobe is timed by a ramp that a copy of the unit
+current discharges from the release, so the integration window depends on
+IBIAS and a capacitance rather than on logic speed. The strobe fires about
+2.45 ns after the edge at tt. The falling CLK edge drops the strobe and
+returns the column to idle, and the ramp is reset during the low phase.
 
 A pedestal of 2 units flows in both bitlines, and below code 8 a top-up
 pedestal of 8 - CODE units joins it, so that the idle current of the column
@@ -131,9 +134,13 @@ are xschem schematics, and the levels above them are SPICE netlists.
    * - cim_core
      - column mirror, reference mirror of four column-sized sections,
        fold and latch
+   * - cim_timing
+     - strobe ramp: pfet_01v8 half-unit copy 7/7 on VBP, nfet_01v8 sink
+       4/2 (5 uA) from its own diode, reset PMOS on EQB, detector inverter
    * - cim_control
      - code multiplexer, clamp of codes 17 to 31, thermometer and top-up
-       decoders, read enable, equalize release and strobe delays
+       decoders, read enable, equalize release delay, cim_timing and the
+       strobe gate
 
 5 Characteristics
 =================
@@ -156,6 +163,72 @@ its code allows, and DOUT settles 3.2 ns to 3.3 ns after the clock edge.
 
 Both figures were drawn by scripts/plots.py (make plots) from runs of the
 schematic.
+
+The read timing of the control testbench (cim_control with cim_timing and a
+cim_bias, on the fold and latch that it drives) is listed in the table
+below. Times run from the CLK edge at the control's input to half the supply
+on EQ (release) and STB (strobe), and the window is the strobe less the
+release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 20 20 20
+
+   * - Corner
+     - Temp.
+     - Release (ns)
+     - Strobe (ns)
+     - Window (ns)
+   * - tt_1v80_27c
+     - 0 C
+     - 0.31
+     - 2.49
+     - 2.18
+   * - tt_1v80_27c
+     - 85 C
+     - 0.32
+     - 2.41
+     - 2.09
+   * - ss_1v62_85c
+     - 0 C
+     - 0.48
+     - 2.82
+     - 2.34
+   * - ss_1v62_85c
+     - 85 C
+     - 0.47
+     - 2.68
+     - 2.21
+   * - ff_1v98_85c
+     - 0 C
+     - 0.24
+     - 2.36
+     - 2.13
+   * - ff_1v98_85c
+     - 85 C
+     - 0.26
+     - 2.38
+     - 2.12
+   * - sf_1v62_0c
+     - 0 C
+     - 0.39
+     - 2.67
+     - 2.27
+   * - sf_1v62_0c
+     - 85 C
+     - 0.37
+     - 2.50
+     - 2.13
+   * - fs_1v62_0c
+     - 0 C
+     - 0.39
+     - 2.54
+     - 2.15
+   * - fs_1v62_0c
+     - 85 C
+     - 0.41
+     - 2.43
+     - 2.02
 
 6 Limitations
 =============

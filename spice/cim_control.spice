@@ -1,10 +1,10 @@
 * ==========================================================================
-* cim_control.spice  code decoder and read timing from kit cells
+* cim_control.spice  code decoder, read enable and read timing
 * ==========================================================================
 
 .subckt cim_control CLK CODE0 CODE1 CODE2 CODE3 CODE4 TEST TCODE0 TCODE1 TCODE2 TCODE3 TCODE4
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
-+ U0 U1 U2 U3 U4 U5 U6 U7 RE REB EQ EQB STB VDD VSS
++ U0 U1 U2 U3 U4 U5 U6 U7 RE REB EQ EQB STB VBP VDD VSS
 
 * ----------------------------------------------------------------------
 * Code select
@@ -74,14 +74,9 @@ Xclkinv1   rel1 VSS VSS VDD VDD EQ sky130_fd_sc_hd__clkinv_1
 Xclkbuf1   rel1 VSS VSS VDD VDD EQB sky130_fd_sc_hd__clkbuf_4
 
 * ----------------------------------------------------------------------
-* Strobe, rises after the integration window, falls with CLK
+* Strobe, a unit-current ramp from the release, falls with CLK
 * ----------------------------------------------------------------------
-Xdly1      CLK VSS VSS VDD VDD stb0 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xdly2      stb0 VSS VSS VDD VDD stb1 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xdly3      stb1 VSS VSS VDD VDD stb2 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xdly4      stb2 VSS VSS VDD VDD stb3 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xdly5      stb3 VSS VSS VDD VDD stb4 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xdly6      stb4 VSS VSS VDD VDD stb5 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xand22     CLK stb5 VSS VSS VDD VDD STB sky130_fd_sc_hd__and2_2
+Xtiming    EQB VBP trip VDD VSS cim_timing
+Xand22     CLK trip VSS VSS VDD VDD STB sky130_fd_sc_hd__and2_2
 
 .ends cim_control

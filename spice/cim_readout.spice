@@ -13,7 +13,7 @@ xbias     IBIAS VBP VBC VCASC VCASR VBN VDD VSS cim_bias
 * code path and timing; the test sequencer is not built, so its code is held at 0
 xcontrol  CLK CODE0 CODE1 CODE2 CODE3 CODE4 TEST VSS VSS VSS VSS VSS
 +         T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
-+         U0 U1 U2 U3 U4 U5 U6 U7 RE REB EQ EQB STB VDD VSS cim_control
++         U0 U1 U2 U3 U4 U5 U6 U7 RE REB EQ EQB STB VBP VDD VSS cim_control
 
 * column and static reference
 xcolumn   X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15
