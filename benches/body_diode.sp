@@ -26,7 +26,7 @@ body_diode bench, p-well current of each mirror cascode at full column
 xbias     IBIAS VBP VBC VCASC VCASR VBN VDD VSS cim_bias
 xcontrol  CLK CODE0 CODE1 CODE2 CODE3 CODE4 TEST VSS VSS VSS VSS VSS
 +         T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
-+         U0 U1 U2 U3 U4 U5 U6 U7 RE REB EQ EQB STB VDD VSS cim_control
++         U0 U1 U2 U3 U4 U5 U6 U7 RE REB EQ EQB STB VBP VDD VSS cim_control
 xcolumn   X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15
 +         WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 +         DIN WE RE REB
