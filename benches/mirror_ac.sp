@@ -16,11 +16,11 @@ mirror_ac: column mirror AC at an 80 uA column current
 * Same devices as cim_mirror and the VCASC branch of cim_bias, with each
 * cascode body on its own source.
 .subckt cim_mirror_conventional IN OUT VCAS VSS
-XM1 d1 g1 VSS VSS sky130_fd_pr__nfet_01v8 L=1.8 W=16 nf=4
+XM1 d1 g1 VSS VSS sky130_fd_pr__nfet_01v8 L=1.8 W=40 nf=10
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
-XM2 d2 IN VSS VSS sky130_fd_pr__nfet_01v8 L=1.8 W=16 nf=4
+XM2 d2 IN VSS VSS sky130_fd_pr__nfet_01v8 L=1.8 W=40 nf=10
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
@@ -32,19 +32,19 @@ XM4 OUT VCAS d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=48 nf=4
 + ad='int((nf+2)/2) * W/nf * 0.29' as='int((nf+1)/2) * W/nf * 0.29'
 + pd='2*int((nf+2)/2) * (W/nf + 0.29)' ps='2*int((nf+1)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
-XR1 g1 IN VSS sky130_fd_pr__res_high_po_0p69 L=4.5 mult=1
+XR1 g1 IN VSS sky130_fd_pr__res_high_po_0p69 L=1.4 mult=1
 .ends cim_mirror_conventional
 
 .subckt vcas_conventional VBP VCAS VDD VSS
-XMU VCAS VBP VDD VDD sky130_fd_pr__pfet_01v8 L=7 W=14 nf=2
+XMU VCAS VBP VDD VDD sky130_fd_pr__pfet_01v8 L=7 W=28 nf=4
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
-XMK VCAS VCAS source source sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2.7 nf=1
+XMK VCAS VCAS source source sky130_fd_pr__nfet_01v8_lvt L=0.35 W=5.4 nf=2
 + ad='int((nf+2)/2) * W/nf * 0.29' as='int((nf+1)/2) * W/nf * 0.29'
 + pd='2*int((nf+2)/2) * (W/nf + 0.29)' ps='2*int((nf+1)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
-XMP source VCAS VSS VSS sky130_fd_pr__nfet_01v8 L=3 W=1 nf=1
+XMP source VCAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1

@@ -132,62 +132,62 @@ xtopup7b U7 RBL VDD VBP VBC VDD VSS cim_half_cell
 * --------------------------------------------------------------------------
 * Each switching unit dumps into its own NMOS diode, sized so that 5 uA
 * gives the RBL voltage of the idle column (10.5 units into a mirror
-* primary of W/L 8.9, so W/L 0.85). A unit that steers onto RBL then finds its cascode
+* primary of W/L 22.2, so W/L 2.1). A unit that steers onto RBL then finds its cascode
 * drain already near the RBL level and draws almost no charge from RBL.
 * The pedestal units never dump, and the top-up units never switch during a
 * read, so an unselected top-up unit turns its current off instead.
 * The dump level also keeps the off steering switch of a cell near zero
 * drain-source voltage, where its leakage at 85 C is small.
-xdump0     dump0     dump0     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+xdump0     dump0     dump0     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xdump1     dump1     dump1     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+xdump1     dump1     dump1     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xdump2     dump2     dump2     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+xdump2     dump2     dump2     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xdump3     dump3     dump3     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+xdump3     dump3     dump3     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xdump4     dump4     dump4     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+xdump4     dump4     dump4     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xdump5     dump5     dump5     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+xdump5     dump5     dump5     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xdump6     dump6     dump6     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+xdump6     dump6     dump6     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xdump7     dump7     dump7     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+xdump7     dump7     dump7     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xdump8     dump8     dump8     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+xdump8     dump8     dump8     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xdump9     dump9     dump9     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+xdump9     dump9     dump9     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xdump10    dump10    dump10    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+xdump10    dump10    dump10    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xdump11    dump11    dump11    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+xdump11    dump11    dump11    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xdump12    dump12    dump12    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+xdump12    dump12    dump12    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xdump13    dump13    dump13    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+xdump13    dump13    dump13    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xdump14    dump14    dump14    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+xdump14    dump14    dump14    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xdump15    dump15    dump15    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+xdump15    dump15    dump15    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
 * half the current, twice the length
-xdump_half dump_half dump_half VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1.7 nf=1
+xdump_half dump_half dump_half VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
 
@@ -211,13 +211,13 @@ xhold_cap    VSS hold VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
 
-* current comparison, sense devices 0.05 and 0.067 of the primary's W/L 8.9,
+* current comparison, sense devices 0.05 and 0.067 of the primary's W/L 22.2,
 * at half the first cut's 10 uA to hold the supply power; narrow rather than
 * long, because L = 2 loaded RBL enough to cost 17 MHz at fs, 85 C
-xsense_rbl   sense_mirror RBL VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.445 nf=1
+xsense_rbl   sense_mirror RBL VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1.11 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xsense_hold  clamp_gate hold VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.595 nf=1
+xsense_hold  clamp_gate hold VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1.49 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
 xsense_diode sense_mirror sense_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1

@@ -105,53 +105,53 @@ xtopup7b U7 RBLR VDD VBP VBC VDD VSS cim_half_cell
 * --------------------------------------------------------------------------
 * Dump loads
 * --------------------------------------------------------------------------
-* The column's dump diodes, W/L 0.85, one per cell.
-xdump0     dump0     dump0     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+* The column's dump diodes, W/L 2.1, one per cell.
+xdump0     dump0     dump0     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xdump1     dump1     dump1     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+xdump1     dump1     dump1     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xdump2     dump2     dump2     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+xdump2     dump2     dump2     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xdump3     dump3     dump3     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+xdump3     dump3     dump3     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xdump4     dump4     dump4     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+xdump4     dump4     dump4     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xdump5     dump5     dump5     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+xdump5     dump5     dump5     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xdump6     dump6     dump6     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+xdump6     dump6     dump6     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xdump7     dump7     dump7     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+xdump7     dump7     dump7     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xdump8     dump8     dump8     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+xdump8     dump8     dump8     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xdump9     dump9     dump9     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+xdump9     dump9     dump9     VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xdump10    dump10    dump10    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+xdump10    dump10    dump10    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xdump11    dump11    dump11    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+xdump11    dump11    dump11    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xdump12    dump12    dump12    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+xdump12    dump12    dump12    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xdump13    dump13    dump13    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+xdump13    dump13    dump13    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xdump14    dump14    dump14    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+xdump14    dump14    dump14    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-xdump15    dump15    dump15    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.7 nf=1
+xdump15    dump15    dump15    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4.2 nf=1
 + ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
 

@@ -107,8 +107,8 @@ C {devices/lab_pin.sym} 620 -560 0 1 {name=l19 lab=VDD}
 T {half unit, 2.5 uA to VBN} 750 -590 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -440 0 0 {name=MU1
 L=7
-W=14
-nf=2
+W=28
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -123,11 +123,12 @@ C {devices/lab_pin.sym} 620 -410 0 1 {name=l20 lab=VCASC}
 C {devices/lab_pin.sym} 580 -440 0 0 {name=l21 lab=VBP}
 C {devices/lab_pin.sym} 620 -470 0 1 {name=l22 lab=VDD}
 C {devices/lab_pin.sym} 620 -440 0 1 {name=l23 lab=VDD}
-T {unit copy, 5 uA to VCASC} 750 -470 0 0 0.18 0.18 {}
+T {two units to VCASC, so the cascode body
+current at 85 C does not starve it} 750 -470 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -320 0 0 {name=MU2
 L=7
-W=14
-nf=2
+W=28
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -142,7 +143,7 @@ C {devices/lab_pin.sym} 620 -290 0 1 {name=l24 lab=VCASR}
 C {devices/lab_pin.sym} 580 -320 0 0 {name=l25 lab=VBP}
 C {devices/lab_pin.sym} 620 -350 0 1 {name=l26 lab=VDD}
 C {devices/lab_pin.sym} 620 -320 0 1 {name=l27 lab=VDD}
-T {unit copy, 5 uA to VCASR} 750 -350 0 0 0.18 0.18 {}
+T {two units to VCASR} 750 -350 0 0 0.18 0.18 {}
 T {Sink bias VBN} 0 -40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 40 40 0 0 {name=MN0
 L=2
@@ -220,8 +221,8 @@ T {VBC decoupling, 0.8 pF} 1370 -210 0 0 0.18 0.18 {}
 T {Mirror cascode biases VCASC and VCASR} 1760 -640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -560 0 0 {name=MKC
 L=0.35
-W=2.7
-nf=1
+W=5.4
+nf=2
 mult=1
 ad="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -237,10 +238,10 @@ C {devices/lab_pin.sym} 1780 -560 0 0 {name=l46 lab=VCASC}
 C {devices/lab_pin.sym} 1820 -530 0 1 {name=l47 lab=vcasc_source}
 C {devices/lab_pin.sym} 1820 -560 0 1 {name=l48 lab=VCASC}
 T {column cascode replica, gate on body
-5 uA in 2.7 um against 90 uA in 48 um} 1950 -590 0 0 0.18 0.18 {}
+10 uA in 5.4 um against 90 uA in 48 um} 1950 -590 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -440 0 0 {name=MPC
-L=3
-W=1
+L=2
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -266,8 +267,8 @@ T {own 1.3 pF, so a column read
 never reaches VCASR} 1970 -330 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -560 0 0 {name=MKR
 L=0.35
-W=2.7
-nf=1
+W=5.4
+nf=2
 mult=1
 ad="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -285,8 +286,8 @@ C {devices/lab_pin.sym} 2420 -560 0 1 {name=l58 lab=VCASR}
 T {reference cascode replica, gate on body
 the column replica's density} 2550 -590 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -440 0 0 {name=MPR
-L=6
-W=2
+L=4
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -102,8 +102,8 @@ C {devices/lab_pin.sym} 120 700 0 0 {name=l18 sig_type=std_logic lab=VSS}
 T {tail} 140 736 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 550 0 0 {name=M1
 L=0.5
-W=8
-nf=2
+W=16
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -118,11 +118,11 @@ C {devices/lab_pin.sym} 420 520 0 0 {name=l19 sig_type=std_logic lab=X1}
 C {devices/lab_pin.sym} 380 550 0 1 {name=l20 sig_type=std_logic lab=HZ}
 C {devices/lab_pin.sym} 420 580 0 0 {name=l21 sig_type=std_logic lab=T}
 C {devices/lab_pin.sym} 420 550 0 0 {name=l22 sig_type=std_logic lab=VSS}
-T {4 um2, 2.4 mV offset sigma from the 4.75 mV um pair coefficient} 440 586 0 0 0.2 0.2 {}
+T {8 um2, 1.7 mV offset sigma from the 4.75 mV um pair coefficient} 440 586 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 550 0 0 {name=M2
 L=0.5
-W=8
-nf=2
+W=16
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -42,8 +42,8 @@ T {lvt in its own deep n-well, sources inside
 ff 1.98 V 85 C op run: Vbs 0.39 V, body 0.23 uA} 250 -310 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -80 0 0 {name=M1
 L=3.6
-W=32
-nf=8
+W=80
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 120 -80 0 1 {name=l8 lab=VSS}
 T {primary, four times the column primary's area at its W/L,
 so its Vov and gm/Id match and its mismatch is half} 250 -110 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 560 -80 0 0 {name=R1
-L=4.5
+L=1.4
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -91,8 +91,8 @@ C {devices/lab_pin.sym} 1040 -280 0 1 {name=l15 lab=VBO}
 T {matches M3, so M1 and M2 see one Vds} 1170 -310 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 -80 0 0 {name=M2
 L=3.6
-W=32
-nf=8
+W=80
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
