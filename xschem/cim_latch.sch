@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 80 0 0 1 {name=l2 sig_type=std_logic lab=EQ}
 C {devices/lab_pin.sym} 120 30 0 0 {name=l3 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 120 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
 T {twin of MEN} 140 36 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=TEP
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=TEP
 L=0.35
 W=8
 nf=1
@@ -48,7 +48,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 mult=1
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=VS}
@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 380 0 0 1 {name=l6 sig_type=std_logic lab=EQB}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
 T {twin of MEP} 440 36 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=TED
+C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=TED
 L=0.35
 W=3
 nf=1
@@ -67,7 +67,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 mult=1
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l9 sig_type=std_logic lab=VS}
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 680 0 0 1 {name=l10 sig_type=std_logic lab=EQ}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l11 sig_type=std_logic lab=VS}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
 T {twin of MED} 740 36 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 30 0 0 {name=CS model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 30 0 0 {name=CS model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 0 0 0 {name=l13 sig_type=std_logic lab=VS}
 C {devices/lab_pin.sym} 1000 60 0 0 {name=l14 sig_type=std_logic lab=VSS}
 T {matches the HZ capacitance, so kickback and release charge are common mode} 1020 66 0 0 0.2 0.2 {}
@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} 420 520 0 0 {name=l19 sig_type=std_logic lab=X1}
 C {devices/lab_pin.sym} 380 550 0 1 {name=l20 sig_type=std_logic lab=HZ}
 C {devices/lab_pin.sym} 420 580 0 0 {name=l21 sig_type=std_logic lab=T}
 C {devices/lab_pin.sym} 420 550 0 0 {name=l22 sig_type=std_logic lab=VSS}
-T {8 um2, 1.7 mV offset sigma from the 4.75 mV um pair coefficient} 440 586 0 0 0.2 0.2 {}
+T {8 um2, 1.7 mV offset sigma; its kickback is common mode because CS matches HZ} 440 586 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 550 0 0 {name=M2
 L=0.5
 W=16
@@ -139,8 +139,8 @@ C {devices/lab_pin.sym} 720 580 0 0 {name=l25 sig_type=std_logic lab=T}
 C {devices/lab_pin.sym} 720 550 0 0 {name=l26 sig_type=std_logic lab=VSS}
 T {matches M1} 740 586 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=M3
-L=0.15
-W=2
+L=0.3
+W=4
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -156,9 +156,10 @@ C {devices/lab_pin.sym} 420 370 0 0 {name=l27 sig_type=std_logic lab=O1}
 C {devices/lab_pin.sym} 380 400 0 1 {name=l28 sig_type=std_logic lab=O2}
 C {devices/lab_pin.sym} 420 430 0 0 {name=l29 sig_type=std_logic lab=X1}
 C {devices/lab_pin.sym} 420 400 0 0 {name=l30 sig_type=std_logic lab=VSS}
+T {latch pair at L = 0.3 to keep its offset below the input pair} 440 436 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 400 0 0 {name=M4
-L=0.15
-W=2
+L=0.3
+W=4
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -175,8 +176,8 @@ C {devices/lab_pin.sym} 680 400 0 1 {name=l32 sig_type=std_logic lab=O1}
 C {devices/lab_pin.sym} 720 430 0 0 {name=l33 sig_type=std_logic lab=X2}
 C {devices/lab_pin.sym} 720 400 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 400 250 0 0 {name=M5
-L=0.15
-W=2
+L=0.3
+W=4
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -193,8 +194,8 @@ C {devices/lab_pin.sym} 380 250 0 1 {name=l36 sig_type=std_logic lab=O2}
 C {devices/lab_pin.sym} 420 280 0 0 {name=l37 sig_type=std_logic lab=O1}
 C {devices/lab_pin.sym} 420 250 0 0 {name=l38 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 700 250 0 0 {name=M6
-L=0.15
-W=2
+L=0.3
+W=4
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -357,8 +358,9 @@ C {devices/lab_pin.sym} 1320 720 0 0 {name=l71 sig_type=std_logic lab=STBD}
 C {devices/lab_pin.sym} 1280 750 0 1 {name=l72 sig_type=std_logic lab=STBB}
 C {devices/lab_pin.sym} 1320 780 0 0 {name=l73 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 750 0 0 {name=l74 sig_type=std_logic lab=VSS}
-T {SR latch, NAND pair, set by O2 falling} 1600 170 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 250 0 0 {name=MQP1
+T {Isolation and SR latch, NOR pair, set by O2 falling} 1600 170 0 0 0.25 0.25 {}
+T {The inverters give O1 and O2 the same load whatever the latch holds, so the last decision leaves no offset in the next.} 1600 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 250 0 0 {name=MIP1
 L=0.15
 W=0.84
 nf=1
@@ -373,10 +375,28 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1720 220 0 0 {name=l75 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1680 250 0 1 {name=l76 sig_type=std_logic lab=O2}
-C {devices/lab_pin.sym} 1720 280 0 0 {name=l77 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 1680 250 0 1 {name=l76 sig_type=std_logic lab=O1}
+C {devices/lab_pin.sym} 1720 280 0 0 {name=l77 sig_type=std_logic lab=R1}
 C {devices/lab_pin.sym} 1720 250 0 0 {name=l78 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 250 0 0 {name=MQP2
+C {sky130_fd_pr/nfet_01v8.sym} 1700 400 0 0 {name=MIN1
+L=0.15
+W=0.42
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 370 0 0 {name=l79 sig_type=std_logic lab=R1}
+C {devices/lab_pin.sym} 1680 400 0 1 {name=l80 sig_type=std_logic lab=O1}
+C {devices/lab_pin.sym} 1720 430 0 0 {name=l81 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1720 400 0 0 {name=l82 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 250 0 0 {name=MIP2
 L=0.15
 W=0.84
 nf=1
@@ -390,13 +410,13 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 220 0 0 {name=l79 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1980 250 0 1 {name=l80 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 2020 280 0 0 {name=l81 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 2020 250 0 0 {name=l82 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 400 0 0 {name=MQN1
+C {devices/lab_pin.sym} 2020 220 0 0 {name=l83 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1980 250 0 1 {name=l84 sig_type=std_logic lab=O2}
+C {devices/lab_pin.sym} 2020 280 0 0 {name=l85 sig_type=std_logic lab=S2}
+C {devices/lab_pin.sym} 2020 250 0 0 {name=l86 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=MIN2
 L=0.15
-W=0.84
+W=0.42
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -408,31 +428,13 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 370 0 0 {name=l83 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 1680 400 0 1 {name=l84 sig_type=std_logic lab=O2}
-C {devices/lab_pin.sym} 1720 430 0 0 {name=l85 sig_type=std_logic lab=QA}
-C {devices/lab_pin.sym} 1720 400 0 0 {name=l86 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 550 0 0 {name=MQN2
+C {devices/lab_pin.sym} 2020 370 0 0 {name=l87 sig_type=std_logic lab=S2}
+C {devices/lab_pin.sym} 1980 400 0 1 {name=l88 sig_type=std_logic lab=O2}
+C {devices/lab_pin.sym} 2020 430 0 0 {name=l89 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2020 400 0 0 {name=l90 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 250 0 0 {name=MQP1
 L=0.15
-W=0.84
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1720 520 0 0 {name=l87 sig_type=std_logic lab=QA}
-C {devices/lab_pin.sym} 1680 550 0 1 {name=l88 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 1720 580 0 0 {name=l89 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1720 550 0 0 {name=l90 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 250 0 0 {name=MBP1
-L=0.15
-W=0.84
+W=1.68
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -445,12 +447,12 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2320 220 0 0 {name=l91 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2280 250 0 1 {name=l92 sig_type=std_logic lab=O1}
-C {devices/lab_pin.sym} 2320 280 0 0 {name=l93 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 2280 250 0 1 {name=l92 sig_type=std_logic lab=R1}
+C {devices/lab_pin.sym} 2320 280 0 0 {name=l93 sig_type=std_logic lab=QA}
 C {devices/lab_pin.sym} 2320 250 0 0 {name=l94 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 250 0 0 {name=MBP2
+C {sky130_fd_pr/pfet_01v8.sym} 2300 400 0 0 {name=MQP2
 L=0.15
-W=0.84
+W=1.68
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -462,13 +464,13 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2620 220 0 0 {name=l95 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2580 250 0 1 {name=l96 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 2620 280 0 0 {name=l97 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 2620 250 0 0 {name=l98 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 400 0 0 {name=MBN1
+C {devices/lab_pin.sym} 2320 370 0 0 {name=l95 sig_type=std_logic lab=QA}
+C {devices/lab_pin.sym} 2280 400 0 1 {name=l96 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 2320 430 0 0 {name=l97 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 2320 400 0 0 {name=l98 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 250 0 0 {name=MQN1
 L=0.15
-W=0.84
+W=0.42
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -480,13 +482,13 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2320 370 0 0 {name=l99 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 2280 400 0 1 {name=l100 sig_type=std_logic lab=O1}
-C {devices/lab_pin.sym} 2320 430 0 0 {name=l101 sig_type=std_logic lab=QC}
-C {devices/lab_pin.sym} 2320 400 0 0 {name=l102 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 550 0 0 {name=MBN2
+C {devices/lab_pin.sym} 2620 220 0 0 {name=l99 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 2580 250 0 1 {name=l100 sig_type=std_logic lab=R1}
+C {devices/lab_pin.sym} 2620 280 0 0 {name=l101 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2620 250 0 0 {name=l102 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 400 0 0 {name=MQN2
 L=0.15
-W=0.84
+W=0.42
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -498,10 +500,82 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2320 520 0 0 {name=l103 sig_type=std_logic lab=QC}
-C {devices/lab_pin.sym} 2280 550 0 1 {name=l104 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 2320 580 0 0 {name=l105 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2320 550 0 0 {name=l106 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2620 370 0 0 {name=l103 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 2580 400 0 1 {name=l104 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 2620 430 0 0 {name=l105 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2620 400 0 0 {name=l106 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 600 0 0 {name=MBP1
+L=0.15
+W=1.68
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 570 0 0 {name=l107 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2280 600 0 1 {name=l108 sig_type=std_logic lab=S2}
+C {devices/lab_pin.sym} 2320 630 0 0 {name=l109 sig_type=std_logic lab=QC}
+C {devices/lab_pin.sym} 2320 600 0 0 {name=l110 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 750 0 0 {name=MBP2
+L=0.15
+W=1.68
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 720 0 0 {name=l111 sig_type=std_logic lab=QC}
+C {devices/lab_pin.sym} 2280 750 0 1 {name=l112 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 2320 780 0 0 {name=l113 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 2320 750 0 0 {name=l114 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 600 0 0 {name=MBN1
+L=0.15
+W=0.42
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 570 0 0 {name=l115 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 2580 600 0 1 {name=l116 sig_type=std_logic lab=S2}
+C {devices/lab_pin.sym} 2620 630 0 0 {name=l117 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2620 600 0 0 {name=l118 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 750 0 0 {name=MBN2
+L=0.15
+W=0.42
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 720 0 0 {name=l119 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 2580 750 0 1 {name=l120 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 2620 780 0 0 {name=l121 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2620 750 0 0 {name=l122 sig_type=std_logic lab=VSS}
 T {Output buffer} 2900 170 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 250 0 0 {name=MOP
 L=0.15
@@ -517,10 +591,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3020 220 0 0 {name=l107 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2980 250 0 1 {name=l108 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 3020 280 0 0 {name=l109 sig_type=std_logic lab=DOUT}
-C {devices/lab_pin.sym} 3020 250 0 0 {name=l110 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3020 220 0 0 {name=l123 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2980 250 0 1 {name=l124 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 3020 280 0 0 {name=l125 sig_type=std_logic lab=DOUT}
+C {devices/lab_pin.sym} 3020 250 0 0 {name=l126 sig_type=std_logic lab=VDD}
+T {DOUT is high when QB is low} 3040 286 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 400 0 0 {name=MON
 L=0.15
 W=2
@@ -535,7 +610,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3020 370 0 0 {name=l111 sig_type=std_logic lab=DOUT}
-C {devices/lab_pin.sym} 2980 400 0 1 {name=l112 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 3020 430 0 0 {name=l113 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3020 400 0 0 {name=l114 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3020 370 0 0 {name=l127 sig_type=std_logic lab=DOUT}
+C {devices/lab_pin.sym} 2980 400 0 1 {name=l128 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 3020 430 0 0 {name=l129 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3020 400 0 0 {name=l130 sig_type=std_logic lab=VSS}
