@@ -83,3 +83,5 @@ clean-netlists:
 
 clean:
 	rm -rf build
+
+include layout/layout.mk

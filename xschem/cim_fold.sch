@@ -509,16 +509,3 @@ C {devices/lab_pin.sym} 720 880 0 0 {name=l105 sig_type=std_logic lab=HZ}
 C {devices/lab_pin.sym} 720 850 0 0 {name=l106 sig_type=std_logic lab=VDD}
 T {takes back most of the channel charge of MEP;
 W = 3 centres the threshold at tt} 740 886 0 0 0.2 0.2 {}
-T {Wire loads} 1100 600 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1200 700 0 0 {name=CWH m=1 value=10f}
-C {devices/lab_pin.sym} 1200 670 0 0 {name=l107 sig_type=std_logic lab=HZ}
-C {devices/lab_pin.sym} 1200 730 0 0 {name=l108 sig_type=std_logic lab=VSS}
-T {HZ, 80 um met2 at 0.12 fF/um} 1220 736 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 700 0 0 {name=CWG m=1 value=12f}
-C {devices/lab_pin.sym} 1500 670 0 0 {name=l109 sig_type=std_logic lab=VGP}
-C {devices/lab_pin.sym} 1500 730 0 0 {name=l110 sig_type=std_logic lab=VSS}
-T {VGP, 100 um met2 at 0.12 fF/um} 1520 736 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 700 0 0 {name=CWR m=1 value=6f}
-C {devices/lab_pin.sym} 1800 670 0 0 {name=l111 sig_type=std_logic lab=VR}
-C {devices/lab_pin.sym} 1800 730 0 0 {name=l112 sig_type=std_logic lab=VSS}
-T {VR, 50 um met2 at 0.12 fF/um} 1820 736 0 0 0.2 0.2 {}
