@@ -157,7 +157,76 @@ its code allows, and DOUT settles 3.2 ns to 3.3 ns after the clock edge.
 Both figures were drawn by scripts/plots.py (make plots) from runs of the
 schematic.
 
-6 Limitations
+6 Layout of the core
+====================
+
+The core (cim_core) is drawn by layout/cim_core.tcl in Magic with the kit's
+device generators, and `make layout` writes its GDS and runs Magic's full
+DRC, the kit's KLayout deck, netgen LVS and a capacitance extraction. The
+drawn core measures 210.4 um by 138.3 um.
+
+.. image:: cim_core_layout.png
+
+Every device is a generator cell placed in a band, a row of units with its
+gate tracks above and its source and drain tracks below, all in metal 2.
+The bands sit left and right of a spine of metal 3 risers, one for each net
+that leaves its band, and a net used on both sides is bridged in metal 4.
+The arrays are placed as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Array
+     - Placement
+   * - mirror primaries
+     - both mirrors in one row of two-finger units,
+       R1 R2 C1 C2 R2 R1 R1 R2 C2 C1 R2 R1 (C column, R reference,
+       1 M1, 2 M2), with a reference-length dummy at each end and a p+ ring
+   * - cascodes
+     - M3 and M4 of each mirror each in their own deep n-well with an n-well
+       ring to VDD and a p+ ring that taps the p-well to VBCOL or VBREF,
+       drains on the outer fingers, placed above the primaries with the
+       column cascodes in the middle
+   * - series resistors
+     - the two R1 side by side in a p+ ring
+   * - fold pair
+     - twenty single-finger units of MP1 and MP2 in the pattern ABBA five
+       times, a dummy at each end and five n+ tap columns, which keep every
+       point of the 25 um fingers within the 15 um latch-up distance
+   * - latch input pair
+     - XM1 and XM2 cross-quadded in two rows of two-finger units, with
+       dummies at the row ends
+   * - other devices
+     - one row each for the NMOS and PMOS devices of the fold and of the
+       latch, each in its own guard ring, with the MIM capacitors above them
+
+The table below gives the capacitance that Magic extracts on the main
+analog nets, summed over every capacitor to the substrate and to other
+nets. The junction and gate capacitance of the devices is not included,
+because the device models carry it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20
+
+   * - Net
+     - Extracted (fF)
+   * - RBL
+     - 59.7
+   * - HZ
+     - 184.7
+   * - VGP
+     - 205.2
+   * - VR
+     - 125.5
+
+The estimated wire loads of the schematic (10 fF on HZ, 12 fF on VGP and
+6 fF on VR) were removed once the core was drawn. The drawn figures are
+far higher. Of the HZ figure, 64 fF is to VDD, 34 fF to VGP and 21 fF to
+VSS, and of the VGP figure 136 fF is to VDD.
+
+7 Limitations
 =============
 
 The following are not met or not built in this release. The pending list
@@ -166,6 +235,6 @@ The following are not met or not built in this release. The pending list
 * The body-diode current of the cascodes exceeds 0.5 uA at ff, 1.98 V, 85 C,
   and it skews decisions there towards 1.
 * The HZ clamp does not hold the window of VR plus and minus 0.15 V.
-* No layout is drawn, so bandwidth and decision time are figures of the
+* Only the core is drawn, and the figures of section 5 are those of the
   schematic.
 * The model and the production test logic are not built.

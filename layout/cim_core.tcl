@@ -99,30 +99,30 @@ set resistors {
 # MIM capacitors over the bands: x from the band's left end, centred on it
 #   name             W     L     top    bottom  band      x
 set capacitors {
-    {fold.CR         30    30    VR     VSS     pair      40}
-    {fold.CA         3.2   3.2   HZ     GA      fold_p    12}
-    {fold.CB         3.2   3.2   HZ     GB      fold_n    12}
-    {latch.CS        8.6   8.6   VS     VSS     latch_n   8}
+    {fold.CR         30    30    VR     VSS     fold_p    4}
+    {fold.CA         3.2   3.2   HZ     GA      latch_p   8}
+    {fold.CB         3.2   3.2   HZ     GB      fold_n    8}
+    {latch.CS        8.6   8.6   VS     VSS     latch_n   6}
 }
 
 # ----------------------------------------------------------------------------
-# Bands, top to bottom
+# Bands, top to bottom on each side of the spine
 # ----------------------------------------------------------------------------
 # kind p bands sit in n-well. Gap is the space between units, above the
 # space to the band above (all in um).
 
-#   band         kind  gap   above
+#   band         kind  gap   above  side
 set bands {
-    {cascodes    n     5.8   0}
-    {primaries   n     0.6   4}
-    {resistors   n     1.5   4}
-    {fold_n      n     0.8   4}
-    {latch_n     n     0.8   4}
-    {latch_p     p     0.8   5}
-    {quad_top    p     0.6   5}
-    {quad_bottom p     0.6   1}
-    {fold_p      p     0.8   5}
-    {pair        p     0.6   5}
+    {resistors   n     1.5   0      left}
+    {primaries   n     0.6   4      left}
+    {cascodes    n     5.8   4      left}
+    {pair        p     0.6   5      left}
+    {latch_p     p     0.8   0      right}
+    {quad_top    p     0.6   5      right}
+    {quad_bottom p     0.6   1      right}
+    {latch_n     n     0.8   5      right}
+    {fold_n      n     0.8   4      right}
+    {fold_p      p     0.8   5      right}
 }
 
 # guard rings: net and the bands they enclose
@@ -305,7 +305,6 @@ proc island_unit {device} {
     set dy [expr {-([dict get $geometry dtop] + [dict get $geometry dbottom]) / 2}]
     box values 0 $dy 0 $dy
     getcell $device child 0 0 parent 0 $dy
-    load $name
     lassign [dict get $geometry box] x0 y0 x1 y1
     set grow [i $::rule(pwell_ring)]
     set px0 [expr {$x0 - $grow}]
@@ -365,12 +364,8 @@ load cim_core -silent
 load cim_core
 snap internal
 
-# pins: band side net x y
-set pins {}
-set y 0
-set right 0
 foreach band $bands {
-    lassign $band name kind gap above
+    lassign $band name kind gap above side
     set units [lsort -real -index 0 $members($name)]
     set x 0
     set placed {}
@@ -392,21 +387,7 @@ foreach band $bands {
     set band_width($name) [expr {$x - [i $gap]}]
     set band_kind($name) $kind
     set band_above($name) [i $above]
-}
-
-# right-align the bands on the spine, which keeps the tracks of short rows short
-set widest 0
-foreach band $bands {set widest [expr {max($widest, $band_width([lindex $band 0]))}]}
-foreach band $bands {
-    set name [lindex $band 0]
-    set shift [expr {$widest - $band_width($name)}]
-    set band_shift($name) $shift
-    set moved {}
-    foreach placed $band_units($name) {
-        lset placed 1 [expr {[lindex $placed 1] + $shift}]
-        lappend moved $placed
-    }
-    set band_units($name) $moved
+    set band_side($name) $side
 }
 
 # pins of a unit, relative to the band line
@@ -443,13 +424,13 @@ proc unit_pins {cell ox oy gate nets body} {
 # tracks of each band and side, in order of first use
 foreach band $bands {
     set name [lindex $band 0]
-    set band_pins($name) {}
+    set pins {}
     foreach placed $band_units($name) {
-        foreach pin [unit_pins {*}$placed] {lappend band_pins($name) $pin}
+        foreach pin [unit_pins {*}$placed] {lappend pins $pin}
     }
     foreach side {top bottom} {
         set order {}
-        foreach pin $band_pins($name) {
+        foreach pin $pins {
             lassign $pin pside net
             if {$pside eq $side && [lsearch -exact $order $net] < 0} {lappend order $net}
         }
@@ -462,6 +443,62 @@ foreach ring $rings {
     lassign $ring net enclosed
     set last [lindex $enclosed end]
     if {[lsearch -exact $band_tracks($last,bottom) $net] < 0} {lappend band_tracks($last,bottom) $net}
+}
+
+# spine nets: every net in more than one band side or capacitor, and ports
+set uses {}
+foreach band $bands {
+    set name [lindex $band 0]
+    foreach side {top bottom} {
+        foreach net $band_tracks($name,$side) {dict lappend uses $net [list $name,$side $band_side($name)]}
+    }
+}
+foreach capacitor $capacitors {
+    set side $band_side([lindex $capacitor 5])
+    foreach net [lrange $capacitor 3 4] {dict lappend uses $net [list cap $side]}
+}
+set spine_nets {}
+foreach net [dict keys $uses] {
+    if {[llength [dict get $uses $net]] > 1 || $net in $ports} {lappend spine_nets $net}
+}
+foreach net $ports {if {$net ni $spine_nets} {error "port $net is not drawn"}}
+
+# each side of the spine has its own risers, so that the tracks coming in
+# from the left never run past those coming in from the right
+foreach side {left right} {set spine_side($side) {}}
+foreach net $spine_nets {
+    foreach side {left right} {
+        if {[lsearch -exact -index 1 [dict get $uses $net] $side] >= 0} {lappend spine_side($side) $net}
+    }
+}
+
+# left bands end at the spine and right bands start beyond it, which keeps
+# the tracks of short rows short
+set widest 0
+foreach band $bands {
+    set name [lindex $band 0]
+    if {$band_side($name) eq "left"} {set widest [expr {max($widest, $band_width($name))}]}
+}
+set spine0 [expr {$widest + [i 4]}]
+set spine1 [expr {$spine0 + ([llength $spine_side(left)] + [llength $spine_side(right)]) * [i $rule(spine)]}]
+foreach band $bands {
+    set name [lindex $band 0]
+    if {$band_side($name) eq "left"} {
+        set shift [expr {$widest - $band_width($name)}]
+    } else {
+        set shift [expr {$spine1 + [i 4]}]
+    }
+    set band_shift($name) $shift
+    set moved {}
+    foreach placed $band_units($name) {
+        lset placed 1 [expr {[lindex $placed 1] + $shift}]
+        lappend moved $placed
+    }
+    set band_units($name) $moved
+    set band_pins($name) {}
+    foreach placed $band_units($name) {
+        foreach pin [unit_pins {*}$placed] {lappend band_pins($name) $pin}
+    }
 }
 
 # vertical extent of each band around its line, tracks included
@@ -491,13 +528,15 @@ foreach band $bands {
     set band_right($name) $right
 }
 
-# stack the bands
-set cursor 0
+# stack the bands of each side
+set cursor(left) 0
+set cursor(right) 0
 foreach band $bands {
     set name [lindex $band 0]
-    set line [expr {$cursor - $band_above($name) - $band_hi($name)}]
+    set side $band_side($name)
+    set line [expr {$cursor($side) - $band_above($name) - $band_hi($name)}]
     set band_line($name) $line
-    set cursor [expr {$line + $band_lo($name)}]
+    set cursor($side) [expr {$line + $band_lo($name)}]
 }
 
 proc track_y {band side index} {
@@ -519,7 +558,6 @@ foreach band $bands {
         lassign $placed cell ox oy
         box values $ox [expr {$line + $oy}] $ox [expr {$line + $oy}]
         getcell $cell child 0 0 parent $ox [expr {$line + $oy}]
-        load cim_core
         set geometry $::unit($cell)
         # join the gate contacts of a multi-finger unit
         if {[dict get $geometry kind] in {mos island} && [dict get $geometry nf] > 1} {
@@ -547,52 +585,31 @@ foreach capacitor $capacitors {
     set oy [expr {$band_line($band) - ($y0 + $y1) / 2}]
     getcell $cell child 0 0 parent $ox $oy
     load cim_core
-    lappend cap_pins [list $top [expr {$ox + [dict get $geometry topx]}] [expr {$oy + [dict get $geometry topy]}] \
+    set side $band_side($band)
+    lappend cap_pins [list $top,$side [expr {$ox + [dict get $geometry topx]}] [expr {$oy + [dict get $geometry topy]}] \
         [expr {$oy + $y1 + [i 1.0]}]]
-    lappend cap_pins [list $bottom [expr {$ox + [dict get $geometry botx]}] [expr {$oy + [dict get $geometry boty]}] \
-        [expr {$oy + [dict get $geometry boty]}]]
-    set right [expr {max($right, $ox + $x1)}]
+    lappend cap_pins [list $bottom,$side [expr {$ox + [dict get $geometry botx]}] [expr {$oy + [dict get $geometry boty]}] \
+        [expr {$oy + $y0 - [i 1.0]}]]
 }
 
 # ----------------------------------------------------------------------------
-# Spine: one m3 riser per net that leaves its band
+# Spine: m3 risers for the nets that leave their band
 # ----------------------------------------------------------------------------
 
-set uses {}
-foreach band $bands {
-    set name [lindex $band 0]
-    foreach side {top bottom} {
-        foreach net $band_tracks($name,$side) {dict lappend uses $net $name,$side}
-    }
-}
-foreach pin $cap_pins {dict lappend uses [lindex $pin 0] cap}
-
-set spine_nets {}
-foreach net [dict keys $uses] {
-    if {[llength [dict get $uses $net]] > 1 || $net in $ports} {lappend spine_nets $net}
-}
-foreach net $ports {if {$net ni $spine_nets} {error "port $net is not drawn"}}
-
-foreach band $bands {
-    set name [lindex $band 0]
-    set right [expr {max($right, $band_right($name))}]
-}
-set spine0 [expr {$right + [i 4]}]
-foreach band $bands {
-    set name [lindex $band 0]
-    puts [format "band %-12s %7.2f um wide" $name [um $band_width($name)]]
-}
 set riser_index 0
-foreach net $spine_nets {
-    set riser($net) [expr {$spine0 + $riser_index * [i $rule(spine)]}]
-    set riser_lo($net) 1000000
-    set riser_hi($net) -1000000
+foreach side {left right} {
+    foreach net $spine_side($side) {
+        set riser($net,$side) [expr {$spine0 + $riser_index * [i $rule(spine)]}]
+        set riser_lo($net,$side) 1000000
+        set riser_hi($net,$side) -1000000
+        incr riser_index
+    }
     incr riser_index
 }
 
-proc riser_reach {net y} {
-    set ::riser_lo($net) [expr {min($::riser_lo($net), $y)}]
-    set ::riser_hi($net) [expr {max($::riser_hi($net), $y)}]
+proc riser_reach {key y} {
+    set ::riser_lo($key) [expr {min($::riser_lo($key), $y)}]
+    set ::riser_hi($key) [expr {max($::riser_hi($key), $y)}]
 }
 
 # ----------------------------------------------------------------------------
@@ -618,13 +635,17 @@ foreach band $bands {
                 via1 $px $ty
                 lappend xs $px
             }
-            set x0 [expr {[llength $xs] ? [tcl::mathfunc::min {*}$xs] : $band_right($name)}]
-            set x1 [expr {[llength $xs] ? [tcl::mathfunc::max {*}$xs] : $band_right($name)}]
-            if {$net in $spine_nets} {
-                set x1 $riser($net)
-                via2 $riser($net) $ty
-                riser_reach $net $ty
+            if {![llength $xs]} {
+                lappend xs [expr {$band_side($name) eq "left" ? $band_right($name) : $band_left($name)}]
             }
+            if {$net in $spine_nets} {
+                set key $net,$band_side($name)
+                lappend xs $riser($key)
+                via2 $riser($key) $ty
+                riser_reach $key $ty
+            }
+            set x0 [tcl::mathfunc::min {*}$xs]
+            set x1 [tcl::mathfunc::max {*}$xs]
             rect m2 [expr {$x0 - 36}] [expr {$ty - $half_track}] [expr {$x1 + 36}] [expr {$ty + $half_track}]
             set track_at($name,$net) $ty
             incr index
@@ -636,7 +657,7 @@ foreach band $bands {
 # Guard rings
 # ----------------------------------------------------------------------------
 # p+ ring to VSS around NMOS, n+ ring to VDD in the n-well around PMOS. The
-# ring net's track takes a via1 where it crosses the right side.
+# ring net's track takes a via1 where it crosses the side facing the spine.
 
 set space [i $rule(ringspace)]
 set half_ring [expr {[i $rule(ring)] / 2}]
@@ -663,47 +684,79 @@ foreach ring $rings {
         rect m1 [expr {$ax0 - $half_ring}] [expr {$ay0 - $half_ring}] [expr {$ax1 + $half_ring}] [expr {$ay1 + $half_ring}]
     }
     set last [lindex $enclosed end]
-    via1 $x1 $track_at($last,$net)
+    via1 [expr {$band_side($last) eq "left" ? $x1 : $x0}] $track_at($last,$net)
 }
 
 # ----------------------------------------------------------------------------
 # Capacitor lines: m4 from each plate to its riser
 # ----------------------------------------------------------------------------
+# The top plate leaves upwards and the bottom plate downwards, clear of the
+# cap, so that neither line crosses the other plate on its way to the spine.
 
 set half_line [expr {[i $rule(line)] / 2}]
 foreach pin $cap_pins {
-    lassign $pin net px py ly
-    if {$ly != $py} {
-        rect m4 [expr {$px - $half_line}] $py [expr {$px + $half_line}] [expr {$ly + $half_line}]
-    }
-    rect m4 [expr {$px - $half_line}] [expr {$ly - $half_line}] [expr {$riser($net) + 50}] [expr {$ly + $half_line}]
-    via3 $riser($net) $ly
-    riser_reach $net $ly
+    lassign $pin key px py ly
+    set end [expr {$ly > $py ? $ly + $half_line : $ly - $half_line}]
+    rect m4 [expr {$px - $half_line}] $py [expr {$px + $half_line}] $end
+    rect m4 [expr {min($px, $riser($key)) - 50}] [expr {$ly - $half_line}] \
+            [expr {max($px, $riser($key)) + 50}] [expr {$ly + $half_line}]
+    via3 $riser($key) $ly
+    riser_reach $key $ly
 }
 
 # ----------------------------------------------------------------------------
 # Risers and port labels
 # ----------------------------------------------------------------------------
 
+# a net on both sides is bridged in m4 where its two risers overlap, clear of
+# the capacitor lines and of the other bridges
 set half_riser [expr {[i $rule(riser)] / 2}]
-set top_edge -1000000
-foreach net $spine_nets {set top_edge [expr {max($top_edge, $riser_hi($net))}]}
-set label_y [expr {$top_edge + [i 2]}]
-set index 1
+set clearance [i $rule(spine)]
+set taken {}
+foreach pin $cap_pins {lappend taken [lindex $pin 3]}
 foreach net $spine_nets {
-    set hi $riser_hi($net)
-    if {$net in $ports} {set hi [expr {$label_y + [i 1]}]}
-    rect m3 [expr {$riser($net) - $half_riser}] [expr {$riser_lo($net) - 42}] \
-            [expr {$riser($net) + $half_riser}] [expr {$hi + 42}]
+    if {$net ni $spine_side(left) || $net ni $spine_side(right)} continue
+    set lo [expr {max($riser_lo($net,left), $riser_lo($net,right))}]
+    set hi [expr {min($riser_hi($net,left), $riser_hi($net,right))}]
+    set target [expr {($lo + $hi) / 2}]
+    for {set step 0} {1} {incr step} {
+        set y [expr {$target + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * $clearance}]
+        set free 1
+        foreach other $taken {if {abs($other - $y) < $clearance} {set free 0}}
+        if {$free} break
+    }
+    lappend taken $y
+    foreach side {left right} {
+        via3 $riser($net,$side) $y
+        riser_reach $net,$side $y
+    }
+    rect m4 [expr {$riser($net,left) - 50}] [expr {$y - $half_line}] \
+            [expr {$riser($net,right) + 50}] [expr {$y + $half_line}]
 }
-foreach net $named {
-    box values [expr {$riser($net) - $half_riser}] [expr {$riser_hi($net) - [i 1]}] \
-               [expr {$riser($net) + $half_riser}] $riser_hi($net)
+
+# labels sit on the top of a riser, which is lengthened to hold them
+proc first_riser {net} {
+    if {$net in $::spine_side(left)} {return $net,left}
+    return $net,right
+}
+foreach net [concat $ports $named] {
+    set key [first_riser $net]
+    set riser_hi($key) [expr {$riser_hi($key) + [i 1.5]}]
+}
+foreach key [array names riser] {
+    rect m3 [expr {$riser($key) - $half_riser}] [expr {$riser_lo($key) - 42}] \
+            [expr {$riser($key) + $half_riser}] [expr {$riser_hi($key) + 42}]
+}
+proc riser_label {net} {
+    set key [first_riser $net]
+    box values [expr {$::riser($key) - $::half_riser}] [expr {$::riser_hi($key) - [i 1]}] \
+               [expr {$::riser($key) + $::half_riser}] $::riser_hi($key)
     label $net c metal3
 }
+foreach net $named {riser_label $net}
+set index 1
 foreach net $ports {
-    box values [expr {$riser($net) - $half_riser}] $label_y [expr {$riser($net) + $half_riser}] [expr {$label_y + [i 1]}]
-    label $net c metal3
+    riser_label $net
     port make $index
     incr index
 }

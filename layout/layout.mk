@@ -42,7 +42,7 @@ layout-drc: layout-gds
 	klayout -b -r $(KLAYOUT_DECK) -rd input=$(CURDIR)/$(LAYOUT_DIR)/cim_core.gds -rd top_cell=cim_core \
 	  -rd report=$(CURDIR)/$(LAYOUT_DIR)/klayout_drc.xml -rd thr=1 -rd feol=true -rd beol=true -rd offgrid=true \
 	  > $(LAYOUT_DIR)/klayout_drc.log 2>&1
-	$(PYTHON_EXE) layout/drc_count.py $(LAYOUT_DIR)/klayout_drc.xml
+	python3 layout/drc_count.py $(LAYOUT_DIR)/klayout_drc.xml
 
 # ----------------------------------------------------------------------------
 # LVS and capacitance extraction
@@ -64,7 +64,7 @@ layout-lvs: $(LAYOUT_DIR)/extract/cim_core_lvs.spice $(LAYOUT_DIR)/cim_core.spic
 	  || { echo "netgen lvs: no match, see $(LAYOUT_DIR)/extract/lvs.report"; exit 1; }
 
 layout-pex: $(LAYOUT_DIR)/extract/cim_core_lvs.spice
-	$(PYTHON_EXE) scripts/net_caps.py $(LAYOUT_DIR)/extract/cim_core_pex.spice $(CORE_NETS)
+	python3 scripts/net_caps.py $(LAYOUT_DIR)/extract/cim_core_pex.spice $(CORE_NETS)
 
 # ----------------------------------------------------------------------------
 # Picture for the datasheet
