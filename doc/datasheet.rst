@@ -167,6 +167,9 @@ drawn core measures 210.4 um by 138.3 um.
 
 .. image:: cim_core_layout.png
 
+The picture was drawn from the GDS by scripts/layout_png.py (make
+layout-png).
+
 Every device is a generator cell placed in a band, a row of units with its
 gate tracks above and its source and drain tracks below, all in metal 2.
 The bands sit left and right of a spine of metal 3 risers, one for each net

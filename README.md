@@ -95,10 +95,17 @@ below, which CI calls after the sign-off run:
 
     make test
 
-CI is `.ci/run`. It builds the netlists and the bench stimuli from source,
-prints the pending list, runs `signoff run` on every configuration in
-signoff/ and then `make test`. `make headroom` runs the headroom bench at sf
-and fs, and `make plots` redraws the datasheet curves.
+The core (mirrors, fold and latch) is drawn by a Magic script. The command
+below writes its GDS to build/layout, runs Magic's DRC, the kit's KLayout
+DRC, netgen LVS and a capacitance extraction, and prints each result.
+`make layout-png` redraws the picture of the core in the datasheet.
+
+    make layout
+
+CI is `.ci/run`. It builds the netlists, the bench stimuli and the core
+layout from source, prints the pending list, runs `signoff run` on every
+configuration in signoff/ and then `make test`. `make headroom` runs the
+headroom bench at sf and fs, and `make plots` redraws the datasheet curves.
 
 The project needs `signoff`, the sign-off command installed on this kind of
 machine (`signoff help`), beside ngspice 45, xschem and the SKY130 kit under
