@@ -301,6 +301,7 @@ PATTERNS = {
     "function": (function, "written pattern at 100 MHz"),
     "power": (lambda: steady(8, 8, 22), "half-full column against code 8"),
     "offset": (lambda: steady(16, 16, 8), "code 16, sum 16, one warm-up and seven search reads"),
+    "offset_code1": (lambda: steady(1, 1, 8), "code 1, sum 1, one warm-up and seven search reads"),
     "body_diode": (body_diode, "reads of sum 16 at codes 0 and 16"),
 }
 

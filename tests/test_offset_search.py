@@ -12,17 +12,20 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def search(tmp_path, flip_current):
-    """The bench's own control block around an ideal comparator on RBL."""
-    text = (ROOT / "benches" / "offset.sp").read_text()
-    control = text[text.index(".control"):text.index(".endc") + len(".endc")]
+    """The bench's own search around an ideal comparator on RBL, which samples
+    while the test pulse is on and holds its decision on DOUT."""
+    search_block = (ROOT / "benches" / "offset_search.inc").read_text()
     deck = tmp_path / "toy.sp"
     deck.write_text(
         "known comparator for the offset search\n"
         "vdd vdd 0 1.8\n"
-        "itest 0 xdut.rbl dc 0\n"
         "rsense xdut.rbl 0 1k\n"
-        "bdout dout 0 v = v(xdut.rbl) > %g ? 1.8 : 0\n%s\n.end\n"
-        % (flip_current * 1e3, control))
+        "bcompare compare 0 v = v(xdut.rbl) > %g ? 1.8 : 0\n"
+        "vsample sample 0 pulse(0 1 20.5n 0.05n 0.05n 4n 10n)\n"
+        "ssample compare dout sample 0 sampler\n"
+        ".model sampler sw vt=0.5 ron=1 roff=1e12\n"
+        "chold dout 0 1p\n%s\n.end\n"
+        % (flip_current * 1e3, search_block))
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True,
                             text=True, cwd=tmp_path, timeout=120)
     found = re.findall(r"^offset_units = (\S+)$", result.stdout, re.M)

@@ -396,7 +396,7 @@ C {devices/lab_pin.sym} 2480 0 0 1 {name=l82 sig_type=std_logic lab=EQ}
 C {devices/lab_pin.sym} 2520 30 0 0 {name=l83 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 2520 0 0 0 {name=l84 sig_type=std_logic lab=VSS}
 T {the latch holds a twin of these three} 2540 36 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 200 0 0 {name=MEP
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 200 0 0 {name=MEP
 L=0.35
 W=8
 nf=1
@@ -407,15 +407,15 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2520 170 0 0 {name=l85 sig_type=std_logic lab=HZ}
 C {devices/lab_pin.sym} 2480 200 0 1 {name=l86 sig_type=std_logic lab=EQB}
 C {devices/lab_pin.sym} 2520 230 0 0 {name=l87 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 2520 200 0 0 {name=l88 sig_type=std_logic lab=VDD}
-T {standard Vt: on where MEN is weak, at a high VR, and half the Vth spread of lvt} 2540 236 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 400 0 0 {name=MED
+T {lvt: at VR near mid-supply MEN and a standard PMOS are both weak} 2540 236 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 400 0 0 {name=MED
 L=0.35
 W=3
 nf=1
@@ -426,7 +426,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2520 370 0 0 {name=l89 sig_type=std_logic lab=HZ}

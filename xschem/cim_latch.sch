@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 80 0 0 1 {name=l2 sig_type=std_logic lab=EQ}
 C {devices/lab_pin.sym} 120 30 0 0 {name=l3 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 120 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
 T {twin of MEN} 140 36 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=TEP
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=TEP
 L=0.35
 W=8
 nf=1
@@ -48,7 +48,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=VS}
@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 380 0 0 1 {name=l6 sig_type=std_logic lab=EQB}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
 T {twin of MEP} 440 36 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=TED
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=TED
 L=0.35
 W=3
 nf=1
@@ -67,7 +67,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l9 sig_type=std_logic lab=VS}
