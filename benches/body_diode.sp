@@ -69,7 +69,8 @@ cdout     dout  0   20f
 
 .save v(clk) v(dout) v(xdut.hz) v(xdut.vcasc)
 + i(v.xdut.vci) i(v.xdut.vco) i(v.xdut.vri) i(v.xdut.vro)
-* averages only: default tolerances, time step set by the truncation error
+* averages: default tolerances, with trtol 1 as in the decision benches
+.option klu trtol=1
 .tran 1n {tstop}
 
 .control

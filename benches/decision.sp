@@ -12,9 +12,11 @@ decision bench, read-enable edge to valid decision at codes 0, 15 and 16
 .include $ROOT/benches/stimulus/decision.inc
 
 .save v(clk) v(dout)
-* delays: reltol 3e-4 matched a 10 ps fixed step within 15 ps on two reads
-* at tt, at a quarter of its CPU time
-.option reltol=3e-4
+* decisions: the truncation tolerance is tightened (trtol 1 for the default
+* 7), because the default let one step of 0.2 ns cross the latch's
+* regeneration, and the decisions of reads near the threshold then
+* depended on the step; with trtol 1 they matched a 10 ps step
+.option klu trtol=1
 .tran 1n {tstop}
 
 .control

@@ -12,9 +12,11 @@ fast-rate bench, edge cases at a 200 MHz clock
 .include $ROOT/benches/stimulus/fast_rate.inc
 
 .save v(clk) v(dout)
-* half-unit decisions need reltol 5e-4; at the default 1e-3 the function
-* bench at tt decided 10 of 113 reads wrong that 5e-4 and 3e-4 decide right
-.option reltol=5e-4
+* decisions: the truncation tolerance is tightened (trtol 1 for the default
+* 7), because the default let one step of 0.2 ns cross the latch's
+* regeneration, and the decisions of reads near the threshold then
+* depended on the step; with trtol 1 they matched a 10 ps step
+.option klu trtol=1
 .tran 1n {tstop}
 
 .control

@@ -12,9 +12,8 @@ power bench, half-full column against code 8 at 100 MHz
 .include $ROOT/benches/stimulus/power.inc
 
 .save v(clk) v(dout) i(vdd)
-* decisions and averages only: default tolerances, time step set by the
-* truncation error; on two reads at tt the decisions matched a 10 ps fixed
-* step and the delays came out 0.2 ns long
+* averages: default tolerances, with trtol 1 as in the decision benches
+.option klu trtol=1
 .tran 1n {tstop}
 
 .control
