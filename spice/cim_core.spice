@@ -17,6 +17,6 @@ xreference RBLR VGP VCASR VBRI VBRO VSS cim_mirror_reference
 xfold     VGP HZ VR EQ EQB VBN VBP VDD VSS cim_fold
 
 * HZ against its twin sample node
-xlatch    HZ VR EQ EQB STB DOUT VDD VSS cim_latch
+xlatch    HZ VR EQ EQB STB VBN DOUT VDD VSS cim_latch
 
 .ends cim_core

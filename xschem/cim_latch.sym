@@ -27,6 +27,9 @@ B 5 -102.5 37.5 -97.5 42.5 {name=EQB dir=in}
 L 4 -100 40 -80 40 {}
 T {EQB} -75 34 0 0 0.2 0.2 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=STB dir=in}
+B 5 97.5 77.5 102.5 82.5 {name=VBN dir=in}
+L 4 80 80 100 80 {}
+T {VBN} 75 74 0 1 0.2 0.2 {}
 L 4 -100 60 -80 60 {}
 T {STB} -75 54 0 0 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=DOUT dir=out}
