@@ -42,7 +42,10 @@ xpw_ref04 pw_ref04 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=117 peri
 + @m.xdut.xcore.xreference.xm4.msky130_fd_pr__nfet_01v8_lvt[ibd]
 * decisions and averages only: default tolerances, time step set by the
 * truncation error; on two reads at tt the decisions matched a 10 ps fixed
-* step and the delays came out 0.2 ns long
+* step and the delays came out 0.2 ns long. The solver stays Sparse 1.3: the
+* window averages are the residue of a current that changes sign at about
+* every other time point, with peaks near 35 uA, and KLU moved the column
+* figure at ff from 4.76 uA to 4.08 uA (bench run time failure note).
 .tran 1n {tstop}
 
 .control

@@ -13,8 +13,9 @@ decision bench, read-enable edge to valid decision at codes 0, 15 and 16
 
 .save v(clk) v(dout)
 * delays: reltol 3e-4 matched a 10 ps fixed step within 15 ps on two reads
-* at tt, at a quarter of its CPU time
-.option reltol=3e-4
+* at tt, at a quarter of its CPU time. With KLU every decision at tt and sf
+* was Sparse's and every delay within 14 ps (bench run time failure note).
+.option reltol=3e-4 klu
 .tran 1n {tstop}
 
 .control

@@ -13,8 +13,9 @@ fast-rate bench, edge cases at a 200 MHz clock
 
 .save v(clk) v(dout)
 * half-unit decisions need reltol 5e-4; at the default 1e-3 the function
-* bench at tt decided 10 of 113 reads wrong that 5e-4 and 3e-4 decide right
-.option reltol=5e-4
+* bench at tt decided 10 of 113 reads wrong that 5e-4 and 3e-4 decide right.
+* KLU gave Sparse's decisions at tt (bench run time failure note).
+.option reltol=5e-4 klu
 .tran 1n {tstop}
 
 .control

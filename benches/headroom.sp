@@ -88,6 +88,9 @@ vcode3 code3 low 0
 .ic v(xdut.xcolumn.xcell15.q)={vdd} v(xdut.xcolumn.xcell15.qb)=0
 
 .save v(clk) v(xdut.rbl) v(xdut.rblr) v(xdut.xcore.hz)
+* RBL is still settling when the read devices are judged; at reltol 1e-4
+* every device came within 1.1 mV of a run at a 2 ps step, at sf and fs
+.option klu reltol=1e-4
 
 .control
 * read devices: column and reference unit sources and cascodes, both
@@ -121,15 +124,19 @@ let missing = 0
 foreach code 0 16
   alterparam code=$code
   reset
+
+  * one transient a code, stopped before the edge for the idle devices
+  delete all
+  stop when time = 19.5n
   foreach phase 1 2
     if $phase = 1
       set state = idle
       set devices = ( $idle )
-      tran 1n 19.5n 19.4n
+      tran 1n 25n
     else
       set state = read
       set devices = ( $read )
-      tran 1n 25n 24.9n
+      resume
     end
     foreach device $devices
       * a lookup that fails leaves the old value, so both start below zero

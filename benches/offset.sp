@@ -17,7 +17,7 @@ itest     0 xdut.rbl dc 0
 .save v(dout) v(vdd)
 
 * half-unit decisions need reltol 5e-4 (see the function bench)
-.option reltol=5e-4
+.option reltol=5e-4 klu
 
 .control
 * bisection of the test current in one transient: the run stops 6 ns after

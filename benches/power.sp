@@ -15,6 +15,7 @@ power bench, half-full column against code 8 at 100 MHz
 * decisions and averages only: default tolerances, time step set by the
 * truncation error; on two reads at tt the decisions matched a 10 ps fixed
 * step and the delays came out 0.2 ns long
+.option klu
 .tran 1n {tstop}
 
 .control

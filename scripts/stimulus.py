@@ -288,9 +288,11 @@ def steady(code, total, cycles):
 
 
 def body_diode():
+    # the post script averages 40 to 70 ns and 290 to 320 ns; the last read
+    # is the one whose edge closes the second window
     schedule = steady(0, 16, 6)
     schedule.hold(SETTLE)
-    for _ in range(6):
+    for _ in range(5):
         schedule.add(Cycle(16, low_rows(16)))
     return schedule
 

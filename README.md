@@ -119,26 +119,38 @@ replica sink failure note). The row stands on the pending list.
 ## 4 CPU time
 
 Each bench is one single-threaded ngspice run per corner and temperature, or
-per sample for the offset bench. The table below gives the wall time of
-each run in the CI sign-off run, where eight runs shared the eight cores, at
-tt (ff for body_diode, sf and fs for headroom), and the sum over every run
-of the bench.
+per sample for the offset bench, and almost all of a run is its transient
+(bench run time failure note). The transient decks use the KLU solver,
+except body_diode, whose window averages move with the solver, and the
+headroom bench runs one short transient a code.
 
-| Bench | Runs | Time per run at tt | All runs | Tolerance |
-|---|---|---|---|---|
-| mirror_ac | 10 | 5 s to 6 s | 0.9 min | default |
-| decision | 10 | 277 s to 290 s | 47.5 min | reltol 3e-4 |
-| fast_rate | 10 | 200 s to 217 s | 35.6 min | reltol 5e-4 |
-| function | 5 | 1435 s | 115.8 min | reltol 5e-4 |
-| offset | 30 samples | 100 s to 149 s | 61.1 min | reltol 5e-4 |
-| body_diode | 1 (ff) | 406 s | 6.8 min | default |
-| power | 1 (tt) | 215 s | 3.6 min | default |
-| headroom | 2 (sf, fs) | 854 s to 887 s | 29.0 min | default |
+The table below gives the time of one run. The CI column is the wall time of
+each run in the last CI sign-off run, with Sparse 1.3 throughout, where
+eight runs shared the eight cores, at tt (ff for body_diode, sf and fs for
+headroom). The two rerun columns are CPU times of the `signoff sim` decks of
+this design rerun by hand, with the landed settings and with the present
+ones, while two to eleven simulations in all shared the eight cores. The
+reruns are at tt, except decision (tt, ss and sf, at 0 C and 85 C), function
+(tt, ss and sf), body_diode (ff) and headroom (sf and fs).
+
+| Bench | Runs | CI sign-off run, Sparse | Rerun, Sparse | Rerun, now | Solver now | Tolerance |
+|---|---|---|---|---|---|---|
+| mirror_ac | 10 | 5 s to 6 s | not rerun | not rerun | Sparse | default |
+| decision | 10 | 277 s to 290 s | 189 s to 280 s | 126 s to 157 s | KLU | reltol 3e-4 |
+| fast_rate | 10 | 200 s to 217 s | 149 s, 159 s | 92 s, 101 s | KLU | reltol 5e-4 |
+| function | 5 | 1435 s | 1063 s to 1124 s | 608 s to 726 s | KLU | reltol 5e-4 |
+| offset | 30 samples | 100 s to 149 s | 80 s, 89 s | 47 s, 49 s | KLU | reltol 5e-4 |
+| body_diode | 1 (ff) | 406 s | 185 s | 182 s | Sparse | default |
+| power | 1 (tt) | 215 s | 142 s | 84 s | KLU | default |
+| headroom | 2 (sf, fs) | 854 s to 887 s | 528 s, 539 s | 22 s, 29 s | KLU | reltol 1e-4 |
 
 The plan allows 220 core-minutes for a whole sign-off run and 15 minutes for
-the function bench at one corner. The function bench takes 21 to 25 minutes
-at one corner, over the plan, because its half-unit decisions need the
-tighter tolerance (bench time step failure note). The whole CI run
-(`.ci/run` in a fresh clone with an empty HOME) took 47.7 minutes of wall
-time and 298 core-minutes, also over the plan, and the headroom and function
-runs end it.
+the function bench at one corner. The last CI run (`.ci/run` in a fresh
+clone with an empty HOME) took 47.7 minutes of wall time and 298
+core-minutes, and the function bench 21 to 25 minutes at one corner. A
+function run at tt with KLU took 692 s while seven to eight simulations
+shared the eight cores, about the load of CI. Scaled bench by bench by the
+ratio of the two rerun columns, the CI figures give about 175 core-minutes
+for a whole sign-off run and 13 to 17 minutes for the function bench at one
+corner, so the slowest corners are still over the plan. CI has not been run
+again with these settings.
