@@ -8,7 +8,10 @@ headroom bench, Vds less Vdsat of the signal path at the read
 * so the column mirror's output cascode and the fold output are judged at
 * the equalize level, just before the edge. Reads are made at code 0 (largest
 * RBL against the smallest reference) and at code 16 (largest reference).
-* The steering switches are left out because they work in triode by design.
+* The steering switches, the equalize and sample switches and the latch
+* behind its preamplifier are left out because they work in triode or as
+* switches by design, the HZ window string because it only sets the clamp
+* gates, and the clamps because they are off while HZ stays in the window.
 
 .include $ROOT/spice/cim_column.spice
 .include $ROOT/spice/cim_reference.spice
@@ -94,7 +97,7 @@ vcode3 code3 low 0
 
 .control
 * read devices: column and reference unit sources and cascodes, both
-* mirrors, fold diode and VR replica
+* mirrors but the column output cascode, the fold diode and the VR follower
 set read = ( xcolumn.xcell15.xmu.msky130_fd_pr__pfet_01v8
 + xcolumn.xcell15.xmc.msky130_fd_pr__pfet_01v8_lvt
 + xcolumn.xhalf.xmu.msky130_fd_pr__pfet_01v8
@@ -113,11 +116,20 @@ set read = ( xcolumn.xcell15.xmu.msky130_fd_pr__pfet_01v8
 + xcore.xreference.xm3.msky130_fd_pr__nfet_01v8_lvt
 + xcore.xreference.xm4.msky130_fd_pr__nfet_01v8_lvt
 + xcore.xfold.xmp1.msky130_fd_pr__pfet_01v8_lvt
-+ xcore.xfold.xmr.msky130_fd_pr__pfet_01v8_lvt )
++ xcore.xfold.xmt.msky130_fd_pr__nfet_01v8
++ xcore.xfold.xma.msky130_fd_pr__nfet_01v8_lvt
++ xcore.xfold.xmb.msky130_fd_pr__nfet_01v8_lvt
++ xcore.xfold.xml1.msky130_fd_pr__pfet_01v8_lvt
++ xcore.xfold.xml2.msky130_fd_pr__pfet_01v8_lvt )
 
-* equalize devices: the two that drive HZ
+* equalize devices: the two that drive HZ, and the latch preamplifier, whose
+* inputs HZ and the sample sit at VR until the edge and which must have its
+* gain where HZ crosses the sample
 set idle = ( xcore.xcolumn.xm4.msky130_fd_pr__nfet_01v8_lvt
-+ xcore.xfold.xmp2.msky130_fd_pr__pfet_01v8_lvt )
++ xcore.xfold.xmp2.msky130_fd_pr__pfet_01v8_lvt
++ xcore.xlatch.xmat.msky130_fd_pr__nfet_01v8
++ xcore.xlatch.xma1.msky130_fd_pr__nfet_01v8
++ xcore.xlatch.xma2.msky130_fd_pr__nfet_01v8 )
 
 let least = 1e6
 let missing = 0

@@ -29,7 +29,16 @@ xm4 %s gn 0 0 sky130_fd_pr__nfet_01v8_lvt
 .subckt fold
 xmp1 gp gp vhigh vhigh sky130_fd_pr__pfet_01v8_lvt
 xmp2 gp gp vhigh vhigh sky130_fd_pr__pfet_01v8_lvt
-xmr gp gp vhigh vhigh sky130_fd_pr__pfet_01v8_lvt
+xmt dn gn 0 0 sky130_fd_pr__nfet_01v8
+xma dn gn 0 0 sky130_fd_pr__nfet_01v8_lvt
+xmb dn gn 0 0 sky130_fd_pr__nfet_01v8_lvt
+xml1 gp gp vhigh vhigh sky130_fd_pr__pfet_01v8_lvt
+xml2 gp gp vhigh vhigh sky130_fd_pr__pfet_01v8_lvt
+.ends
+.subckt latch
+xmat dn gn 0 0 sky130_fd_pr__nfet_01v8
+xma1 dn gn 0 0 sky130_fd_pr__nfet_01v8
+xma2 dn gn 0 0 sky130_fd_pr__nfet_01v8
 .ends
 .subckt column
 xcell15 unit
@@ -42,8 +51,9 @@ xhalf unit
 .ends
 .subckt core
 xcolumn mirror_column
-xref0 mirror
+xreference mirror
 xfold fold
+xlatch latch
 .ends
 .subckt mirror_column
 xm1 dn gn 0 0 sky130_fd_pr__nfet_01v8
@@ -107,8 +117,8 @@ def test_least_margin_over_both_codes(tmp_path, reference_drain, column_drain, l
 
 
 def test_missing_device_prints_no_figure(tmp_path):
-    block = control().replace("xcore.xfold.xmr.msky130_fd_pr__pfet_01v8_lvt",
-                              "xcore.xfold.xmq.msky130_fd_pr__pfet_01v8_lvt")
+    block = control().replace("xcore.xfold.xmb.msky130_fd_pr__nfet_01v8_lvt",
+                              "xcore.xfold.xmq.msky130_fd_pr__nfet_01v8_lvt")
     found, output = margin(tmp_path, "dn", "dn", block)
     assert found == []
     assert "headroom incomplete" in output
@@ -119,5 +129,8 @@ def test_hz_devices_judged_before_the_edge(tmp_path):
     judged = re.findall(r"^code (\d+) (idle|read) (\S+) vds", output, re.M)
     idle = {device for _, state, device in judged if state == "idle"}
     assert idle == {"xcore.xcolumn.xm4.msky130_fd_pr__nfet_01v8_lvt",
-                    "xcore.xfold.xmp2.msky130_fd_pr__pfet_01v8_lvt"}
-    assert len(judged) == 2 * 21
+                    "xcore.xfold.xmp2.msky130_fd_pr__pfet_01v8_lvt",
+                    "xcore.xlatch.xmat.msky130_fd_pr__nfet_01v8",
+                    "xcore.xlatch.xma1.msky130_fd_pr__nfet_01v8",
+                    "xcore.xlatch.xma2.msky130_fd_pr__nfet_01v8"}
+    assert len(judged) == 2 * 28

@@ -21,3 +21,17 @@ Fix
 None yet. A 10 uA sink would hold the equalize level, but it costs about
 14 uW, and the power row is met by less than that. The headroom row stands
 on the pending list with its figure, and the fs corner passes (77 mV).
+
+Second fix
+==========
+
+VR is now held by a follower instead of a replica diode and a sink: a
+five-transistor amplifier in unity gain (MT, MA, MB, ML1, ML2 in the fold)
+drives VR to the fold gate level VGP, so MP2 sees the Vsd of its diode MP1
+at the equalize level, and it sources or sinks the idle difference up to its
+5 uA tail, so VR no longer rides up towards VDD when the fold
+current exceeds the column mirror's. The follower's loop is judged by the
+stability bench, idle and in a read. The headroom run at sf, 1.62 V, 0 C
+(``signoff sim signoff/cim_readout.toml headroom --corner sf_1v62_0c``,
+schematic, this design) puts MP2 at 652 mV of margin at the equalize level;
+the least margin there is now the latch preamplifier's tail, at 22.5 mV.
