@@ -169,3 +169,24 @@ C {devices/lab_pin.sym} 1420 -350 0 1 {name=l29 lab=cascode_drain}
 C {devices/lab_pin.sym} 1380 -320 0 0 {name=l30 lab=dump_gate}
 C {devices/lab_pin.sym} 1420 -290 0 1 {name=l31 lab=DUMP}
 C {devices/lab_pin.sym} 1420 -320 0 1 {name=l32 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -320 0 0 {name=MSX
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -350 0 1 {name=l33 lab=OUT}
+C {devices/lab_pin.sym} 1580 -320 0 0 {name=l34 lab=dump_gate}
+C {devices/lab_pin.sym} 1620 -290 0 1 {name=l35 lab=OUT}
+C {devices/lab_pin.sym} 1620 -320 0 1 {name=l36 lab=VDD}
+T {dummy on OUT, least width: turns on as MSO
+turns off and takes back most of the charge
+that MSO pushes into the bitline} 1650 -260 0 0 0.18 0.18 {}
