@@ -5,161 +5,122 @@
 # ----------------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------------
-# W is the total width. The fingers are split evenly over the slots, which
-# name a band and a position along it. The outer terminal (s or d) takes the
-# even strips, so it holds one strip more than the inner one. A tap column
-# (ntap, ptap) of length W ties its body net to the well within the latch-up
-# distance of wide fingers.
+# W is the total width and nf the finger count, as in the schematic. Cover is
+# the share of the strip length that carries diffusion contacts on the nets
+# listed under partial; every other strip is contacted over its full length.
+# The partial strips carry a few uA each, and their contact fringe to the
+# gates beside them is most of the wiring capacitance of HZ.
 
-#   name             model               W     L    nf  drain  gate   source body   outer slots
+#   name            model            W      L     nf  drain  gate   source body   cover  partial
 set devices {
-    {column.M1       nfet_01v8           16    1.8   4   d1c    g1c    VSS    VSS    s  {primaries 3  primaries 10}}
-    {column.M2       nfet_01v8           16    1.8   4   d2c    RBL    VSS    VSS    s  {primaries 4  primaries 9}}
-    {reference.M1    nfet_01v8           32    3.6   8   d1r    g1r    VSS    VSS    s  {primaries 1  primaries 6  primaries 7  primaries 12}}
-    {reference.M2    nfet_01v8           32    3.6   8   d2r    RBLR   VSS    VSS    s  {primaries 2  primaries 5  primaries 8  primaries 11}}
-    {primaries.DL    nfet_01v8           8     3.6   2   VSS    VSS    VSS    VSS    s  {primaries 0}}
-    {primaries.DR    nfet_01v8           8     3.6   2   VSS    VSS    VSS    VSS    s  {primaries 13}}
+    {column.M1      nfet_01v8        40     1.8   10  d1c    g1c    VSS    VSS    100    {}}
+    {column.M2      nfet_01v8        40     1.8   10  d2c    RBL    VSS    VSS    100    {}}
+    {reference.M1   nfet_01v8        80     3.6   20  d1r    g1r    VSS    VSS    100    {}}
+    {reference.M2   nfet_01v8        80     3.6   20  d2r    RBLR   VSS    VSS    100    {}}
+    {column.M3      nfet_01v8_lvt    48     0.35  4   RBL    VCASC  d1c    VBCI   40     {RBL}}
+    {column.M4      nfet_01v8_lvt    48     0.35  4   HZ     VCASC  d2c    VBCO   40     {HZ}}
+    {reference.M3   nfet_01v8_lvt    48     0.35  4   RBLR   VCASR  d1r    VBRI   40     {RBLR}}
+    {reference.M4   nfet_01v8_lvt    48     0.35  4   VGP    VCASR  d2r    VBRO   40     {VGP}}
 
-    {reference.M3    nfet_01v8_lvt       96    0.35  8   RBLR   VCASR  d1r    VBREF  d  {cascodes 0}}
-    {column.M3       nfet_01v8_lvt       96    0.35  8   RBL    VCASC  d1c    VBCOL  d  {cascodes 1}}
-    {column.M4       nfet_01v8_lvt       96    0.35  8   HZ     VCASC  d2c    VBCOL  d  {cascodes 2}}
-    {reference.M4    nfet_01v8_lvt       96    0.35  8   VGP    VCASR  d2r    VBREF  d  {cascodes 3}}
+    {fold.MP1       pfet_01v8_lvt    360    4     12  VGP    VGP    VDD    VDD    30     {VGP}}
+    {fold.MP2       pfet_01v8_lvt    360    4     12  HZ     VGP    VDD    VDD    30     {HZ}}
+    {fold.MCU       pfet_01v8_lvt    60     1     4   VSS    GU     HZ     VDD    50     {HZ}}
+    {fold.MCL       nfet_01v8_lvt    40     0.35  4   VDD    GL     HZ     VSS    50     {HZ}}
+    {fold.MEN       nfet_01v8        4      0.15  1   HZ     EQ     VR     VSS    100    {}}
+    {fold.MEP       pfet_01v8        8      0.35  1   VR     EQB    HZ     VDD    100    {}}
+    {fold.MED       pfet_01v8        3      0.35  1   HZ     EQ     HZ     VDD    100    {}}
 
-    {fold.MP1        pfet_01v8_lvt       250   4     10  VGP    VGP    VDD    VDD    s  {pair 1 pair 4 pair 5 pair 8 pair 9 pair 12 pair 13 pair 16 pair 17 pair 20}}
-    {fold.MP2        pfet_01v8_lvt       250   4     10  HZ     VGP    VDD    VDD    s  {pair 2 pair 3 pair 6 pair 7 pair 10 pair 11 pair 14 pair 15 pair 18 pair 19}}
-    {pair.DL         pfet_01v8_lvt       25    4     1   VDD    VDD    VDD    VDD    s  {pair 0}}
-    {pair.DR         pfet_01v8_lvt       25    4     1   VDD    VDD    VDD    VDD    s  {pair 21}}
-    {pair.T          ntap                25    -     -   -      -      -      VDD    -  {pair 3.5  pair 7.5  pair 10.5  pair 13.5  pair 17.5}}
+    {fold.MT        nfet_01v8        4      2     1   tail   VBN    VSS    VSS    100    {}}
+    {fold.MA        nfet_01v8_lvt    4      1     1   na     VGP    tail   VSS    100    {}}
+    {fold.MB        nfet_01v8_lvt    4      1     1   VR     VR     tail   VSS    100    {}}
+    {fold.ML1       pfet_01v8_lvt    4      1     1   na     na     VDD    VDD    100    {}}
+    {fold.ML2       pfet_01v8_lvt    4      1     1   VR     na     VDD    VDD    100    {}}
+    {fold.MSU       pfet_01v8        7      7     1   SU     VBP    VDD    VDD    100    {}}
+    {fold.MSU2      pfet_01v8        1.5    7     1   SU     VBP    VDD    VDD    100    {}}
+    {fold.MKL       pfet_01v8        1.5    7     1   GL     VBP    VDD    VDD    100    {}}
+    {fold.MRU       pfet_01v8_lvt    15     1     1   GU     GU     SU     VDD    100    {}}
+    {fold.MKU       nfet_01v8        0.42   2     1   GU     VBN    VSS    VSS    100    {}}
+    {fold.MSL       nfet_01v8        2      2     1   SL     VBN    VSS    VSS    100    {}}
+    {fold.MSL2      nfet_01v8        0.42   2     1   SL     VBN    VSS    VSS    100    {}}
+    {fold.MRL       nfet_01v8_lvt    10     0.35  1   GL     GL     SL     VSS    100    {}}
 
-    {fold.MR         pfet_01v8_lvt       48    4     4   VR     VR     VDD    VDD    s  {fold_p 0}}
-    {fold.MEP        pfet_01v8_lvt       8     0.35  1   VR     EQB    HZ     VDD    s  {fold_p 1}}
-    {fold.MED        pfet_01v8_lvt       3     0.35  1   HZ     EQ     HZ     VDD    s  {fold_p 2}}
-    {fold.MLO        pfet_01v8           1     0.15  1   HZ     YL     VDD    VDD    s  {fold_p 3}}
-    {fold.MLK        pfet_01v8           0.5   0.15  1   YL     YL     VDD    VDD    s  {fold_p 4}}
-    {fold.MLR        pfet_01v8_lvt       12    0.5   1   YL     VBA    VDD    VDD    s  {fold_p 5}}
-    {fold.MAB        pfet_01v8_lvt       4     0.5   1   VBA    VBA    VDD    VDD    s  {fold_p 6}}
-    {fold.SA         pfet_01v8_lvt       0.42  0.35  1   GA     EQB    VBA    VDD    s  {fold_p 7}}
-    {fold.MA         pfet_01v8_lvt       4     0.5   1   NA     GA     VDD    VDD    s  {fold_p 8}}
-    {fold.MBS        pfet_01v8_lvt       4     0.5   1   VBB    VBA    VDD    VDD    s  {fold_p 9}}
-    {fold.MBP        pfet_01v8_lvt       2     0.5   1   PB     PB     VDD    VDD    s  {fold_p 10}}
-    {fold.MBQ        pfet_01v8_lvt       2     0.5   1   YU     PB     VDD    VDD    s  {fold_p 11}}
-
-    {fold.MS         nfet_01v8           2     2     1   VR     VBN    VSS    VSS    s  {fold_n 0}}
-    {fold.MEN        nfet_01v8           4     0.15  1   HZ     EQ     VR     VSS    s  {fold_n 1}}
-    {fold.MUO        nfet_01v8           1     0.15  1   HZ     YU     VSS    VSS    s  {fold_n 2}}
-    {fold.MUK        nfet_01v8           0.5   0.15  1   YU     YU     VSS    VSS    s  {fold_n 3}}
-    {fold.MUR        nfet_01v8           3     0.5   1   YU     VBB    VSS    VSS    s  {fold_n 4}}
-    {fold.MBB        nfet_01v8           1     0.5   1   VBB    VBB    VSS    VSS    s  {fold_n 5}}
-    {fold.SB         nfet_01v8           0.42  0.15  1   GB     EQ     VBB    VSS    s  {fold_n 6}}
-    {fold.MB         nfet_01v8           1     0.5   1   PB     GB     VSS    VSS    s  {fold_n 7}}
-    {fold.MAS        nfet_01v8           0.42  2     1   VBA    VBN    VSS    VSS    s  {fold_n 8}}
-    {fold.MD         nfet_01v8           1     0.5   1   NA     NA     VSS    VSS    s  {fold_n 9}}
-    {fold.MLM        nfet_01v8           1     0.5   1   YL     NA     VSS    VSS    s  {fold_n 10}}
-
-    {latch.M1        pfet_01v8_lvt       12    0.35  4   X1     HZ     P      VDD    s  {quad_top 1  quad_bottom 2}}
-    {latch.M2        pfet_01v8_lvt       12    0.35  4   X2     VS     P      VDD    s  {quad_top 2  quad_bottom 1}}
-    {quad.DTL        pfet_01v8_lvt       6     0.35  2   VDD    VDD    VDD    VDD    s  {quad_top 0}}
-    {quad.DTR        pfet_01v8_lvt       6     0.35  2   VDD    VDD    VDD    VDD    s  {quad_top 3}}
-    {quad.DBL        pfet_01v8_lvt       6     0.35  2   VDD    VDD    VDD    VDD    s  {quad_bottom 0}}
-    {quad.DBR        pfet_01v8_lvt       6     0.35  2   VDD    VDD    VDD    VDD    s  {quad_bottom 3}}
-
-    {latch.MT        pfet_01v8_lvt       16    0.35  1   P      STBB   VDD    VDD    s  {latch_p 0}}
-    {latch.MSP       pfet_01v8_lvt       4     0.35  1   VS     EQB    HZ     VDD    s  {latch_p 1}}
-    {latch.M3        pfet_01v8_lvt       2     0.35  1   O1     O2     X1     VDD    s  {latch_p 2}}
-    {latch.M4        pfet_01v8_lvt       2     0.35  1   O2     O1     X2     VDD    s  {latch_p 3}}
-    {latch.MIP       pfet_01v8           4     0.15  1   STBB   STB    VDD    VDD    s  {latch_p 4}}
-    {latch.MQP1      pfet_01v8           0.84  0.15  1   QA     O2     VDD    VDD    s  {latch_p 5}}
-    {latch.MQP2      pfet_01v8           0.84  0.15  1   Q      QB     QA     VDD    s  {latch_p 6}}
-    {latch.MBP1      pfet_01v8           0.84  0.15  1   QC     O1     VDD    VDD    s  {latch_p 7}}
-    {latch.MBP2      pfet_01v8           0.84  0.15  1   QB     Q      QC     VDD    s  {latch_p 8}}
-    {latch.MOP       pfet_01v8           4     0.15  1   DOUT   QB     VDD    VDD    s  {latch_p 9}}
-
-    {latch.MSN       nfet_01v8           1     0.15  1   HZ     EQ     VS     VSS    s  {latch_n 0}}
-    {latch.M5        nfet_01v8           1     0.15  1   O1     O2     VSS    VSS    s  {latch_n 1}}
-    {latch.M6        nfet_01v8           1     0.15  1   O2     O1     VSS    VSS    s  {latch_n 2}}
-    {latch.MR1       nfet_01v8           0.5   0.15  1   X1     STBB   VSS    VSS    s  {latch_n 3}}
-    {latch.MR2       nfet_01v8           0.5   0.15  1   X2     STBB   VSS    VSS    s  {latch_n 4}}
-    {latch.MR3       nfet_01v8           0.5   0.15  1   O1     STBB   VSS    VSS    s  {latch_n 5}}
-    {latch.MR4       nfet_01v8           0.5   0.15  1   O2     STBB   VSS    VSS    s  {latch_n 6}}
-    {latch.MIN       nfet_01v8           2     0.15  1   STBB   STB    VSS    VSS    s  {latch_n 7}}
-    {latch.MQN1      nfet_01v8           0.42  0.15  1   Q      O2     VSS    VSS    s  {latch_n 8}}
-    {latch.MQN2      nfet_01v8           0.42  0.15  1   Q      QB     VSS    VSS    s  {latch_n 9}}
-    {latch.MBN1      nfet_01v8           0.42  0.15  1   QB     O1     VSS    VSS    s  {latch_n 10}}
-    {latch.MBN2      nfet_01v8           0.42  0.15  1   QB     Q      VSS    VSS    s  {latch_n 11}}
-    {latch.MON       nfet_01v8           2     0.15  1   DOUT   QB     VSS    VSS    s  {latch_n 12}}
+    {latch.TEN      nfet_01v8        4      0.15  1   VS     EQ     VR     VSS    100    {}}
+    {latch.TEP      pfet_01v8        8      0.35  1   VR     EQB    VS     VDD    100    {}}
+    {latch.TED      pfet_01v8        3      0.35  1   VS     EQ     VS     VDD    100    {}}
+    {latch.MT       nfet_01v8        8      0.15  2   T      STBD   VSS    VSS    100    {}}
+    {latch.M1       nfet_01v8        16     0.5   4   X1     HZ     T      VSS    100    {}}
+    {latch.M2       nfet_01v8        16     0.5   4   X2     VS     T      VSS    100    {}}
+    {latch.M3       nfet_01v8        4      0.3   1   O1     O2     X1     VSS    100    {}}
+    {latch.M4       nfet_01v8        4      0.3   1   O2     O1     X2     VSS    100    {}}
+    {latch.M5       pfet_01v8        4      0.3   1   O1     O2     VDD    VDD    100    {}}
+    {latch.M6       pfet_01v8        4      0.3   1   O2     O1     VDD    VDD    100    {}}
+    {latch.MR1      pfet_01v8        1      0.15  1   X1     STBD   VDD    VDD    100    {}}
+    {latch.MR2      pfet_01v8        1      0.15  1   X2     STBD   VDD    VDD    100    {}}
+    {latch.MR3      pfet_01v8        1      0.15  1   O1     STBD   VDD    VDD    100    {}}
+    {latch.MR4      pfet_01v8        1      0.15  1   O2     STBD   VDD    VDD    100    {}}
+    {latch.MIP      pfet_01v8        2      0.15  1   STBB   STB    VDD    VDD    100    {}}
+    {latch.MIN      nfet_01v8        1      0.15  1   STBB   STB    VSS    VSS    100    {}}
+    {latch.MBUFP    pfet_01v8        4      0.15  1   STBD   STBB   VDD    VDD    100    {}}
+    {latch.MBUFN    nfet_01v8        2      0.15  1   STBD   STBB   VSS    VSS    100    {}}
+    {latch.MIP1     pfet_01v8        0.84   0.15  1   R1     O1     VDD    VDD    100    {}}
+    {latch.MIN1     nfet_01v8        0.42   0.15  1   R1     O1     VSS    VSS    100    {}}
+    {latch.MIP2     pfet_01v8        0.84   0.15  1   S2     O2     VDD    VDD    100    {}}
+    {latch.MIN2     nfet_01v8        0.42   0.15  1   S2     O2     VSS    VSS    100    {}}
+    {latch.MQP1     pfet_01v8        1.68   0.15  1   QA     R1     VDD    VDD    100    {}}
+    {latch.MQP2     pfet_01v8        1.68   0.15  1   Q      QB     QA     VDD    100    {}}
+    {latch.MQN1     nfet_01v8        0.42   0.15  1   Q      R1     VSS    VSS    100    {}}
+    {latch.MQN2     nfet_01v8        0.42   0.15  1   Q      QB     VSS    VSS    100    {}}
+    {latch.MBP1     pfet_01v8        1.68   0.15  1   QC     S2     VDD    VDD    100    {}}
+    {latch.MBP2     pfet_01v8        1.68   0.15  1   QB     Q      QC     VDD    100    {}}
+    {latch.MBN1     nfet_01v8        0.42   0.15  1   QB     S2     VSS    VSS    100    {}}
+    {latch.MBN2     nfet_01v8        0.42   0.15  1   QB     Q      VSS    VSS    100    {}}
+    {latch.MOP      pfet_01v8        4      0.15  1   DOUT   QB     VDD    VDD    100    {}}
+    {latch.MON      nfet_01v8        2      0.15  1   DOUT   QB     VSS    VSS    100    {}}
 }
 
-# series resistors, drawn upright: top end, bottom end
-#   name             model                     W     L    top    bottom  slots
+# series resistors of the mirrors, drawn upright: top end, bottom end
+#   name            model                W      L     top    bottom
 set resistors {
-    {column.R1       res_high_po_0p69          0.69  4    g1c    RBL     {resistors 0}}
-    {reference.R1    res_high_po_0p69          0.69  4    g1r    RBLR    {resistors 1}}
+    {column.R1      res_high_po_0p69     0.69   1.4   g1c    RBL}
+    {reference.R1   res_high_po_0p69     0.69   1.4   g1r    RBLR}
+    {fold.RU        res_high_po_0p35     0.35   55    VR     SU}
+    {fold.RL        res_high_po_0p35     0.35   55    SL     VR}
 }
 
-# MIM capacitors over the bands: x from the band's left end, centred on it
-#   name             W     L     top    bottom  band      x
+# MIM capacitors, top plate first
+#   name            W      L      top    bottom
 set capacitors {
-    {fold.CR         30    30    VR     VSS     fold_p    4}
-    {fold.CA         3.2   3.2   HZ     GA      latch_p   8}
-    {fold.CB         3.2   3.2   HZ     GB      fold_n    8}
-    {latch.CS        8.6   8.6   VS     VSS     latch_n   6}
+    {fold.CR        30     30     VR     VSS}
+    {fold.CGU       20     20     GU     VSS}
+    {fold.CGL       20     20     GL     VSS}
+    {latch.CS       9.5    9.5    VS     VSS}
 }
 
-# ----------------------------------------------------------------------------
-# Bands, top to bottom on each side of the spine
-# ----------------------------------------------------------------------------
-# kind p bands sit in n-well. Gap is the space between units, above the
-# space to the band above (all in um).
+# mirror primaries, top row left to right: C is one column finger, R two
+# reference fingers on a shared drain, D a dummy of reference length. The
+# bottom row is the top row turned by 180 degrees, so that every device has
+# its centroid at the centre of the array.
+set primary_row {D R1 R2 R1 R2 R1 C1 C2 C1 C2 C1 C2 C1 C2 C1 C2 R2 R1 R2 R1 R2 D}
 
-#   band         kind  gap   above  side
-set bands {
-    {resistors   n     1.5   0      left}
-    {primaries   n     0.6   4      left}
-    {cascodes    n     5.8   4      left}
-    {pair        p     0.6   5      left}
-    {latch_p     p     0.8   0      right}
-    {quad_top    p     0.6   5      right}
-    {quad_bottom p     0.6   1      right}
-    {latch_n     n     0.8   5      right}
-    {fold_n      n     0.8   4      right}
-    {fold_p      p     0.8   5      right}
-}
-
-# guard rings: net and the bands they enclose
-set rings {
-    {VSS {primaries}}
-    {VSS {resistors}}
-    {VSS {fold_n}}
-    {VSS {latch_n}}
-    {VDD {latch_p}}
-    {VDD {quad_top quad_bottom}}
-    {VDD {fold_p}}
-    {VDD {pair}}
-}
-
-# ports in the order of the subcircuit, and inner nets named for probes
-set ports {RBL RBLR VCASC VCASR VBCOL VBREF EQ EQB STB DOUT VBN VDD VSS}
-set named {HZ VGP VR}
+# fold pair: one drain strip (two fingers) each, left to right, in four
+# groups between n+ tap columns
+set fold_pattern {{MP1 MP1 MP2} {MP2 MP2 MP1} {MP1 MP2 MP2} {MP2 MP1 MP1}}
 
 # ----------------------------------------------------------------------------
 # Drawing rules (um)
 # ----------------------------------------------------------------------------
 
-set rule(track)      0.38
-set rule(pitch)      0.8
-set rule(clear)      0.6
-set rule(stub)       0.23
-set rule(ring)       0.36
-set rule(ringspace)  0.75
-set rule(riser)      0.42
-set rule(spine)      0.8
-set rule(line)       0.5
-set rule(pwell_ring) 0.45
-set rule(dnwell)     2.3
+set rule(m1)        0.17
+set rule(m2)        0.20
+set rule(m3)        0.30
+set rule(m4)        0.30
+set rule(tap_gap)   0.34
+set rule(ring_gap)  0.60
 
 # ----------------------------------------------------------------------------
-# Helpers
+# Geometry helpers
 # ----------------------------------------------------------------------------
+# Coordinates are in Magic's internal units of 5 nm.
 
 snap internal
 
@@ -172,82 +133,392 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# centred square, side s (internal units)
+proc width {layer} {return [i $::rule($layer)]}
+
+# wires along x or y, centred on the given line
+proc hwire {layer y x0 x1 {w ""}} {
+    if {$w eq ""} {set w [width $layer]}
+    set h [expr {$w / 2}]
+    rect $layer [expr {min($x0, $x1) - $h}] [expr {$y - $h}] [expr {max($x0, $x1) + $h}] [expr {$y - $h + $w}]
+}
+proc vwire {layer x y0 y1 {w ""}} {
+    if {$w eq ""} {set w [width $layer]}
+    set h [expr {$w / 2}]
+    rect $layer [expr {$x - $h}] [expr {min($y0, $y1) - $h}] [expr {$x - $h + $w}] [expr {max($y0, $y1) + $h}]
+}
+
 proc square {layer x y s} {
     set h [expr {$s / 2}]
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x - $h + $s}] [expr {$y - $h + $s}]
 }
 
-# via1 on a vertical m1 stub and a horizontal m2 track
+# contacts with their metal pads
+proc mcon {x y {half 29}} {
+    square mcon $x $y 34
+    rect m1 [expr {$x - 23}] [expr {$y - $half}] [expr {$x + 23}] [expr {$y + $half}]
+}
 proc via1 {x y} {
     square via1 $x $y 52
     rect m1 [expr {$x - 26}] [expr {$y - 36}] [expr {$x + 26}] [expr {$y + 36}]
     rect m2 [expr {$x - 36}] [expr {$y - 38}] [expr {$x + 36}] [expr {$y + 38}]
 }
-
-# via2 on a horizontal m2 track and a vertical m3 riser
 proc via2 {x y} {
     square via2 $x $y 56
     rect m2 [expr {$x - 38}] [expr {$y - 38}] [expr {$x + 38}] [expr {$y + 38}]
     rect m3 [expr {$x - 42}] [expr {$y - 38}] [expr {$x + 42}] [expr {$y + 38}]
 }
-
-# via3 on a vertical m3 riser or plate and a horizontal m4 line
 proc via3 {x y} {
     square via3 $x $y 64
     rect m3 [expr {$x - 42}] [expr {$y - 42}] [expr {$x + 42}] [expr {$y + 42}]
     rect m4 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
 }
 
-# mcon onto li, with its m1 pad
-proc mcon {x y} {
-    square mcon $x $y 34
-    rect m1 [expr {$x - 23}] [expr {$y - 29}] [expr {$x + 23}] [expr {$y + 29}]
+# via stack between two metal levels (1 to 4)
+proc stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {via$level $x $y}
+    if {$from < 3 && $to > 3} {square m3 $x $y 100}
+}
+
+proc bbox {layer} {
+    box values -10000000 -10000000 10000000 10000000
+    select clear
+    select area $layer
+    set result [select bbox]
+    select clear
+    return $result
 }
 
 proc cellbox {} {
     select top cell
-    return [box values]
+    set result [box values]
+    select clear
+    return $result
 }
 
-# bounding box of one layer in the cell being edited
-proc layerbox {layer} {
-    box values -1000000 -1000000 1000000 1000000
-    select clear
-    select area $layer
-    set bbox [select bbox]
-    select clear
-    return $bbox
-}
+# ----------------------------------------------------------------------------
+# Transistor units from the kit's generators
+# ----------------------------------------------------------------------------
+# A unit is one generator call, drawn with its diffusion contacts and gate
+# contacts but no metal on the strips. Strips in the list full keep contacts
+# over their whole length when cover is below 100. The geometry dictionary
+# gives strip k at x = strip0 + k * pitch, the contact span of full and of
+# partial strips, and the gate pad of each finger (side top or bottom).
 
 proc gatetype {model} {
-    return [dict get {nfet_01v8 nmos nfet_01v8_lvt nmoslvt pfet_01v8 pmos pfet_01v8_lvt pmoslvt} $model]
+    return [dict get {nfet_01v8 nfet nfet_01v8_lvt nfetlvt pfet_01v8 pfet pfet_01v8_lvt pfetlvt} $model]
+}
+proc contacttype {model} {
+    return [expr {[string match nfet* $model] ? "ndc" : "pdc"}]
 }
 
-# ----------------------------------------------------------------------------
-# Unit cells from the kit's generators
-# ----------------------------------------------------------------------------
-# Each unit is one generator call in a cell of its own. The gate contact is on
-# top only, so source and drain leave downwards past the bare poly end.
-
-proc mos_unit {model w l nf} {
-    set name [string map {. p} "u_${model}_w${w}_l${l}_f${nf}"]
+proc fet_unit {model w l nf {pads top} {cover 100} {full {}}} {
+    set name [string map {. p - m} "u_[string range $model 0 3][string range $model 9 end]_w${w}_l${l}_f${nf}_${pads}_c${cover}_[join $full {}]"]
     if {[info exists ::unit($name)]} {return $name}
     load $name -silent
     box values 0 0 0 0
     set device sky130_fd_pr__$model
+    set topc [expr {$pads eq "top"}]
     set params [dict merge [sky130::${device}_defaults] \
-        [list w $w l $l nf $nf guard 0 topc 1 botc 0 full_metal 1]]
+        [list w $w l $l nf $nf guard 0 topc $topc botc [expr {!$topc}] full_metal 0 \
+              viasrc 0 viadrn 0 viagate 100 diffcov 100]]
     sky130::${device}_draw $params
-    set gates [layerbox [gatetype $model]]
-    set pads [layerbox pc]
-    set pitch [i [expr {$l + 0.29}]]
-    set strip0 [expr {[lindex $gates 0] - 29}]
-    set ::unit($name) [dict create kind mos box [cellbox] nf $nf pitch $pitch \
-        strip0 $strip0 dtop [lindex $gates 3] dbottom [lindex $gates 1] \
-        pad [expr {([lindex $pads 1] + [lindex $pads 3]) / 2}] \
-        padx0 [lindex $pads 0] padx1 [lindex $pads 2]]
+    set ctype [contacttype $model]
+    lassign [bbox $ctype] cx0 cy0 cx1 cy1
+    lassign [bbox [expr {[string match nfet* $model] ? "ndiff" : "pdiff"}]] dx0 dy0 dx1 dy1
+    set pitch [expr {$nf > 0 ? ($cx1 - $cx0 - 34) / $nf : 0}]
+    set strip0 [expr {$cx0 + 17}]
+    set geometry [dict create kind fet nf $nf pitch $pitch strip0 $strip0 \
+        full0 $cy0 full1 $cy1 part0 $cy0 part1 $cy1 l [i $l] model $model \
+        cover $cover full $full]
+
+    # partial strips: the contact is cut back to a centred span
+    if {$cover < 100} {
+        set keep [expr {int(($cy1 - $cy0) * $cover / 100.0) / 2 * 2}]
+        set mid [expr {($cy0 + $cy1) / 2}]
+        set p0 [expr {$mid - $keep / 2}]
+        set p1 [expr {$mid + $keep / 2}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            if {$k in $full} continue
+            set x [expr {$strip0 + $k * $pitch}]
+            box values [expr {$x - 17}] [expr {$cy0 - 16}] [expr {$x + 17}] [expr {$cy1 + 16}]
+            erase li
+            erase $ctype
+            box values [expr {$x - 17}] $cy0 [expr {$x + 17}] $cy1
+            paint [expr {[string match nfet* $model] ? "ndiff" : "pdiff"}]
+            box values [expr {$x - 17}] $p0 [expr {$x + 17}] $p1
+            paint $ctype
+            box values [expr {$x - 17}] [expr {$p0 - 16}] [expr {$x + 17}] [expr {$p1 + 16}]
+            paint li
+        }
+        dict set geometry part0 $p0
+        dict set geometry part1 $p1
+    }
+    dict set geometry diff0 $dy0
+    dict set geometry diff1 $dy1
+
+    # gate pads: the generator alternates them for short gates
+    lassign [cellbox] bx0 by0 bx1 by1
+    for {set k 0} {$k < $nf} {incr k} {
+        set gx [expr {$strip0 + $k * $pitch + $pitch / 2}]
+        foreach side {top bottom} y0 [list $dy1 $by0] y1 [list $by1 $dy0] {
+            box values [expr {$gx - 2}] $y0 [expr {$gx + 2}] $y1
+            select clear
+            select area pc
+            if {[lindex [what -list] 0] ne ""} {
+                lassign [select bbox] - py0 - py1
+                dict lappend geometry pads [list $side $gx [expr {($py0 + $py1) / 2}]]
+            }
+            select clear
+        }
+    }
+    dict set geometry box [cellbox]
+    set ::unit($name) $geometry
+    if {[info exists ::top]} {load $::top}
     return $name
+}
+
+proc device {name} {
+    foreach row $::devices {if {[lindex $row 0] eq $name} {return $row}}
+    error "no device $name"
+}
+
+# place a unit cell with its origin at (x, y)
+proc place {cell x y} {
+    box values $x $y $x $y
+    getcell $cell child 0 0 parent $x $y
+    return [list $cell $x $y]
+}
+
+# strip k of a placed unit: x, and the span of its contact
+proc strip {placed k} {
+    lassign $placed cell ox oy
+    set g $::unit($cell)
+    set x [expr {$ox + [dict get $g strip0] + $k * [dict get $g pitch]}]
+    return [list $x [expr {$oy + [dict get $g full0]}] [expr {$oy + [dict get $g full1]}] \
+                    [expr {$oy + [dict get $g part0]}] [expr {$oy + [dict get $g part1]}]]
+}
+
+# gate pad of finger k: side, x, y
+proc pad {placed k} {
+    lassign $placed cell ox oy
+    lassign [lindex [dict get $::unit($cell) pads] $k] side x y
+    return [list $side [expr {$ox + $x}] [expr {$oy + $y}]]
+}
+
+proc unit_box {placed} {
+    lassign $placed cell ox oy
+    lassign [dict get $::unit($cell) box] x0 y0 x1 y1
+    return [list [expr {$ox + $x0}] [expr {$oy + $y0}] [expr {$ox + $x1}] [expr {$oy + $y1}]]
+}
+
+proc diff_span {placed} {
+    lassign $placed cell ox oy
+    set g $::unit($cell)
+    return [list [expr {$oy + [dict get $g diff0]}] [expr {$oy + [dict get $g diff1]}]]
+}
+
+# mcon strip and m1 over a contact span
+proc strap {x y0 y1} {
+    rect mcon [expr {$x - 17}] $y0 [expr {$x + 17}] $y1
+    rect m1 [expr {$x - 23}] [expr {$y0 - 12}] [expr {$x + 23}] [expr {$y1 + 12}]
+}
+
+# contact span of strip k, partial or full
+proc contact_span {placed k} {
+    lassign [strip $placed $k] x f0 f1 p0 p1
+    set g $::unit([lindex $placed 0])
+    if {[dict get $g cover] < 100 && $k ni [dict get $g full]} {return [list $x $p0 $p1]}
+    return [list $x $f0 $f1]
+}
+
+# mcon on strip k at its top, bottom or middle, and an m1 stub from there to
+# y, ending in a via1 unless via is 0; returns x
+proc stub {placed k end y {via 1}} {
+    lassign [contact_span $placed $k] x c0 c1
+    switch $end {
+        top    {set yc [expr {$c1 - 17}]}
+        bottom {set yc [expr {$c0 + 17}]}
+        middle {set yc [expr {($c0 + $c1) / 2}]}
+    }
+    mcon $x $yc
+    if {$y != $yc} {vwire m1 $x $yc $y 34}
+    if {$via} {via1 $x $y}
+    return $x
+}
+
+# m1 over the gate pads of fingers first to last of a unit
+proc gate_bar {placed {first 0} {last end}} {
+    set pads [lrange [dict get $::unit([lindex $placed 0]) pads] $first $last]
+    lassign $placed - ox oy
+    set x0 [expr {$ox + [lindex $pads 0 1]}]
+    set x1 [expr {$ox + [lindex $pads end 1]}]
+    set y [expr {$oy + [lindex $pads 0 2]}]
+    set half [expr {max(23, [dict get $::unit([lindex $placed 0]) l] / 2 - 10)}]
+    rect m1 [expr {$x0 - $half}] [expr {$y - 23}] [expr {$x1 + $half}] [expr {$y + 23}]
+    return [list $x0 $x1 $y]
+}
+
+# m1 from the pad of finger k to y, ending in a via1; returns x
+proc gate_stub {placed k y {via 1}} {
+    lassign [pad $placed $k] - x py
+    if {$y != $py} {vwire m1 $x $py $y 34}
+    if {$via} {via1 $x $y}
+    return $x
+}
+
+# ----------------------------------------------------------------------------
+# Wells, taps and guard rings
+# ----------------------------------------------------------------------------
+# kind n: n-well and an n+ ring (VDD); kind p: a p+ ring in the substrate
+# (VSS). Straps lists the sides (n s e w) that get mcon and m1 over the li.
+
+proc ring {kind x0 y0 x1 y1 {straps {n s e w}}} {
+    box values $x0 $y0 $x1 $y1
+    if {$kind eq "n"} {sky130::nwell_draw} else {sky130::subconn_guard_draw}
+    set inset [i 0.4]
+    foreach side $straps {
+        switch $side {
+            n {rect mcon [expr {$x0 + $inset}] [expr {$y1 - 17}] [expr {$x1 - $inset}] [expr {$y1 + 17}]
+               hwire m1 $y1 [expr {$x0 + $inset}] [expr {$x1 - $inset}] 46}
+            s {rect mcon [expr {$x0 + $inset}] [expr {$y0 - 17}] [expr {$x1 - $inset}] [expr {$y0 + 17}]
+               hwire m1 $y0 [expr {$x0 + $inset}] [expr {$x1 - $inset}] 46}
+            e {rect mcon [expr {$x1 - 17}] [expr {$y0 + $inset}] [expr {$x1 + 17}] [expr {$y1 - $inset}]
+               vwire m1 $x1 [expr {$y0 + $inset}] [expr {$y1 - $inset}] 46}
+            w {rect mcon [expr {$x0 - 17}] [expr {$y0 + $inset}] [expr {$x0 + 17}] [expr {$y1 - $inset}]
+               vwire m1 $x0 [expr {$y0 + $inset}] [expr {$y1 - $inset}] 46}
+        }
+    }
+}
+
+# n+ (ntap) or p+ (ptap) column of the given span, with li, mcon and m1
+proc tap_column {type x y0 y1} {
+    set c [expr {$type eq "n" ? "nsc" : "psc"}]
+    set d [expr {$type eq "n" ? "nsd" : "psd"}]
+    rect $d [expr {$x - 17}] [expr {$y0 - 24}] [expr {$x + 17}] [expr {$y1 + 24}]
+    rect $c [expr {$x - 17}] $y0 [expr {$x + 17}] $y1
+    rect li [expr {$x - 17}] [expr {$y0 - 16}] [expr {$x + 17}] [expr {$y1 + 16}]
+    strap $x $y0 $y1
+}
+
+# ----------------------------------------------------------------------------
+# Fold pair
+# ----------------------------------------------------------------------------
+# Twelve drain strips of two fingers in four groups of three, the first and
+# the last group with a dummy finger on the outside. Gates are contacted
+# along the bottom and joined by one m1 bar (VGP), the sources run up in m1
+# to the ring, the MP2 drains meet an m2 line across the middle of the
+# fingers (HZ) and the MP1 drains drop in m1 onto the gate bar.
+
+proc draw_fold {xc ybottom} {
+    lassign [device fold.MP1] - model w l nf - - - - cover
+    set groups [llength $::fold_pattern]
+    set finger [expr {double($w) / $nf}]
+    set gap [i $::rule(tap_gap)]
+
+    # group cells: strip nets, then the cell
+    set layouts {}
+    for {set g 0} {$g < $groups} {incr g} {
+        set drains [lindex $::fold_pattern $g]
+        set nets {}
+        if {$g == 0} {lappend nets VDD}
+        lappend nets VDD
+        foreach d $drains {lappend nets $d VDD}
+        if {$g == $groups - 1} {lappend nets VDD}
+        set full {}
+        for {set k 0} {$k < [llength $nets]} {incr k} {
+            if {[lindex $nets $k] eq "VDD"} {lappend full $k}
+        }
+        set cell [fet_unit $model $finger $l [expr {[llength $nets] - 1}] bottom $cover $full]
+        lappend layouts [list $cell $nets]
+    }
+    load cim_core
+
+    # widths along x: group diffusion, tap column between groups
+    set total 0
+    foreach item $layouts {
+        lassign [dict get $::unit([lindex $item 0]) box] x0 - x1 -
+        incr total [expr {$x1 - $x0}]
+    }
+    incr total [expr {($groups - 1) * (2 * $gap + 34)}]
+    set cursor [expr {$xc - $total / 2}]
+
+    set placed {}
+    set taps {}
+    for {set g 0} {$g < $groups} {incr g} {
+        lassign [lindex $layouts $g] cell nets
+        lassign [dict get $::unit($cell) box] x0 y0 x1 y1
+        set unit [place $cell [expr {$cursor - $x0}] [expr {$ybottom - $y0}]]
+        lappend placed [list $unit $nets]
+        set cursor [expr {$cursor + $x1 - $x0}]
+        if {$g < $groups - 1} {
+            lappend taps [expr {$cursor + $gap + 17}]
+            set cursor [expr {$cursor + 2 * $gap + 34}]
+        }
+    }
+
+    lassign [diff_span [lindex $placed 0 0]] d0 d1
+    set mid [expr {($d0 + $d1) / 2}]
+    set hz_x {}
+    set gates {}
+    set dummies {}
+    foreach item $placed {
+        lassign $item unit nets
+        for {set k 0} {$k < [llength $nets]} {incr k} {
+            lassign [strip $unit $k] x f0 f1 p0 p1
+            switch [lindex $nets $k] {
+                VDD {strap $x $f0 $f1
+                     vwire m1 $x $f1 [expr {$d1 + [i 0.9]}] 46}
+                MP2 {mcon $x $mid
+                     via1 $x $mid
+                     lappend hz_x $x}
+                MP1 {set y [expr {$mid - [i 1.0]}]
+                     mcon $x $y
+                     lassign [pad $unit 0] - - pady
+                     vwire m1 $x $y $pady 46}
+            }
+        }
+        set count [expr {[llength $nets] - 1}]
+        for {set k 0} {$k < $count} {incr k} {
+            set first [expr {$item eq [lindex $placed 0] && $k == 0}]
+            set last [expr {$item eq [lindex $placed end] && $k == $count - 1}]
+            if {$first || $last} {lappend dummies [pad $unit $k]} else {lappend gates [pad $unit $k]}
+        }
+    }
+
+    # taps between the groups
+    foreach x $taps {
+        tap_column n $x [expr {$d0 + 12}] [expr {$d1 - 12}]
+        vwire m1 $x [expr {$d1 - 12}] [expr {$d1 + [i 0.9]}] 46
+    }
+
+    # gate bar, from the first to the last real finger
+    set half [expr {[i $l] / 2}]
+    set pady [lindex $gates 0 2]
+    set bar0 [expr {[lindex $gates 0 1] - $half + 10}]
+    set bar1 [expr {[lindex $gates end 1] + $half - 10}]
+    rect m1 $bar0 [expr {$pady - 23}] $bar1 [expr {$pady + 23}]
+
+    # HZ line across the MP2 drains
+    hwire m2 $mid [tcl::mathfunc::min {*}$hz_x] [tcl::mathfunc::max {*}$hz_x]
+
+    # ring, strapped on every side
+    lassign [unit_box [lindex $placed 0 0]] rx0 ry0 - -
+    lassign [unit_box [lindex $placed end 0]] - - rx1 -
+    set ry0 [expr {$pady - [i 0.85]}]
+    set ry1 [expr {$d1 + [i 0.9]}]
+    set rx0 [expr {$rx0 - [i 0.35]}]
+    set rx1 [expr {$rx1 + [i 0.35]}]
+    ring n $rx0 $ry0 $rx1 $ry1
+
+    # dummy gates to the ring below
+    foreach dummy $dummies {
+        lassign $dummy - x y
+        vwire m1 $x $y $ry0 46
+    }
+
+    set ::pin(fold,hz) [list $hz_x $mid]
+    set ::pin(fold,vgp) [list $bar0 $bar1 $pady]
+    set ::pin(fold,box) [list $rx0 $ry0 $rx1 $ry1]
 }
 
 proc res_unit {model w l} {
@@ -258,11 +529,804 @@ proc res_unit {model w l} {
     set device sky130_fd_pr__$model
     set params [dict merge [sky130::${device}_defaults] [list w $w l $l guard 0]]
     sky130::${device}_draw $params
-    set metal [layerbox m1]
-    set ::unit($name) [dict create kind res box [cellbox] \
-        top [expr {[lindex $metal 3] - 60}] bottom [expr {[lindex $metal 1] + 60}]]
+    lassign [bbox m1] mx0 my0 mx1 my1
+    set ::unit($name) [dict create kind res box [cellbox] x [expr {($mx0 + $mx1) / 2}] \
+        top [expr {$my1 - 60}] bottom [expr {$my0 + 60}]]
+    if {[info exists ::top]} {load $::top}
     return $name
 }
+
+# ----------------------------------------------------------------------------
+# Mirror primaries
+# ----------------------------------------------------------------------------
+# Two rows with the drains in the channel between them and the gates on the
+# outside. The channel holds one m2 track for each drain and one for VSS,
+# and each gate net has a track above the top row and one below the bottom
+# row, joined by an m3 riser through the array.
+
+proc primary_unit {code row} {
+    set letter [string index $code 0]
+    if {$letter eq "D"} {
+        lassign [device reference.M1] - model w l nf
+        return [list [fet_unit $model [format %g [expr {double($w) / $nf}]] $l 1 $row] {VSS VSS} VSS]
+    }
+    set device [dict get {C1 column.M1 C2 column.M2 R1 reference.M1 R2 reference.M2} $code]
+    lassign [device $device] - model w l nf drain gate
+    set finger [format %g [expr {double($w) / $nf}]]
+    if {$letter eq "C"} {
+        set nets [expr {$row eq "top" ? [list $drain VSS] : [list VSS $drain]}]
+        return [list [fet_unit $model $finger $l 1 $row] $nets $gate]
+    }
+    return [list [fet_unit $model $finger $l 2 $row] [list VSS $drain VSS] $gate]
+}
+
+proc draw_primaries {xc ytop} {
+    set gap [i 0.3]
+    set pitch [i 0.6]
+    # top-row and bottom-row strips of one x carry different nets, so VSS
+    # and the reference drains get a track for each row
+    set channel {d1r.t d2r.t VSS.t d1c d2c VSS.b d1r.b d2r.b}
+    set gate_order {g1c RBL g1r RBLR}
+    set column_nets {g1c RBL}
+
+    set rows [list top $::primary_row bottom [lreverse $::primary_row]]
+    set made {}
+    foreach {row codes} $rows {
+        set units {}
+        foreach code $codes {lappend units [primary_unit $code $row]}
+        lappend made $row $units
+    }
+    load cim_core
+
+    # x positions: both rows have the same widths in mirror order
+    set total [expr {-$gap}]
+    foreach unit [dict get $made top] {
+        lassign [dict get $::unit([lindex $unit 0]) box] x0 - x1 -
+        incr total [expr {$x1 - $x0 + $gap}]
+    }
+
+    # rows: the top row's diffusion top at ytop
+    set first [lindex [dict get $made top] 0 0]
+    set d1 [dict get $::unit($first) diff1]
+    set d0 [dict get $::unit($first) diff0]
+    set top_line [expr {$ytop - $d1}]
+    set channel_top [expr {$top_line + $d0 - [i 0.5]}]
+    set channel_bottom [expr {$channel_top - ([llength $channel] - 1) * $pitch}]
+    set bfirst [lindex [dict get $made bottom] 0 0]
+    set bottom_line [expr {$channel_bottom - [i 0.5] - [dict get $::unit($bfirst) diff1]}]
+
+    set placed {}
+    foreach {row units} $made {
+        set cursor [expr {$xc - $total / 2}]
+        set line [expr {$row eq "top" ? $top_line : $bottom_line}]
+        foreach unit $units {
+            lassign $unit cell nets gate
+            lassign [dict get $::unit($cell) box] x0 - x1 -
+            set p [place $cell [expr {$cursor - $x0}] $line]
+            lappend placed [list $row $p $nets $gate]
+            set cursor [expr {$cursor + $x1 - $x0 + $gap}]
+        }
+    }
+
+    # channel: stubs from every strip to its track
+    for {set k 0} {$k < [llength $channel]} {incr k} {
+        set track_y([lindex $channel $k]) [expr {$channel_top - $k * $pitch}]
+    }
+    foreach item $placed {
+        lassign $item row p nets gate
+        for {set k 0} {$k < [llength $nets]} {incr k} {
+            set net [lindex $nets $k]
+            if {$net in {d1r d2r VSS}} {append net [expr {$row eq "top" ? ".t" : ".b"}]}
+            set end [expr {$row eq "top" ? "bottom" : "top"}]
+            set x [stub $p $k $end $track_y($net)]
+            lappend track_x($net) $x
+        }
+    }
+
+    # gate tracks, outward from the pads of each row
+    set top_pad [lindex [pad [lindex $placed 1 1] 0] 2]
+    set bottom_pad [lindex [pad [lindex $placed end-1 1] 0] 2]
+    for {set k 0} {$k < [llength $gate_order]} {incr k} {
+        set net [lindex $gate_order $k]
+        set gate_y(top,$net) [expr {$top_pad + [i 0.55] + $k * $pitch}]
+        set gate_y(bottom,$net) [expr {$bottom_pad - [i 0.55] - $k * $pitch}]
+    }
+    set dummies {}
+    foreach item $placed {
+        lassign $item row p nets gate
+        if {$gate eq "VSS"} {lappend dummies [list $row $p]; continue}
+        set fingers [llength [dict get $::unit([lindex $p 0]) pads]]
+        if {$fingers > 1} {gate_bar $p}
+        set x [gate_stub $p 0 $gate_y($row,$gate)]
+        lappend gate_x($row,$gate) $x
+    }
+
+    # tracks: VSS reaches the ring on both sides
+    set rx0 [expr {$xc - $total / 2 - [i 0.6]}]
+    set rx1 [expr {$xc + $total / 2 + [i 0.6]}]
+    foreach net $channel {
+        set xs $track_x($net)
+        if {[string match VSS.* $net]} {
+            lappend xs $rx0 $rx1
+            via1 $rx0 $track_y($net)
+            via1 $rx1 $track_y($net)
+        }
+        hwire m2 $track_y($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        set ::pin(primaries,$net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $track_y($net)]
+    }
+    foreach net {d1r d2r} {set ::pin(primaries,$net) $::pin(primaries,$net.t)}
+    # gate risers, all four beside the middle of the array, where the two
+    # series resistors sit below the bottom row
+    set middle [expr {[llength $::primary_row] / 2}]
+    lassign [unit_box [lindex $placed [expr {$middle - 1}] 1]] - - left -
+    lassign [unit_box [lindex $placed $middle 1]] right - - -
+    set centre [expr {($left + $right) / 2}]
+    set riser_x(RBL) [expr {$centre - [i 1.2]}]
+    set riser_x(g1c) [expr {$centre - [i 0.4]}]
+    set riser_x(RBLR) [expr {$centre + [i 0.4]}]
+    set riser_x(g1r) [expr {$centre + [i 1.2]}]
+    foreach net $gate_order {
+        set x $riser_x($net)
+        foreach row {top bottom} {
+            lappend gate_x($row,$net) $x
+            via2 $x $gate_y($row,$net)
+            set xs $gate_x($row,$net)
+            hwire m2 $gate_y($row,$net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+            set ::pin(primaries,$row,$net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $gate_y($row,$net)]
+        }
+        vwire m3 $x $gate_y(bottom,$net) $gate_y(top,$net)
+        set ::pin(primaries,$net) [list $x $gate_y(bottom,$net) $gate_y(top,$net)]
+    }
+
+    # series resistors side by side below the bottom gate tracks: the
+    # column's between g1c and RBL, the reference's between g1r and RBLR
+    set low [expr {$gate_y(bottom,[lindex $gate_order end]) - [i 0.8]}]
+    foreach name {column.R1 reference.R1} side {-1 1} {
+        foreach row $::resistors {if {[lindex $row 0] eq $name} {lassign $row - model w l top bottom}}
+        set cell [res_unit $model $w $l]
+        set g $::unit($cell)
+        lassign [dict get $g box] x0 y0 x1 y1
+        set rx [expr {$centre + $side * [i 3.0]}]
+        set p [place $cell [expr {$rx - [dict get $g x]}] [expr {$low - $y1}]]
+        lassign $p - ox oy
+        set yt [expr {$oy + [dict get $g top]}]
+        set yb [expr {$oy + [dict get $g bottom]}]
+        foreach net [list $top $bottom] y [list $yt $yb] {
+            via1 $rx $y
+            hwire m2 $y $rx $riser_x($net)
+            via2 $riser_x($net) $y
+            vwire m3 $riser_x($net) $y $gate_y(bottom,$net)
+            set ::pin(primaries,$net,low) [list $riser_x($net) $y]
+        }
+        set floor [expr {$oy + $y0}]
+    }
+
+    # ring around both rows, their gate tracks and the series resistors
+    set rx0 [expr {$xc - $total / 2 - [i 0.6]}]
+    set rx1 [expr {$xc + $total / 2 + [i 0.6]}]
+    set ry1 [expr {$gate_y(top,[lindex $gate_order end]) + [i 0.6]}]
+    set ry0 [expr {$floor - [i 0.6]}]
+    ring p $rx0 $ry0 $rx1 $ry1
+    foreach dummy $dummies {
+        lassign $dummy row p
+        lassign [pad $p 0] - x y
+        vwire m1 $x $y [expr {$row eq "top" ? $ry1 : $ry0}] 46
+    }
+
+    set ::pin(primaries,box) [list $rx0 $ry0 $rx1 $ry1]
+}
+
+# ----------------------------------------------------------------------------
+# Rows of small devices
+# ----------------------------------------------------------------------------
+# A row is a list of units, left to right, centred on x with their
+# diffusion centres on y. Each entry is {key device pads nets ?gap?}: nets are
+# the strip nets left to right, and gap (um) the space to the next unit.
+# A device whose fingers are spread over several units has one key per unit.
+
+proc unit_of {device pads {fingers ""}} {
+    lassign [device $device] - model w l nf drain gate source body cover partial
+    if {$fingers eq ""} {set fingers $nf}
+    set finger [format %g [expr {double($w) / $nf}]]
+    return [list $model $finger $l $fingers $pads $cover $partial]
+}
+
+# strip of a row unit by net: the k-th strip (from the left) carrying net
+proc net_strip {name key net {which 0}} {
+    lassign $::at($name,$key) p nets
+    set found [lsearch -all -exact $nets $net]
+    return [lindex $found $which]
+}
+
+proc at {name key} {return [lindex $::at($name,$key) 0]}
+
+# one unit of a device centred on (xc, y), recorded as row name and key
+proc unit_at {name key device pads nets xc y} {
+    lassign [unit_of $device $pads [expr {[llength $nets] - 1}]] model finger l fingers - cover partial
+    set full {}
+    for {set k 0} {$k < [llength $nets]} {incr k} {
+        if {[lindex $nets $k] ni $partial} {lappend full $k}
+    }
+    set cell [fet_unit $model $finger $l $fingers $pads $cover $full]
+    load cim_core
+    set g $::unit($cell)
+    set cx [expr {[dict get $g strip0] + $fingers * [dict get $g pitch] / 2}]
+    set oy [expr {$y - ([dict get $g diff0] + [dict get $g diff1]) / 2}]
+    set p [place $cell [expr {$xc - $cx}] $oy]
+    set ::at($name,$key) [list $p $nets $device]
+    return $p
+}
+
+# mcon and via1 in the middle of strip k, and m2 from there to y
+proc drop {p k y} {
+    lassign [contact_span $p $k] x c0 c1
+    set yc [expr {($c0 + $c1) / 2}]
+    mcon $x $yc
+    via1 $x $yc
+    vwire m2 $x $yc $y
+    return $x
+}
+
+# half width of a unit's diffusion
+proc half_width {device fingers} {
+    lassign [unit_of $device top $fingers] model finger l
+    set cell [fet_unit $model $finger $l $fingers top]
+    set g $::unit($cell)
+    return [expr {($fingers * [dict get $g pitch] + 58) / 2}]
+}
+
+# ----------------------------------------------------------------------------
+# Bands
+# ----------------------------------------------------------------------------
+# A band is a row of units with their gate pads on top, placed left to right
+# from x0 with their diffusion centres on y. Gates reach m2 tracks above the
+# band and sources and drains m2 tracks below it, in the order given; strips
+# of the net mid instead drop to an m2 line along the band's centre. Entries
+# are {key device nets ?gap?}. Each track is recorded as band(NAME,NET) =
+# {x0 x1 y} and the band's outline, tracks included, as band(NAME,box).
+
+proc band {name x0 y entries top_nets bottom_nets {mid ""}} {
+    set cursor $x0
+    set pads -10000000
+    set floor 10000000
+    set left 10000000
+    set right -10000000
+    foreach entry $entries {
+        lassign $entry key device nets gap
+        if {$gap eq ""} {set gap 0.3}
+        set half [half_width $device [expr {[llength $nets] - 1}]]
+        set p [unit_at $name $key $device top $nets [expr {$cursor + $half}] $y]
+        set cursor [expr {$cursor + 2 * $half + [i $gap]}]
+        lassign [unit_box $p] bx0 by0 bx1 by1
+        lassign [pad $p 0] - - py
+        set pads [expr {max($pads, $py)}]
+        lassign [diff_span $p] d0 d1
+        set floor [expr {min($floor, $d0)}]
+        set left [expr {min($left, $bx0)}]
+        set right [expr {max($right, $bx1)}]
+        lappend keys $key
+    }
+    set pitch [i 0.6]
+    foreach net $top_nets k [iota [llength $top_nets]] {
+        set ty($net) [expr {$pads + [i 0.55] + $k * $pitch}]
+    }
+    foreach net $bottom_nets k [iota [llength $bottom_nets]] {
+        set by($net) [expr {$floor - [i 0.55] - $k * $pitch}]
+    }
+    foreach key $keys {
+        lassign $::at($name,$key) p nets
+        set fingers [expr {[llength $nets] - 1}]
+        if {$fingers > 1} {gate_bar $p}
+        set gate [lindex [device [lindex $::at($name,$key) 2]] 6]
+        set gx [gate_stub $p 0 $ty($gate)]
+        lappend xs(top,$gate) $gx
+        for {set k 0} {$k <= $fingers} {incr k} {
+            set net [lindex $nets $k]
+            if {$net eq $mid} {
+                lappend xs(mid,$net) [drop $p $k $y]
+            } else {
+                lappend xs(bottom,$net) [stub $p $k bottom $by($net)]
+            }
+        }
+    }
+    foreach key [array names xs] {
+        lassign [split $key ,] where net
+        switch $where {
+            top    {set yy $ty($net)}
+            bottom {set yy $by($net)}
+            mid    {set yy $y}
+        }
+        set a [tcl::mathfunc::min {*}$xs($key)]
+        set b [tcl::mathfunc::max {*}$xs($key)]
+        hwire m2 $yy $a $b
+        set ::band($name,$net,$where) [list $a $b $yy]
+    }
+    set top [expr {[llength $top_nets] ? $ty([lindex $top_nets end]) : $pads}]
+    set bottom [expr {[llength $bottom_nets] ? $by([lindex $bottom_nets end]) : $floor}]
+    set ::band($name,box) [list $left $bottom $right $top]
+}
+
+proc iota {n} {
+    set result {}
+    for {set k 0} {$k < $n} {incr k} {lappend result $k}
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Latch core
+# ----------------------------------------------------------------------------
+# The StrongARM is drawn mirror-symmetric about x = xc, with the HZ side on
+# the left and the VS side on the right. From the top: the PMOS row (M5, M6,
+# the reset devices and the output inverters' PMOS) in its n-well, the
+# cross-coupled NMOS M3 and M4 with the inverters' NMOS, the input pair as a
+# cross quad in two rows, and the tail. Gate pads of M5 and M3 (and of each
+# inverter) face each other across the gap between the PMOS and NMOS rows.
+
+proc centre_of {p k} {
+    lassign [contact_span $p $k] x c0 c1
+    return [list $x [expr {($c0 + $c1) / 2}]]
+}
+
+proc draw_latch {xc ytop trunk} {
+    set gap [i 0.3]
+    set h5 [half_width latch.M5 1]
+    set hr [half_width latch.MR1 1]
+    set hi [half_width latch.MIP1 1]
+    set hq [half_width latch.M1 2]
+    set hd [half_width latch.M1 1]
+    set ht [half_width latch.MT 1]
+    set c5 [expr {[i 0.31] + $h5}]
+    set c3 [expr {$c5 + $h5 + $gap + $hr}]
+    set c1 [expr {$c3 + 2 * $hr + $gap}]
+    set ci [expr {$c1 + $hr + [i 0.7] + $hi}]
+    set cq [expr {$gap / 2 + $hq}]
+    set cd [expr {$cq + $hq + $gap + $hd}]
+    set ct [expr {$gap / 2 + $ht}]
+
+    # rows, from the top: diffusion bottom of the PMOS row, tops below it
+    set ring_top $ytop
+    set p_bottom [expr {$ytop - [i 4.9]}]
+    set n_top [expr {$p_bottom - [i 2.6]}]
+    set q1_top [expr {$n_top - [i 6.6]}]
+    set q2_top [expr {$q1_top - [i 7.0]}]
+    set t_top [expr {$q2_top - [i 7.0]}]
+    set p_line [expr {$p_bottom + [i 2.0]}]
+    set n_line [expr {$n_top - [i 2.0]}]
+
+    foreach side {-1 1} {
+        if {$side < 0} {
+            set s L; set x X1; set o O1; set og O2; set r R1; set m M1; set inp HZ
+            set M5 M5; set M3 M3; set MR3 MR3; set MR1 MR1; set MIP MIP1; set MIN MIN1
+            set n5 {O1 VDD}; set n3 {O1 X1}; set nr3 {VDD O1}; set nr1 {VDD X1}; set nip {VDD R1}; set nin {VSS R1}
+        } else {
+            set s R; set x X2; set o O2; set og O1; set r S2; set m M2; set inp VS
+            set M5 M6; set M3 M4; set MR3 MR4; set MR1 MR2; set MIP MIP2; set MIN MIN2
+            set n5 {VDD O2}; set n3 {X2 O2}; set nr3 {O2 VDD}; set nr1 {X2 VDD}; set nip {R2 VDD}; set nin {S2 VSS}
+            set nip {S2 VDD}
+        }
+        unit_at latch $M5 latch.$M5 bottom $n5 [expr {$xc + $side * $c5}] $p_line
+        unit_at latch $MR3 latch.$MR3 top $nr3 [expr {$xc + $side * $c3}] [expr {$p_bottom + [i 0.5]}]
+        unit_at latch $MR1 latch.$MR1 top $nr1 [expr {$xc + $side * $c1}] [expr {$p_bottom + [i 0.5]}]
+        unit_at latch $MIP latch.$MIP bottom $nip [expr {$xc + $side * $ci}] [expr {$p_bottom + [i 0.42]}]
+        unit_at latch $M3 latch.$M3 top $n3 [expr {$xc + $side * $c5}] $n_line
+        unit_at latch $MIN latch.$MIN top $nin [expr {$xc + $side * $ci}] [expr {$n_top - [i 0.21]}]
+    }
+    # input pair: M1 upper left and lower right, M2 upper right and lower left
+    set q1_line [expr {$q1_top - [i 2.0]}]
+    set q2_line [expr {$q2_top - [i 2.0]}]
+    unit_at latch Q1L latch.M1 top {T X1 T} [expr {$xc - $cq}] $q1_line
+    unit_at latch Q1R latch.M2 top {T X2 T} [expr {$xc + $cq}] $q1_line
+    unit_at latch Q2L latch.M2 bottom {T X2 T} [expr {$xc - $cq}] $q2_line
+    unit_at latch Q2R latch.M1 bottom {T X1 T} [expr {$xc + $cq}] $q2_line
+    foreach row {Q1 Q2} line [list $q1_line $q2_line] pads {top bottom} {
+        unit_at latch ${row}DL latch.M1 $pads {VSS VSS} [expr {$xc - $cd}] $line
+        unit_at latch ${row}DR latch.M1 $pads {VSS VSS} [expr {$xc + $cd}] $line
+    }
+    set t_line [expr {$t_top - [i 2.0]}]
+    unit_at latch MTL latch.MT bottom {VSS T} [expr {$xc - $ct}] $t_line
+    unit_at latch MTR latch.MT bottom {T VSS} [expr {$xc + $ct}] $t_line
+
+    # rings: n-well around the PMOS row, p+ around the NMOS rows
+    set rx [expr {$ci + $hi + [i 0.5]}]
+    set p_ring [expr {$p_bottom - [i 0.76]}]
+    set n_ring [expr {$p_bottom - [i 1.7]}]
+    set t_bottom [expr {$t_top - [i 4.0]}]
+    set s_ring [expr {$t_bottom - [i 1.3]}]
+    ring n [expr {$xc - $rx}] $p_ring [expr {$xc + $rx}] $ring_top {n e w}
+    ring p [expr {$xc - $rx}] $s_ring [expr {$xc + $rx}] $n_ring {s e w}
+
+    # lines in the gap between the PMOS and NMOS rows
+    set y1 [expr {$p_bottom - [i 1.1]}]
+    set y2 [expr {$p_bottom - [i 1.8]}]
+    set nudge [i 0.3]
+
+    foreach side {-1 1} {
+        if {$side < 0} {
+            set M5 M5; set M3 M3; set MR3 MR3; set MR1 MR1; set MIP MIP1; set MIN MIN1
+            set o O1; set x X1; set yo $y1; set yg $y2; set upper Q1L; set lower Q2R
+        } else {
+            set M5 M6; set M3 M4; set MR3 MR4; set MR1 MR2; set MIP MIP2; set MIN MIN2
+            set o O2; set x X2; set yo $y2; set yg $y1; set upper Q1R; set lower Q2L
+        }
+        set k5 [net_strip latch $M5 $o]
+        set k3 [net_strip latch $M3 $o]
+
+        # output node: the M5 and M3 drains meet in m2 across the gap, the
+        # reset drain drops onto the line that reaches the other side's gates
+        lassign [centre_of [at latch $M3] $k3] - m3y
+        set ox [drop [at latch $M5] $k5 $m3y]
+        drop [at latch $M3] $k3 $m3y
+        set rx3 [stub [at latch $MR3] [net_strip latch $MR3 $o] bottom $yo]
+        lassign [pad [at latch $MIP] 0] - ipx ipy
+        set far [expr {$ipx - $side * [i 0.715]}]
+        set near [expr {$xc - $side * $nudge}]
+        hwire m2 $yo $far $near
+        via1 $far $yo
+        hwire m1 $yo $ipx $far 34
+        via1 $near $yo
+
+        # gates of this side's inverter pair and of the other side's M5/M3
+        lassign [pad [at latch $MIN] 0] - - inpy
+        vwire m1 $ipx $ipy $inpy 34
+        lassign [pad [at latch $M5] 0] - gx gpy
+        lassign [pad [at latch $M3] 0] - - gny
+        vwire m1 $gx $gpy $gny 34
+        hwire m1 $yg $gx [expr {$xc + $side * $nudge}] 34
+
+        # the inverter output: the PMOS drain drops in m2 past the NMOS,
+        # whose drain leaves from its lower end, clear of the gate join
+        set rn [expr {$side < 0 ? "R1" : "S2"}]
+        set kr [net_strip latch $MIP $rn]
+        set ys [expr {$n_top - [i 0.8]}]
+        drop [at latch $MIP] $kr $ys
+        stub [at latch $MIN] [net_strip latch $MIN $rn] bottom $ys
+        set ::pin(latch,$rn) [list [lindex [centre_of [at latch $MIN] [net_strip latch $MIN $rn]] 0] $ys]
+
+        set kx [net_strip latch $M3 $x]
+        # reset sources onto the bottom side of the n-well ring
+        foreach unit [list $MR1 $MR3] {
+            set x0 [stub [at latch $unit] [net_strip latch $unit VDD] bottom $p_ring 0]
+            mcon $x0 $p_ring
+        }
+
+        # the inner node reaches the upper input unit through the next gap:
+        # m1 down from the M3 source, m2 across and down onto the drain
+        set y_jog [expr {$q1_top + [i 1.3]}]
+        set sx [stub [at latch $M3] $kx bottom $y_jog]
+        set qx [drop [at latch $upper] 1 $y_jog]
+        set xr [stub [at latch $MR1] [net_strip latch $MR1 $x] bottom $y_jog]
+        hwire m2 $y_jog $xr $sx
+        set ::pin(latch,$x) [list metal2 [expr {($xr + $qx) / 2}] $y_jog]
+        set ::pin(latch,$o) [list metal2 [expr {($far + $near) / 2}] $yo]
+
+        # inputs: HZ (VS) meets the upper unit's gate bar at its outer end
+        # and the lower unit's bar through a line under the quad
+        set trunk_x [expr {$xc + $side * $trunk}]
+        lassign [gate_bar [at latch $upper]] bx0 bx1 by
+        set bx [expr {$side < 0 ? $bx0 - [i 0.1] : $bx1 + [i 0.1]}]
+        via1 $bx $by
+        hwire m2 $by $trunk_x $bx
+        via2 $trunk_x $by
+        lassign [gate_bar [at latch $lower]] lx0 lx1 ly
+        set lx [expr {$side < 0 ? $lx1 + [i 0.1] : $lx0 - [i 0.1]}]
+        set ll [expr {$ly - ($side < 0 ? [i 0.6] : [i 1.15])}]
+        vwire m1 $lx $ly $ll 34
+        via1 $lx $ll
+        hwire m2 $ll $trunk_x $lx
+        via2 $trunk_x $ll
+        set ::pin(latch,$side) [list $trunk_x $by $ll]
+    }
+
+    # channel between the quad rows: the tail strips run straight through
+    # in m1, the inner nodes cross with an m3 jumper each
+    set q1_bottom [expr {$q1_top - [i 4.0]}]
+    set ya [expr {$q1_bottom - [i 0.6]}]
+    set yc [expr {$ya - [i 0.55]}]
+    set ytc [expr {$yc - [i 0.55]}]
+    set ybd [expr {$ytc - [i 0.55]}]
+    set tx {}
+    foreach upper {Q1L Q1R} lower {Q2L Q2R} {
+        foreach k {0 2} {
+            lassign [contact_span [at latch $upper] $k] x - c1
+            lassign [contact_span [at latch $lower] $k] - - d1
+            lassign [contact_span [at latch $upper] $k] - u0 -
+            mcon $x [expr {$u0 + 17}]
+            mcon $x [expr {$d1 - 17}]
+            vwire m1 $x [expr {$u0 + 17}] [expr {$d1 - 17}] 34
+            via1 $x $ytc
+            lappend tx $x
+        }
+    }
+    hwire m2 $ytc [tcl::mathfunc::min {*}$tx] [tcl::mathfunc::max {*}$tx]
+    foreach upper {Q1L Q1R} lower {Q2R Q2L} yh [list $ya $yc] {
+        set x0 [stub [at latch $upper] 1 bottom $yh]
+        lassign [contact_span [at latch $lower] 1] x1 - d1
+        hwire m2 $yh $x0 $x1
+        stack $x1 $yh 2 3
+        vwire m3 $x1 $yh $ybd
+        stack $x1 $ybd 1 3
+        mcon $x1 [expr {$d1 - 17}]
+        vwire m1 $x1 [expr {$d1 - 17}] $ybd 34
+    }
+
+    # dummies: strips and gates to VSS, out to the ring sides
+    foreach row {Q1 Q2} end {bottom top} {
+        foreach side {L R} {
+            set p [at latch $row$side]
+            set dummy [at latch ${row}D$side]
+            foreach k {0 1} {
+                lassign [contact_span $dummy $k] x c0 c1
+                set yc0 [expr {$end eq "bottom" ? $c0 + 17 : $c1 - 17}]
+                mcon $x $yc0
+                vwire m1 $x $yc0 $ytc 34
+            }
+            lassign [pad $dummy 0] - px py
+            lassign [contact_span $dummy [expr {$side eq "L" ? 0 : 1}]] ox c0 c1
+            set yc0 [expr {$end eq "bottom" ? $c1 - 17 : $c0 + 17}]
+            mcon $ox $yc0
+            hwire m1 $py $px $ox 58
+            vwire m1 $ox $py $yc0 46
+        }
+    }
+    foreach side {-1 1} {
+        set x0 [lindex [contact_span [at latch Q1D[expr {$side < 0 ? "L" : "R"}]] [expr {$side < 0 ? 1 : 0}]] 0]
+        hwire m1 $ytc $x0 [expr {$xc + $side * $rx}] 34
+    }
+
+    # tail: its drains up into the gap under the quad, then an m3 line on
+    # the axis to the tail strips of the channel
+    set q2_bottom [expr {$q2_top - [i 4.0]}]
+    set yt [expr {$t_top + [i 0.75]}]
+    set ta [stub [at latch MTL] 1 top $yt]
+    set tb [stub [at latch MTR] 0 top $yt]
+    hwire m2 $yt $ta $tb
+    set ::pin(latch,T) [list metal2 $xc $yt]
+    via2 $xc $yt
+    via2 $xc $ytc
+    vwire m3 $xc $yt $ytc
+    foreach key {MTL MTR} k {0 1} side {-1 1} {
+        set x0 [stub [at latch $key] $k top [expr {$t_top + [i 0.35]}] 0]
+        hwire m1 [expr {$t_top + [i 0.35]}] $x0 [expr {$xc + $side * $rx}] 34
+    }
+
+    # supplies of the inverter pair
+    foreach key {MIP1 MIP2} {
+        set k [net_strip latch $key VDD]
+        set x0 [stub [at latch $key] $k top $ring_top 0]
+    }
+    foreach key {M5 M6} {
+        set k [net_strip latch $key VDD]
+        set x0 [stub [at latch $key] $k top $ring_top 0]
+    }
+    foreach key {MIN1 MIN2} side {-1 1} {
+        set k [net_strip latch $key VSS]
+        set yv [expr {$n_top - [i 1.2]}]
+        set x0 [stub [at latch $key] $k bottom $yv 0]
+        hwire m1 $yv $x0 [expr {$xc + $side * $rx}] 34
+    }
+
+    # strobe: the reset gates on an m2 line above the PMOS row, the tail
+    # gates on one below the tail, both ending on the right
+    set ys1 [expr {$p_bottom + [i 3.1]}]
+    set ys0 [expr {$t_bottom - [i 0.75]}]
+    set sx {}
+    foreach key {MR1 MR3 MR4 MR2} {lappend sx [gate_stub [at latch $key] 0 $ys1]}
+    lassign [pad [at latch MTL] 0] - ax ay
+    lassign [pad [at latch MTR] 0] - bx by
+    hwire m1 $ay $ax $bx 46
+    vwire m1 $xc $ay $ys0 34
+    via1 $xc $ys0
+    set ::pin(latch,stbd) [list [tcl::mathfunc::min {*}$sx] $ys1 $xc $ys0]
+    hwire m2 $ys1 [tcl::mathfunc::min {*}$sx] [tcl::mathfunc::max {*}$sx]
+    set ::pin(latch,box) [list [expr {$xc - $rx}] $s_ring [expr {$xc + $rx}] $ring_top]
+    set ::pin(latch,gap) [list $y1 $y2]
+}
+
+proc band_width {entries} {
+    set total 0
+    foreach entry $entries {
+        lassign $entry key device nets gap
+        if {$gap eq ""} {set gap 0.3}
+        incr total [expr {2 * [half_width $device [expr {[llength $nets] - 1}]] + [i $gap]}]
+    }
+    return [expr {$total - [i [expr {$gap eq "" ? 0.3 : $gap}]]}]
+}
+
+# a supply track of a band carried to the west side of its ring
+proc tie {name net} {
+    lassign $::band($name,$net,bottom) x0 x1 y
+    lassign $::band($name,ring) rx0 - - -
+    hwire m2 $y $rx0 $x1
+    via1 $rx0 $y
+}
+
+# extent of a band above and below its centre line, ring included
+proc band_extent {entries top_nets bottom_nets} {
+    set up 0
+    set down 0
+    foreach entry $entries {
+        lassign $entry key device nets
+        lassign [unit_of $device top [expr {[llength $nets] - 1}]] model finger l fingers
+        set cell [fet_unit $model $finger $l $fingers top]
+        set g $::unit($cell)
+        set centre [expr {([dict get $g diff0] + [dict get $g diff1]) / 2}]
+        set up [expr {max($up, [lindex [dict get $g pads] 0 2] - $centre)}]
+        set down [expr {max($down, $centre - [dict get $g diff0])}]
+    }
+    set above [expr {$up + [i 0.55] + max(0, [llength $top_nets] - 1) * [i 0.6] + [i 0.6]}]
+    set below [expr {$down + [i 0.55] + max(0, [llength $bottom_nets] - 1) * [i 0.6] + [i 0.6]}]
+    return [list $above $below]
+}
+
+# ring around a band, a margin outside its units and tracks
+proc band_ring {name kind {straps {n s e w}}} {
+    lassign $::band($name,box) x0 y0 x1 y1
+    set m [i 0.6]
+    ring $kind [expr {$x0 - $m}] [expr {$y0 - $m}] [expr {$x1 + $m}] [expr {$y1 + $m}] $straps
+    set ::band($name,ring) [list [expr {$x0 - $m}] [expr {$y0 - $m}] [expr {$x1 + $m}] [expr {$y1 + $m}]]
+}
+
+# m3 riser at x through band tracks, each given as {band net where}; every
+# track is carried on in m2 to the riser
+proc riser {x keys {from ""} {to ""}} {
+    set ys {}
+    foreach key $keys {
+        lassign $key name net where
+        lassign $::band($name,$net,$where) x0 x1 y
+        hwire m2 $y [expr {min($x0, $x)}] [expr {max($x1, $x)}]
+        via2 $x $y
+        set ::band($name,$net,$where) [list [expr {min($x0, $x)}] [expr {max($x1, $x)}] $y]
+        lappend ys $y
+    }
+    if {$from ne ""} {lappend ys $from}
+    if {$to ne ""} {lappend ys $to}
+    vwire m3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+}
+
+# track of a band, as {x0 x1 y}
+proc track {name net where} {return $::band($name,$net,$where)}
+
+# ----------------------------------------------------------------------------
+# HZ and VS clusters
+# ----------------------------------------------------------------------------
+# The switches and clamps on HZ sit left of the HZ trunk, and the twin
+# switches on VS right of the VS trunk, at the same heights. Each band's HZ
+# (VS) strips drop onto an m2 line along its centre that ends on the trunk.
+
+set hz_p {{MCU fold.MCU {VSS HZ VSS HZ VSS}} {MEP fold.MEP {VR HZ}} {MED fold.MED {HZ HZ}}}
+set hz_n {{MCL fold.MCL {VDD HZ VDD HZ VDD}} {MEN fold.MEN {VR HZ}}}
+set vs_p {{TED latch.TED {VS VS}} {TEP latch.TEP {VS VR}}}
+set vs_n {{TEN latch.TEN {VS VR}}}
+
+proc draw_clusters {xc trunk ytop} {
+    set clear [i 1.8]
+    set hx [expr {$xc - $trunk - $clear}]
+    set vx [expr {$xc + $trunk + $clear}]
+    set yp [expr {$ytop - [i 10.3]}]
+    set yn [expr {$yp - [i 17.3]}]
+
+    band hzp [expr {$hx - [band_width $::hz_p]}] $yp $::hz_p {GU EQB EQ} {VSS VR} HZ
+    band_ring hzp n {n e w}
+    band hzn [expr {$hx - [band_width $::hz_n]}] $yn $::hz_n {GL EQ} {VDD VR} HZ
+    band_ring hzn p {s e w}
+    band vsp $vx $yp $::vs_p {EQ EQB} {VR} VS
+    band_ring vsp n {n e w}
+    band vsn $vx $yn $::vs_n {EQ} {VR} VS
+    band_ring vsn p {s e w}
+
+    foreach name {hzp hzn} {
+        lassign $::band($name,HZ,mid) a b y
+        hwire m2 $y $b [expr {$xc - $trunk}]
+        via2 [expr {$xc - $trunk}] $y
+    }
+    foreach name {vsp vsn} {
+        lassign $::band($name,VS,mid) a b y
+        hwire m2 $y [expr {$xc + $trunk}] $a
+        via2 [expr {$xc + $trunk}] $y
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Cascodes
+# ----------------------------------------------------------------------------
+# Each cascode sits in its own deep n-well. A p+ ring taps its p-well to the
+# body port, and the deep n-well's n-well ring goes to VDD. Sources join on
+# an m2 track below the fingers, the gate on one above, and the drains run in
+# m1 from their partial contacts out of the top or the bottom of the well.
+
+set rule(pwell_ring) 0.45
+set rule(dnwell)     2.3
+
+proc draw_island {name xc ybottom drain_exit {gate_side left}} {
+    lassign [device $name] - model w l nf drain gate source body cover
+    set finger [format %g [expr {double($w) / $nf}]]
+    set full {}
+    for {set k 0} {$k <= $nf} {incr k 2} {lappend full $k}
+    set cell [fet_unit $model $finger $l $nf top $cover $full]
+    load cim_core
+    set g $::unit($cell)
+    lassign [dict get $g box] bx0 by0 bx1 by1
+    set grow [i $::rule(pwell_ring)]
+    set deep [i $::rule(dnwell)]
+    set pitch [i 0.6]
+
+    # vertical budget inside the p+ ring, bottom to top
+    set below [expr {$drain_exit eq "bottom" ? 2 : 1}]
+    set py0 [expr {$ybottom + $deep}]
+    set track0 [expr {$py0 + $grow + [i 0.2]}]
+    set unit_y [expr {$track0 + $below * $pitch + [i 0.3] - [dict get $g diff0]}]
+    set p [place $cell [expr {$xc - ($bx0 + $bx1) / 2}] $unit_y]
+    lassign [unit_box $p] ux0 uy0 ux1 uy1
+    lassign [pad $p 0] - - pady
+    set gate_y [expr {$pady + [i 0.55]}]
+    set px0 [expr {$ux0 - $grow}]
+    set px1 [expr {$ux1 + $grow}]
+    set py1 [expr {$gate_y + $grow + [i 0.2]}]
+
+    # sources and drains
+    set source_y [expr {$track0 + ($below - 1) * $pitch}]
+    set drain_y $track0
+    set sx {}
+    set dx {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$k in $full} {
+            lappend sx [stub $p $k bottom $source_y]
+            continue
+        }
+        lassign [contact_span $p $k] x c0 c1
+        set yc [expr {($c0 + $c1) / 2}]
+        mcon $x $yc
+        if {$drain_exit eq "bottom"} {
+            vwire m1 $x $yc $drain_y 34
+            via1 $x $drain_y
+        } else {
+            via1 $x $yc
+            set drain_y $yc
+        }
+        lappend dx $x
+    }
+    hwire m2 $source_y [tcl::mathfunc::min {*}$sx] [tcl::mathfunc::max {*}$sx]
+    hwire m2 $drain_y [tcl::mathfunc::min {*}$dx] [tcl::mathfunc::max {*}$dx]
+
+    # gate: the bar runs on past the first (or last) finger to its via
+    lassign [gate_bar $p] gx0 gx1 gy
+    if {$gate_side eq "left"} {
+        set gx [expr {$gx0 - [dict get $g pitch]}]
+        rect m1 [expr {$gx - 23}] [expr {$gy - 23}] $gx0 [expr {$gy + 23}]
+    } else {
+        set gx [expr {$gx1 + [dict get $g pitch]}]
+        rect m1 $gx1 [expr {$gy - 23}] [expr {$gx + 23}] [expr {$gy + 23}]
+    }
+    vwire m1 $gx $gy $gate_y 34
+    via1 $gx $gate_y
+
+    # p-well tap ring and the deep n-well around it
+    box values $px0 $py0 $px1 $py1
+    sky130::subconn_guard_draw
+    box values [expr {$px0 - $deep}] [expr {$py0 - $deep}] [expr {$px1 + $deep}] [expr {$py1 + $deep}]
+    sky130::deep_nwell_draw
+
+    # body tap on the left side of the p+ ring, VDD tap on the right side
+    # of the deep n-well's ring
+    set body_y [expr {($py0 + $py1) / 2}]
+    mcon $px0 $body_y 45
+    set ring_x [expr {$px1 + $deep + 6}]
+    mcon $ring_x $body_y 45
+
+    set ::pin($name,source) [list [tcl::mathfunc::min {*}$sx] [tcl::mathfunc::max {*}$sx] $source_y]
+    set ::pin($name,drain) [list [tcl::mathfunc::min {*}$dx] [tcl::mathfunc::max {*}$dx] $drain_y]
+    set ::pin($name,gate) [list $gx $gate_y]
+    set ::pin($name,body) [list $px0 $body_y]
+    set ::pin($name,vdd) [list $ring_x $body_y]
+    set ::pin($name,box) [list [expr {$px0 - $deep - [i 0.4]}] [expr {$py0 - $deep - [i 0.4]}] \
+                              [expr {$px1 + $deep + [i 0.4]}] [expr {$py1 + $deep + [i 0.4]}]]
+}
+
+# ----------------------------------------------------------------------------
+# Capacitors
+# ----------------------------------------------------------------------------
+# The generator's cell has the bottom plate in m3, m4 over the top plate,
+# and an m4 strip along its right edge tied to the bottom plate by via3.
 
 proc cap_unit {w l} {
     set name [string map {. p} "u_cap_mim_w${w}_l${l}"]
@@ -271,499 +1335,624 @@ proc cap_unit {w l} {
     box values 0 0 0 0
     set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
     sky130::sky130_fd_pr__cap_mim_m3_1_draw $params
-    set plate [layerbox mimcc]
-    set contact [layerbox via3]
-    set ::unit($name) [dict create kind cap box [cellbox] \
-        topx [expr {([lindex $plate 0] + [lindex $plate 2]) / 2}] topy [lindex $plate 3] \
-        botx [expr {([lindex $contact 0] + [lindex $contact 2]) / 2}] \
-        boty [expr {([lindex $contact 1] + [lindex $contact 3]) / 2}]]
+    set plate [bbox mimcc]
+    set strip [bbox via3]
+    set ::unit($name) [dict create kind cap box [cellbox] plate $plate strip $strip]
+    if {[info exists ::top]} {load $::top}
     return $name
 }
 
-# well tap column, contacted to m1 at its lower end
-proc tap_unit {model length} {
-    set name [string map {. p} "u_${model}_l${length}"]
-    if {[info exists ::unit($name)]} {return $name}
-    load $name -silent
-    set half [expr {[i $length] / 2}]
-    set type [string index $model 0]
-    rect ${type}sc -17 -$half 17 $half
-    rect li -17 [expr {-$half - 16}] 17 [expr {$half + 16}]
-    rect ${type}sd -17 [expr {-$half - 24}] 17 [expr {$half + 24}]
-    mcon 0 [expr {-$half + 17}]
-    set ::unit($name) [dict create kind tap box [cellbox] pin [expr {-$half + 17}]]
-    return $name
-}
-
-# a cascode in its own deep n-well: its p-well is the body, tapped by a p+
-# ring, and the n-well ring of the deep n-well is tied to VDD
-proc island_unit {device} {
-    set name "i_$device"
-    if {[info exists ::unit($name)]} {return $name}
-    set geometry $::unit($device)
-    load $name -silent
-    set dy [expr {-([dict get $geometry dtop] + [dict get $geometry dbottom]) / 2}]
-    box values 0 $dy 0 $dy
-    getcell $device child 0 0 parent 0 $dy
-    lassign [dict get $geometry box] x0 y0 x1 y1
-    set grow [i $::rule(pwell_ring)]
-    set px0 [expr {$x0 - $grow}]
-    set py0 [expr {$y0 + $dy - $grow}]
-    set px1 [expr {$x1 + $grow}]
-    set py1 [expr {$y1 + $dy + $grow}]
-    box values $px0 $py0 $px1 $py1
-    sky130::subconn_guard_draw
-    set deep [i $::rule(dnwell)]
-    box values [expr {$px0 - $deep}] [expr {$py0 - $deep}] [expr {$px1 + $deep}] [expr {$py1 + $deep}]
-    sky130::deep_nwell_draw
-    set bodyx [expr {$px0 + 40}]
-    mcon $bodyx $py0
-    set ringy [expr {$py0 - $deep - 6}]
-    set ringx [expr {$px1 + $deep - 100}]
-    mcon $ringx $ringy
-    set ::unit($name) [dict merge $geometry [dict create kind island device $device \
-        box [cellbox] shift $dy bodyx $bodyx bodyy $py0 ringx $ringx ringy $ringy]]
-    return $name
+# MIM capacitor with its m3 plate's lower left corner at (x, y); records the
+# top plate centre and the bottom plate strip
+proc draw_cap {name x y} {
+    foreach row $::capacitors {if {[lindex $row 0] eq $name} {lassign $row - w l top bottom}}
+    set cell [cap_unit $w $l]
+    set g $::unit($cell)
+    lassign [dict get $g box] x0 y0 x1 y1
+    set p [place $cell [expr {$x - $x0}] [expr {$y - $y0}]]
+    lassign $p - ox oy
+    lassign [dict get $g plate] a b c d
+    set ::pin($name,top) [list [expr {$ox + ($a + $c) / 2}] [expr {$oy + ($b + $d) / 2}] \
+        [expr {$ox + $a}] [expr {$oy + $b}] [expr {$ox + $c}] [expr {$oy + $d}]]
+    lassign [dict get $g strip] a b c d
+    set ::pin($name,bottom) [list [expr {$ox + ($a + $c) / 2}] [expr {$oy + $b}] [expr {$oy + $d}]]
+    set ::pin($name,box) [list [expr {$ox + $x0}] [expr {$oy + $y0}] [expr {$ox + $x1}] [expr {$oy + $y1}]]
 }
 
 # ----------------------------------------------------------------------------
-# Placement
+# Clamp bias string
+# ----------------------------------------------------------------------------
+# RU and RL are each drawn as two 27.5 um segments in series, joined at the
+# bottom, so that the 55 um resistors fit the height of the latch. All four
+# outer ends are at the top. The PMOS devices of the string sit above the
+# NMOS ones, CGU over the first and CGL over the second.
+
+set string_p {{MKL fold.MKL {VDD GL}} {MSU fold.MSU {VDD SU}} {MSU2 fold.MSU2 {VDD SU}} {MRU fold.MRU {SU GU}}}
+set string_n {{MSL fold.MSL {VSS SL}} {MSL2 fold.MSL2 {VSS SL}} {MKU fold.MKU {VSS GU}} {MRL fold.MRL {SL GL}}}
+
+proc draw_string {x0 ytop} {
+    # resistor segments: RU between VR and SU, RL between SL and VR
+    set seg_x {}
+    set tops {VR SU SL VR}
+    foreach name {fold.RU fold.RU fold.RL fold.RL} k {0 1 2 3} {
+        foreach row $::resistors {if {[lindex $row 0] eq $name} {lassign $row - model w l}}
+        set cell [res_unit $model $w [format %g [expr {$l / 2.0}]]]
+        set g $::unit($cell)
+        lassign [dict get $g box] bx0 by0 bx1 by1
+        set x [expr {$x0 + $k * [i 2.0]}]
+        set p [place $cell [expr {$x - [dict get $g x]}] [expr {$ytop - [i 0.8] - $by1}]]
+        lassign $p - ox oy
+        set yt($k) [expr {$oy + [dict get $g top]}]
+        set yb($k) [expr {$oy + [dict get $g bottom]}]
+        lappend seg_x $x
+    }
+    foreach a {0 2} b {1 3} {
+        hwire m1 $yb($a) [lindex $seg_x $a] [lindex $seg_x $b] 46
+    }
+    foreach k {0 1 2 3} {
+        via1 [lindex $seg_x $k] $yt($k)
+        set ::pin(string,[lindex $tops $k],$k) [list [lindex $seg_x $k] $yt($k)]
+    }
+
+    # devices
+    set bx [expr {$x0 + [i 8.0]}]
+    lassign [band_extent $::string_p {VBP GU} {VDD SU GL GU}] pa pb
+    lassign [band_extent $::string_n {VBN GL} {VSS SL GL GU}] na nb
+    set yp [expr {$ytop - $pa}]
+    set yn [expr {$yp - $pb - [i 1.2] - $na}]
+    band sp $bx $yp $::string_p {VBP GU} {VDD SU GL GU}
+    band_ring sp n {n e w}
+    tie sp VDD
+    band sn $bx $yn $::string_n {VBN GL} {VSS SL GL GU}
+    band_ring sn p {s e w}
+    tie sn VSS
+
+    # resistor ends onto the string tracks: SU and SL turn down past the
+    # other tops before they run to their risers
+    lassign $::pin(string,SU,1) x y
+    set rx [expr {$bx - [i 1.0]}]
+    set low [expr {$y - [i 1.6]}]
+    vwire m2 $x $y $low
+    hwire m2 $low $x $rx
+    via2 $rx $low
+    riser $rx {{sp SU bottom}} $low
+    lassign $::pin(string,SL,2) x y
+    set rx [expr {$bx - [i 2.0]}]
+    set low [expr {$y - [i 0.8]}]
+    vwire m2 $x $y $low
+    hwire m2 $low $x $rx
+    via2 $rx $low
+    riser $rx {{sn SL bottom}} $low
+    lassign $::pin(string,VR,0) xa ya
+    lassign $::pin(string,VR,3) xb -
+    set ::pin(string,VR) [list $xa $xb $ya]
+
+    # GU and GL join on risers right of the bands
+    lassign $::band(sp,box) - - right -
+    set gu [expr {$right + [i 1.6]}]
+    set gl [expr {$right + [i 2.4]}]
+    riser $gu {{sp GU top} {sp GU bottom} {sn GU bottom}}
+    riser $gl {{sp GL bottom} {sn GL top} {sn GL bottom}}
+    set ::pin(string,GU) $gu
+    set ::pin(string,GL) $gl
+}
+
+# ----------------------------------------------------------------------------
+# VR follower
+# ----------------------------------------------------------------------------
+# Five-transistor follower under CR, its risers left of the capacitor.
+
+set follower_p {{ML1 fold.ML1 {na VDD}} {ML2 fold.ML2 {VDD VR}}}
+set follower_n {{MA fold.MA {na tail}} {MB fold.MB {tail VR}} {MT fold.MT {tail VSS}}}
+
+proc draw_follower {x0 ytop} {
+    lassign [band_extent $::follower_p {na} {VDD na VR}] pa pb
+    lassign [band_extent $::follower_n {VGP VR VBN} {na tail VR VSS}] na nb
+    set yp [expr {$ytop - $pa}]
+    set yn [expr {$yp - $pb - [i 1.2] - $na}]
+    band fp $x0 $yp $::follower_p {na} {VDD na VR}
+    band_ring fp n {n e w}
+    tie fp VDD
+    band fn $x0 $yn $::follower_n {VGP VR VBN} {na tail VR VSS}
+    band_ring fn p {s e w}
+    tie fn VSS
+    set r [expr {$x0 - [i 2.0]}]
+    riser $r {{fp na top} {fp na bottom} {fn na bottom}}
+    set r [expr {$x0 - [i 2.8]}]
+    riser $r {{fp VR bottom} {fn VR top} {fn VR bottom}}
+    set ::pin(follower,VR) $r
+    set ::pin(follower,VGP) [expr {$x0 - [i 3.6]}]
+    set ::pin(follower,VBN) [expr {$x0 - [i 4.4]}]
+}
+
+# ----------------------------------------------------------------------------
+# Latch logic
+# ----------------------------------------------------------------------------
+# Strobe buffer, NOR SR latch and output buffer, PMOS above NMOS.
+
+set logic_p {{MIP latch.MIP {VDD STBB}} {MBUFP latch.MBUFP {VDD STBD}} {MQP1 latch.MQP1 {VDD QA}}
+             {MQP2 latch.MQP2 {QA Q}} {MBP1 latch.MBP1 {VDD QC}} {MBP2 latch.MBP2 {QC QB}} {MOP latch.MOP {VDD DOUT}}}
+set logic_n {{MIN latch.MIN {VSS STBB}} {MBUFN latch.MBUFN {VSS STBD}} {MQN1 latch.MQN1 {VSS Q}}
+             {MQN2 latch.MQN2 {Q VSS}} {MBN1 latch.MBN1 {VSS QB}} {MBN2 latch.MBN2 {QB VSS}} {MON latch.MON {VSS DOUT}}}
+
+proc draw_logic {x0 ytop} {
+    lassign [band_extent $::logic_p {STB STBB R1 QB S2 Q} {VDD STBB STBD QA Q QC QB DOUT}] pa pb
+    lassign [band_extent $::logic_n {STB STBB R1 QB S2 Q} {VSS STBB STBD Q QB DOUT}] na nb
+    set yp [expr {$ytop - $pa}]
+    set yn [expr {$yp - $pb - [i 1.2] - $na}]
+    band lp $x0 $yp $::logic_p {STB STBB R1 QB S2 Q} {VDD STBB STBD QA Q QC QB DOUT}
+    band_ring lp n {n e w}
+    tie lp VDD
+    band ln $x0 $yn $::logic_n {STB STBB R1 QB S2 Q} {VSS STBB STBD Q QB DOUT}
+    band_ring ln p {s e w}
+    tie ln VSS
+    lassign $::band(lp,box) bx0 - bx1 -
+    set left [expr {$bx0 - [i 1.4]}]
+    set right [expr {$bx1 + [i 1.4]}]
+    set k 0
+    foreach net {STB R1 S2} {
+        riser [expr {$left - $k * [i 0.8]}] [list [list lp $net top] [list ln $net top]]
+        set ::pin(logic,$net) [expr {$left - $k * [i 0.8]}]
+        incr k
+    }
+    set k 0
+    foreach net {STBB STBD Q QB DOUT} {
+        set keys [list [list lp $net bottom] [list ln $net bottom]]
+        if {$net in {STBB Q QB}} {lappend keys [list lp $net top] [list ln $net top]}
+        riser [expr {$right + $k * [i 0.8]}] $keys
+        set ::pin(logic,$net,out) [expr {$right + $k * [i 0.8]}]
+        incr k
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Control and bias lines
+# ----------------------------------------------------------------------------
+# VR, EQ, EQB and VBN cross the core in m4 over the lower edge of the fold
+# pair, and each band reaches them on an m3 riser beside it.
+
+proc up_to {x y0 y1} {
+    via3 $x $y1
+    vwire m3 $x $y0 $y1
+}
+
+proc wire_globals {} {
+    lassign $::pin(fold,box) - fy0 - -
+    set y(VR) [expr {$fy0 + [i 1.7]}]
+    set y(EQ) [expr {$fy0 + [i 2.5]}]
+    set y(EQB) [expr {$fy0 + [i 3.3]}]
+    set y(VBN) [expr {$fy0 + [i 4.1]}]
+
+    # HZ side: VR, EQ and EQB risers left of the clusters, GU and GL carried
+    # on to the string's risers
+    set hx [expr {[lindex $::band(hzp,ring) 0] - [i 1.0]}]
+    foreach net {VR EQ EQB} k {0 1 2} {set rx($net) [expr {$hx - (2 - $k) * [i 0.8]}]}
+    riser $rx(VR) {{hzp VR bottom} {hzn VR bottom}} "" $y(VR)
+    via3 $rx(VR) $y(VR)
+    riser $rx(EQ) {{hzp EQ top} {hzn EQ top}} "" $y(EQ)
+    via3 $rx(EQ) $y(EQ)
+    riser $rx(EQB) {{hzp EQB top}} "" $y(EQB)
+    via3 $rx(EQB) $y(EQB)
+    lassign [track hzp GU top] a b ty
+    hwire m2 $ty $::pin(string,GU) $b
+    via2 $::pin(string,GU) $ty
+    vwire m3 $::pin(string,GU) $ty [lindex [track sp GU top] 2]
+    lassign [track hzn GL top] a b ty
+    hwire m2 $ty $::pin(string,GL) $b
+    via2 $::pin(string,GL) $ty
+
+    # VS side
+    set vx [expr {[lindex $::band(vsp,ring) 2] + [i 1.0]}]
+    foreach net {VR EQ EQB} k {0 1 2} {set sx($net) [expr {$vx + $k * [i 0.8]}]}
+    riser $sx(VR) {{vsp VR bottom} {vsn VR bottom}} "" $y(VR)
+    via3 $sx(VR) $y(VR)
+    riser $sx(EQ) {{vsp EQ top} {vsn EQ top}} "" $y(EQ)
+    via3 $sx(EQ) $y(EQ)
+    riser $sx(EQB) {{vsp EQB top}} "" $y(EQB)
+    via3 $sx(EQB) $y(EQB)
+
+    # string: VR at the tops of the outer segments, joined in m4 over the
+    # inner tops, VBN from the NMOS band
+    lassign $::pin(string,VR) xa xb yr
+    stack $xa $yr 2 4
+    stack $xb $yr 2 4
+    hwire m4 $yr $xa $xb
+    vwire m4 $xa $yr $y(VR)
+    set vb [expr {[lindex $::band(sn,ring) 0] - [i 3.0]}]
+    riser $vb {{sn VBN top}} "" $y(VBN)
+    via3 $vb $y(VBN)
+
+    # follower: VR, VBN and VGP
+    riser $::pin(follower,VR) {} "" $y(VR)
+    lassign [track fn VR top] - - fy
+    vwire m3 $::pin(follower,VR) $fy $y(VR)
+    via3 $::pin(follower,VR) $y(VR)
+    riser $::pin(follower,VBN) {{fn VBN top}} "" $y(VBN)
+    via3 $::pin(follower,VBN) $y(VBN)
+    lassign $::pin(fold,vgp) - - by
+    riser $::pin(follower,VGP) {{fn VGP top}} "" $by
+    stack $::pin(follower,VGP) $by 1 3
+
+    # CR's top plate hangs from the VR line
+    lassign $::pin(fold.CR,top) cx - - - - cy1
+    vwire m4 $cx $cy1 $y(VR)
+
+    hwire m4 $y(VR) $xa $cx
+    hwire m4 $y(EQ) $rx(EQ) $sx(EQ)
+    hwire m4 $y(EQB) $rx(EQB) $sx(EQB)
+    hwire m4 $y(VBN) $vb $::pin(follower,VBN)
+    foreach net {VR EQ EQB VBN} {set ::pin(line,$net) $y($net)}
+    set ::pin(line,x) [list $xa $cx]
+}
+
+# ----------------------------------------------------------------------------
+# Latch links
+# ----------------------------------------------------------------------------
+# STBD: two risers inside the latch, one each side of the axis, join the
+# reset gates' line to the tail's, and the tail's line runs on to the strobe
+# buffer. R1 and S2 leave the inverters on m3 risers and cross to the SR
+# latch in m4 below the latch.
+
+proc wire_latch {} {
+    lassign $::pin(latch,stbd) sx0 ys1 xc ys0
+    set d [i 3.0]
+    foreach side {-1 1} {
+        set x [expr {$xc + $side * $d}]
+        hwire m2 $ys1 $x [expr {$xc - $side * $sx0}]
+        via2 $x $ys1
+        via2 $x $ys0
+        vwire m3 $x $ys1 $ys0
+    }
+    # the line drops below CR's reach before it runs to the buffer
+    set out $::pin(logic,STBD,out)
+    lassign $::pin(fold.CR,box) crx - - -
+    set jog [expr {$crx - [i 3.0]}]
+    set low [expr {$ys0 - [i 1.4]}]
+    hwire m2 $ys0 [expr {$xc - $d}] $jog
+    vwire m2 $jog $ys0 $low
+    hwire m2 $low $jog $out
+    via2 $out $low
+    riser $out {{lp STBD bottom}} $low
+
+    foreach net {R1 S2} side {-1 1} dy {0 0.8} {
+        lassign $::pin(latch,$net) x y
+        set rx [expr {$xc + $side * [i 4.5]}]
+        set ly [expr {[lindex $::pin(latch,box) 1] - [i 3.2] - [i $dy]}]
+        hwire m2 $y $x $rx 76
+        via2 $rx $y
+        vwire m3 $rx $y $ly
+        via3 $rx $ly
+        set lx $::pin(logic,$net)
+        hwire m4 $ly $rx $lx
+        riser $lx [list [list lp $net top]] $ly
+        via3 $lx $ly
+    }
+}
+
+# ----------------------------------------------------------------------------
+# VS trunk
+# ----------------------------------------------------------------------------
+# The VS trunk mirrors the HZ trunk down to the twin switches, and a VS line
+# runs across the fold pair beside the HZ drain line over the same span, so
+# that both comparison nodes see the same neighbours.
+
+proc wire_vs {vs_x offset} {
+    lassign $::pin(fold,hz) xs hy
+    set y [expr {$hy + $offset}]
+    hwire m2 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    lassign $::band(vsn,VS,mid) - - low
+    via2 $vs_x $y
+    vwire m3 $vs_x $y $low
+    set ::pin(vs,line) [list [tcl::mathfunc::min {*}$xs] $y]
+
+    # CS's top plate meets the foot of the trunk in m4
+    lassign $::pin(latch.CS,top) cx cy a b c d
+    via3 $vs_x $low
+    hwire m4 $low $vs_x [expr {$a + [i 0.6]}]
+    set ::pin(vs,trunk) [list $vs_x $y $low]
+}
+
+# ----------------------------------------------------------------------------
+# Supplies
+# ----------------------------------------------------------------------------
+# The n-well rings below the fold pair strap up to its ring in m1. On the
+# right an m3 rail pair (VDD, VSS) takes the logic, the follower's NMOS, CR
+# and, through an m4 line across the deep n-wells, the cascodes' n-well
+# rings. The latch's p+ ring drops to the primaries' ring between the
+# column cascodes.
+
+proc wire_supplies {} {
+    lassign $::pin(fold,box) fx0 fy0 fx1 fy1
+    foreach name {hzp vsp sp fp} {
+        lassign $::band($name,ring) x0 y0 x1 y1
+        foreach x [list [expr {$x0 + [i 1.0]}] [expr {$x1 - [i 1.0]}]] {vwire m1 $x $y1 $fy0 46}
+    }
+    lassign $::pin(latch,box) lx0 ly0 lx1 ly1
+    foreach x [list [expr {$lx0 + [i 0.8]}] [expr {$lx1 - [i 0.8]}]] {vwire m1 $x $ly1 $fy0 46}
+
+    # rails on the right
+    lassign $::pin(fold.CR,box) - - crx1 -
+    set vdd [expr {$crx1 + [i 2.0]}]
+    set vss [expr {$vdd + [i 1.5]}]
+    lassign $::pin(primaries,box) px0 py0 px1 py1
+    set top [expr {$fy0 + [i 6.0]}]
+    hwire m2 $top $fx1 $vdd
+    via1 $fx1 $top
+    via2 $vdd $top
+    lassign $::band(lp,ring) - - lpx1 -
+    set yl [expr {[lindex $::band(lp,ring) 3] - [i 5.5]}]
+    hwire m2 $yl $lpx1 $vdd
+    via1 $lpx1 $yl
+    via2 $vdd $yl
+    set yd [expr {[lindex $::pin(column.M4,vdd) 1] - [i 0.3]}]
+    via3 $vdd $yd
+    vwire m3 $vdd $top $yd
+    foreach name {reference.M4 column.M4 column.M3 reference.M3} {
+        lassign $::pin($name,vdd) x y
+        stack $x $y 1 4
+        vwire m4 $x $y $yd 100
+    }
+    hwire m4 $yd [lindex $::pin(reference.M4,vdd) 0] $vdd
+
+    # the clamp's VDD drains reach the m4 line left of the output cascode
+    lassign [track hzn VDD bottom] a b y
+    set x [expr {[lindex $::pin(column.M4,box) 0] - [i 1.0]}]
+    hwire m2 $y $x $b
+    via2 $x $y
+    via3 $x $yd
+    vwire m3 $x $y $yd
+
+    # VSS: rail to the primaries' ring, the follower's and logic's rings
+    set yv [expr {$py1 - [i 2.0]}]
+    hwire m2 $yv $px1 $vss
+    via1 $px1 $yv
+    via2 $vss $yv
+    foreach name {fn ln} {
+        lassign $::band($name,ring) - y0 x1 y1
+        set y [expr {($y0 + $y1) / 2}]
+        hwire m2 $y $x1 $vss
+        via1 $x1 $y
+        via2 $vss $y
+    }
+    lassign $::band(fn,ring) - - - fn1
+    vwire m3 $vss $fn1 $yv
+    lassign $::pin(fold.CR,bottom) sx sy0 sy1
+    set y [expr {($sy0 + $sy1) / 2}]
+    hwire m4 $y $sx $vss
+    via3 $vss $y
+
+    # latch ring down to the primaries' ring, VSS m4 line to the rail
+    set xc [expr {($lx0 + $lx1) / 2 - [i 2.0]}]
+    stack $xc $ly0 1 3
+    stack $xc $py1 1 3
+    vwire m3 $xc $ly0 $py1
+    set ys [expr {$ly0 - [i 5.8]}]
+    via3 $xc $ys
+    hwire m4 $ys $xc $vss
+    via3 $vss $ys
+
+    # CS's plate drops through a via2 beside its strip onto the twin
+    # switch's p+ ring
+    lassign $::pin(latch.CS,box) c0 cy0 c1 cy1
+    lassign $::band(vsn,ring) nx0 ny0 nx1 ny1
+    set x [expr {$c1 - [i 0.5]}]
+    set y [expr {($ny0 + $ny1) / 2}]
+    via2 $x $y
+    hwire m2 $y $nx1 $x
+    via1 $nx1 $y
+
+    # the clusters' p+ rings join the latch's beside the trunks
+    foreach name {hzn vsn} {
+        lassign $::band($name,ring) x0 y0 x1 y1
+        set y [expr {($y0 + $y1) / 2}]
+        if {$name eq "hzn"} {hwire m1 $y $x1 $lx0 46} else {hwire m1 $y $lx1 $x0 46}
+    }
+    # the clamp's VSS drains land on the NMOS ring below
+    lassign [track hzp VSS bottom] a b y
+    set x [expr {[lindex $::band(hzn,ring) 0] + [i 0.8]}]
+    via1 $x $y
+    lassign $::band(hzn,ring) - - - ny1
+    vwire m1 $x $y $ny1 34
+    mcon $x $ny1
+
+    # the string's NMOS ring to the primaries' ring, left of CGL
+    lassign $::band(sn,ring) x0 y0 - -
+    set x [expr {$x0 + [i 0.6]}]
+    stack $x $y0 1 3
+    stack $x $py1 1 3
+    vwire m3 $x $y0 $py1
+    set ::pin(vdd) [list $vdd $top]
+    set ::pin(vss) [list $vss $yv]
+}
+
+# ----------------------------------------------------------------------------
+# Clamp bias capacitors
+# ----------------------------------------------------------------------------
+# CGU over the string's PMOS band, CGL over its NMOS band; the top plates
+# meet the GU and GL risers in m4 and the bottom plates the string's VSS.
+
+proc wire_bias_caps {} {
+    lassign $::band(sp,ring) x0 y0 x1 y1
+    draw_cap fold.CGU [expr {$x0 + [i 2.9]}] [expr {$y1 - [i 20.9]}]
+    lassign $::pin(fold.CGU,box) - cy0 - -
+    draw_cap fold.CGL [expr {$x0 + [i 2.9]}] [expr {$cy0 - [i 1.6] - [i 20.4]}]
+
+    # top plates: CGU leaves over its top edge, CGL under its bottom edge,
+    # each clear of the bottom plates' strips on the right
+    lassign $::pin(fold.CGU,top) cx cy a b c d
+    set y [expr {$y1 + [i 0.5]}]
+    vwire m4 $cx $d $y
+    hwire m4 $y $cx $::pin(string,GU)
+    stack $::pin(string,GU) $y 3 4
+    vwire m3 $::pin(string,GU) $y [lindex [track hzp GU top] 2]
+    lassign $::pin(fold.CGL,top) cx cy a b c d
+    set y [expr {$b - [i 0.9]}]
+    vwire m4 $cx $b $y
+    hwire m4 $y $cx $::pin(string,GL)
+    stack $::pin(string,GL) $y 3 4
+    vwire m3 $::pin(string,GL) $y [lindex [track sn GL bottom] 2]
+
+    # bottom plates: the strips meet in m4 across the gap, and CGL's plate
+    # drops through a via2 beside its strip onto the NMOS ring of the string
+    lassign $::pin(fold.CGU,bottom) sx sa sb
+    lassign $::pin(fold.CGL,bottom) tx ta tb
+    vwire m4 $sx $sa $tb 100
+    lassign $::pin(fold.CGL,box) bx0 by0 bx1 by1
+    lassign $::band(sn,ring) nx0 ny0 nx1 ny1
+    set x [expr {$bx1 - [i 0.5]}]
+    set y [expr {($ny0 + $ny1) / 2}]
+    via2 $x $y
+    hwire m2 $y $nx1 $x
+    via1 $nx1 $y
+}
+
+# ----------------------------------------------------------------------------
+# Labels
 # ----------------------------------------------------------------------------
 
-# units of each band: slot, device, cell, nets
-foreach band $bands {set members([lindex $band 0]) {}}
-
-foreach device $devices {
-    lassign $device name model w l nf drain gate source body outer slots
-    if {$model in {ntap ptap}} {
-        set cell [tap_unit $model $w]
-        foreach {band slot} $slots {lappend members($band) [list $slot $name $cell "" {} $body]}
-        continue
-    }
-    set count [expr {[llength $slots] / 2}]
-    if {$nf % $count != 0} {error "$name: $nf fingers over $count slots"}
-    set fingers [expr {$nf / $count}]
-    set cell [mos_unit $model [format %g [expr {double($w) / $nf}]] $l $fingers]
-    set isolated [expr {[string match nfet* $model] && $body ne "VSS"}]
-    if {$isolated} {set cell [island_unit $cell]}
-    if {$outer eq "s"} {set nets [list $source $drain]} else {set nets [list $drain $source]}
-    foreach {band slot} $slots {
-        lappend members($band) [list $slot $name $cell $gate $nets $body]
-    }
+proc tag {net layer x y} {
+    box values [expr {$x - 10}] [expr {$y - 10}] [expr {$x + 10}] [expr {$y + 10}]
+    label $net c $layer
 }
 
-foreach resistor $resistors {
-    lassign $resistor name model w l top bottom slots
-    set cell [res_unit $model $w $l]
-    foreach {band slot} $slots {
-        lappend members($band) [list $slot $name $cell $top [list $bottom] ""]
+# ports in the order of the subcircuit
+set ports {RBL RBLR VCASC VCASR VBCI VBCO VBRI VBRO EQ EQB STB DOUT VBN VBP HZ VR VDD VSS}
+
+# ----------------------------------------------------------------------------
+# Mirror wiring
+# ----------------------------------------------------------------------------
+# Cascode sources drop in m3 onto their channel tracks and the input
+# cascodes' drains onto the top gate tracks of the primaries. The output
+# cascodes' drains are met by the HZ trunk and the VGP riser.
+
+proc wire_mirrors {hz_x} {
+    foreach name {column.M3 column.M4 reference.M3 reference.M4} net {d1c d2c d1r d2r} end {1 0 1 0} {
+        lassign $::pin($name,source) x0 x1 y
+        set x [expr {$end ? $x1 : $x0}]
+        lassign $::pin(primaries,$net) - - ty
+        if {[info exists ::pin(primaries,$net.b)]} {lassign $::pin(primaries,$net.b) - - ty}
+        via2 $x $y
+        via2 $x $ty
+        if {[info exists ::pin(primaries,$net.t)]} {via2 $x [lindex $::pin(primaries,$net.t) 2]}
+        vwire m3 $x $y $ty
     }
+    foreach name {column.M3 reference.M3} net {RBL RBLR} {
+        lassign $::pin($name,drain) x0 x1 y
+        lassign $::pin(primaries,top,$net) - - ty
+        via2 $x0 $y
+        via2 $x0 $ty
+        vwire m3 $x0 $y $ty
+    }
+
+    # gates: VCASC in m2 between the column cascodes, VCASR in m4
+    lassign $::pin(column.M4,gate) ax ay
+    lassign $::pin(column.M3,gate) bx by
+    hwire m2 $ay $ax [expr {$bx - [i 1.0]}]
+    vwire m2 [expr {$bx - [i 1.0]}] $ay $by
+    hwire m2 $by [expr {$bx - [i 1.0]}] $bx
+    set ::pin(VCASC) [list [expr {($ax + $bx) / 2}] $ay metal2]
+    lassign $::pin(reference.M4,gate) ax ay
+    lassign $::pin(reference.M3,gate) bx by
+    stack $ax $ay 2 4
+    stack $bx $by 2 4
+    hwire m4 $ay $ax $bx 100
+    vwire m4 $bx $ay $by 100
+    set ::pin(VCASR) [list $bx $ay metal4]
+
+    # HZ trunk: from the fold pair's drain line to the output cascode
+    lassign $::pin(fold,hz) xs hy
+    lassign $::pin(column.M4,drain) x0 x1 dy
+    hwire m2 $dy $x0 $hz_x
+    via2 $hz_x $dy
+    via2 $hz_x $hy
+    vwire m3 $hz_x $hy $dy
+
+    # VGP: from the reference output cascode up to the gate bar
+    lassign $::pin(reference.M4,drain) x0 x1 dy
+    lassign $::pin(fold,vgp) - - by
+    set x [expr {($x0 + $x1) / 2}]
+    hwire m2 $dy $x0 $x1
+    via2 $x $dy
+    stack $x $by 1 3
+    vwire m3 $x $dy $by
 }
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
 
 load cim_core -silent
 load cim_core
 snap internal
+set top cim_core
 
-foreach band $bands {
-    lassign $band name kind gap above side
-    set units [lsort -real -index 0 $members($name)]
-    set x 0
-    set placed {}
-    foreach member $units {
-        lassign $member slot device cell gate nets body
-        set geometry $::unit($cell)
-        lassign [dict get $geometry box] x0 y0 x1 y1
-        set ox [expr {$x - $x0}]
-        switch [dict get $geometry kind] {
-            mos    {set oy [expr {-([dict get $geometry dtop] + [dict get $geometry dbottom]) / 2}]}
-            island {set oy 0}
-            res    {set oy [expr {-([dict get $geometry top] + [dict get $geometry bottom]) / 2}]}
-            tap    {set oy 0}
-        }
-        lappend placed [list $cell $ox $oy $gate $nets $body]
-        set x [expr {$x + $x1 - $x0 + [i $gap]}]
-    }
-    set band_units($name) $placed
-    set band_width($name) [expr {$x - [i $gap]}]
-    set band_kind($name) $kind
-    set band_above($name) [i $above]
-    set band_side($name) $side
-}
-
-# pins of a unit, relative to the band line
-proc unit_pins {cell ox oy gate nets body} {
-    set geometry $::unit($cell)
-    set result {}
-    set kind [dict get $geometry kind]
-    if {$kind eq "tap"} {
-        return [list [list bottom $body $ox [expr {$oy + [dict get $geometry pin]}]]]
-    }
-    if {$kind eq "res"} {
-        lappend result [list top $gate $ox [expr {$oy + [dict get $geometry top]}]]
-        lappend result [list bottom [lindex $nets 0] $ox [expr {$oy + [dict get $geometry bottom]}]]
-        return $result
-    }
-    set shift 0
-    if {$kind eq "island"} {
-        set shift [dict get $geometry shift]
-        lappend result [list bottom $body [expr {$ox + [dict get $geometry bodyx]}] \
-            [expr {$oy + [dict get $geometry bodyy]}]]
-        lappend result [list bottom VDD [expr {$ox + [dict get $geometry ringx]}] \
-            [expr {$oy + [dict get $geometry ringy]}]]
-    }
-    set padx [expr {$ox + ([dict get $geometry padx0] + [dict get $geometry padx1]) / 2}]
-    lappend result [list top $gate $padx [expr {$oy + $shift + [dict get $geometry pad]}]]
-    for {set k 0} {$k <= [dict get $geometry nf]} {incr k} {
-        set sx [expr {$ox + [dict get $geometry strip0] + $k * [dict get $geometry pitch]}]
-        lappend result [list bottom [lindex $nets [expr {$k % 2}]] $sx \
-            [expr {$oy + $shift + [dict get $geometry dbottom] + 20}]]
-    }
-    return $result
-}
-
-# tracks of each band and side, in order of first use
-foreach band $bands {
-    set name [lindex $band 0]
-    set pins {}
-    foreach placed $band_units($name) {
-        foreach pin [unit_pins {*}$placed] {lappend pins $pin}
-    }
-    foreach side {top bottom} {
-        set order {}
-        foreach pin $pins {
-            lassign $pin pside net
-            if {$pside eq $side && [lsearch -exact $order $net] < 0} {lappend order $net}
-        }
-        set band_tracks($name,$side) $order
-    }
-}
-
-# ring nets need a track on the lowest band they enclose
-foreach ring $rings {
-    lassign $ring net enclosed
-    set last [lindex $enclosed end]
-    if {[lsearch -exact $band_tracks($last,bottom) $net] < 0} {lappend band_tracks($last,bottom) $net}
-}
-
-# spine nets: every net in more than one band side or capacitor, and ports
-set uses {}
-foreach band $bands {
-    set name [lindex $band 0]
-    foreach side {top bottom} {
-        foreach net $band_tracks($name,$side) {dict lappend uses $net [list $name,$side $band_side($name)]}
-    }
-}
-foreach capacitor $capacitors {
-    set side $band_side([lindex $capacitor 5])
-    foreach net [lrange $capacitor 3 4] {dict lappend uses $net [list cap $side]}
-}
-set spine_nets {}
-foreach net [dict keys $uses] {
-    if {[llength [dict get $uses $net]] > 1 || $net in $ports} {lappend spine_nets $net}
-}
-foreach net $ports {if {$net ni $spine_nets} {error "port $net is not drawn"}}
-
-# each side of the spine has its own risers, so that the tracks coming in
-# from the left never run past those coming in from the right
-foreach side {left right} {set spine_side($side) {}}
-foreach net $spine_nets {
-    foreach side {left right} {
-        if {[lsearch -exact -index 1 [dict get $uses $net] $side] >= 0} {lappend spine_side($side) $net}
-    }
-}
-
-# left bands end at the spine and right bands start beyond it, which keeps
-# the tracks of short rows short
-set widest 0
-foreach band $bands {
-    set name [lindex $band 0]
-    if {$band_side($name) eq "left"} {set widest [expr {max($widest, $band_width($name))}]}
-}
-set spine0 [expr {$widest + [i 4]}]
-set spine1 [expr {$spine0 + ([llength $spine_side(left)] + [llength $spine_side(right)]) * [i $rule(spine)]}]
-foreach band $bands {
-    set name [lindex $band 0]
-    if {$band_side($name) eq "left"} {
-        set shift [expr {$widest - $band_width($name)}]
-    } else {
-        set shift [expr {$spine1 + [i 4]}]
-    }
-    set band_shift($name) $shift
-    set moved {}
-    foreach placed $band_units($name) {
-        lset placed 1 [expr {[lindex $placed 1] + $shift}]
-        lappend moved $placed
-    }
-    set band_units($name) $moved
-    set band_pins($name) {}
-    foreach placed $band_units($name) {
-        foreach pin [unit_pins {*}$placed] {lappend band_pins($name) $pin}
-    }
-}
-
-# vertical extent of each band around its line, tracks included
-foreach band $bands {
-    set name [lindex $band 0]
-    set top -1000000
-    set bottom 1000000
-    set left 1000000
-    set right 0
-    foreach placed $band_units($name) {
-        lassign $placed cell ox oy
-        lassign [dict get $::unit($cell) box] x0 y0 x1 y1
-        set top [expr {max($top, $oy + $y1)}]
-        set bottom [expr {min($bottom, $oy + $y0)}]
-        set left [expr {min($left, $ox + $x0)}]
-        set right [expr {max($right, $ox + $x1)}]
-    }
-    set clear [i $rule(clear)]
-    set pitch [i $rule(pitch)]
-    set band_first($name,top) [expr {$top + $clear}]
-    set band_first($name,bottom) [expr {$bottom - $clear}]
-    set ntop [llength $band_tracks($name,top)]
-    set nbottom [llength $band_tracks($name,bottom)]
-    set band_hi($name) [expr {$top + $clear + max(0, $ntop - 1) * $pitch + [i $rule(track)]}]
-    set band_lo($name) [expr {$bottom - $clear - max(0, $nbottom - 1) * $pitch - [i $rule(track)]}]
-    set band_left($name) $left
-    set band_right($name) $right
-}
-
-# stack the bands of each side
-set cursor(left) 0
-set cursor(right) 0
-foreach band $bands {
-    set name [lindex $band 0]
-    set side $band_side($name)
-    set line [expr {$cursor($side) - $band_above($name) - $band_hi($name)}]
-    set band_line($name) $line
-    set cursor($side) [expr {$line + $band_lo($name)}]
-}
-
-proc track_y {band side index} {
-    set step [expr {$index * [i $::rule(pitch)]}]
-    if {$side eq "top"} {
-        return [expr {$::band_line($band) + $::band_first($band,top) + $step}]
-    }
-    return [expr {$::band_line($band) + $::band_first($band,bottom) - $step}]
-}
+draw_fold 0 0
+draw_latch 0 [i -3] [i 6.0]
+draw_clusters 0 [i 6.0] [i -3.0]
+draw_primaries 0 [i -69]
+draw_island reference.M4 [i -22.2] [i -61] top right
+draw_island column.M4 [i -7.4] [i -61] top
+draw_island column.M3 [i 7.4] [i -61] bottom
+draw_island reference.M3 [i 22.2] [i -61] bottom
+wire_mirrors [i -6.0]
+draw_string [i -59] [i -3.0]
+draw_follower [i 32] [i -3.0]
+draw_cap fold.CR [i 31.6] [i -34.6]
+draw_cap latch.CS [i 14.5] [i -38.9]
+draw_logic [i 36] [i -38.5]
+wire_globals
+wire_latch
+wire_vs [i 6.0] [i 8.0]
+wire_bias_caps
+wire_supplies
 
 # ----------------------------------------------------------------------------
-# Units and their local wiring
+# Ports and probe labels
 # ----------------------------------------------------------------------------
 
-foreach band $bands {
-    set name [lindex $band 0]
-    set line $band_line($name)
-    foreach placed $band_units($name) {
-        lassign $placed cell ox oy
-        box values $ox [expr {$line + $oy}] $ox [expr {$line + $oy}]
-        getcell $cell child 0 0 parent $ox [expr {$line + $oy}]
-        set geometry $::unit($cell)
-        # join the gate contacts of a multi-finger unit
-        if {[dict get $geometry kind] in {mos island} && [dict get $geometry nf] > 1} {
-            set shift [expr {[dict get $geometry kind] eq "island" ? [dict get $geometry shift] : 0}]
-            set pady [expr {$line + $oy + $shift + [dict get $geometry pad]}]
-            set first [expr {$ox + [dict get $geometry strip0] + 29 - 12}]
-            set last [expr {$ox + [dict get $geometry strip0] + [dict get $geometry nf] * [dict get $geometry pitch] - 29 + 12}]
-            rect m1 $first [expr {$pady - 23}] $last [expr {$pady + 23}]
-        }
-    }
+lassign $pin(primaries,RBL,low) x y
+set at_port(RBL) [list metal3 $x $y]
+lassign $pin(primaries,RBLR,low) x y
+set at_port(RBLR) [list metal3 $x $y]
+lassign $pin(VCASC) x y
+set at_port(VCASC) [list metal2 $x $y]
+lassign $pin(VCASR) x y
+set at_port(VCASR) [list metal4 $x $y]
+foreach name {column.M3 column.M4 reference.M3 reference.M4} port {VBCI VBCO VBRI VBRO} {
+    lassign $pin($name,body) x y
+    set at_port($port) [list metal1 $x $y]
 }
+lassign $pin(line,x) x0 x1
+foreach net {EQ EQB VBN} {set at_port($net) [list metal4 0 $pin(line,$net)]}
+set at_port(VR) [list metal4 $x0 $pin(line,VR)]
+lassign [track lp STB top] x0 x1 y
+set at_port(STB) [list metal2 $x0 $y]
+lassign [track lp DOUT bottom] x0 x1 y
+set at_port(DOUT) [list metal2 $x1 $y]
+lassign [track sp VBP top] x0 x1 y
+set at_port(VBP) [list metal2 $x0 $y]
+lassign $pin(fold,hz) xs y
+set at_port(HZ) [list metal2 [lindex $xs 0] $y]
+lassign $pin(vdd) x y
+set at_port(VDD) [list metal3 $x $y]
+lassign $pin(vss) x y
+set at_port(VSS) [list metal3 $x $y]
 
-# ----------------------------------------------------------------------------
-# Capacitors
-# ----------------------------------------------------------------------------
-
-set cap_pins {}
-foreach capacitor $capacitors {
-    lassign $capacitor name w l top bottom band x
-    set cell [cap_unit $w $l]
-    load cim_core
-    set geometry $::unit($cell)
-    lassign [dict get $geometry box] x0 y0 x1 y1
-    set ox [expr {$band_shift($band) + [i $x] - $x0}]
-    set oy [expr {$band_line($band) - ($y0 + $y1) / 2}]
-    getcell $cell child 0 0 parent $ox $oy
-    load cim_core
-    set side $band_side($band)
-    lappend cap_pins [list $top,$side [expr {$ox + [dict get $geometry topx]}] [expr {$oy + [dict get $geometry topy]}] \
-        [expr {$oy + $y1 + [i 1.0]}]]
-    lappend cap_pins [list $bottom,$side [expr {$ox + [dict get $geometry botx]}] [expr {$oy + [dict get $geometry boty]}] \
-        [expr {$oy + $y0 - [i 1.0]}]]
-}
-
-# ----------------------------------------------------------------------------
-# Spine: m3 risers for the nets that leave their band
-# ----------------------------------------------------------------------------
-
-set riser_index 0
-foreach side {left right} {
-    foreach net $spine_side($side) {
-        set riser($net,$side) [expr {$spine0 + $riser_index * [i $rule(spine)]}]
-        set riser_lo($net,$side) 1000000
-        set riser_hi($net,$side) -1000000
-        incr riser_index
-    }
-    incr riser_index
-}
-
-proc riser_reach {key y} {
-    set ::riser_lo($key) [expr {min($::riser_lo($key), $y)}]
-    set ::riser_hi($key) [expr {max($::riser_hi($key), $y)}]
-}
-
-# ----------------------------------------------------------------------------
-# Band wiring: m1 stubs down or up to m2 tracks
-# ----------------------------------------------------------------------------
-
-set half_track [expr {[i $rule(track)] / 2}]
-set half_stub [expr {[i $rule(stub)] / 2}]
-
-foreach band $bands {
-    set name [lindex $band 0]
-    set line $band_line($name)
-    foreach side {top bottom} {
-        set index 0
-        foreach net $band_tracks($name,$side) {
-            set ty [track_y $name $side $index]
-            set xs {}
-            foreach pin $band_pins($name) {
-                lassign $pin pside pnet px py
-                if {$pside ne $side || $pnet ne $net} continue
-                set py [expr {$line + $py}]
-                rect m1 [expr {$px - $half_stub}] $py [expr {$px + $half_stub}] $ty
-                via1 $px $ty
-                lappend xs $px
-            }
-            if {![llength $xs]} {
-                lappend xs [expr {$band_side($name) eq "left" ? $band_right($name) : $band_left($name)}]
-            }
-            if {$net in $spine_nets} {
-                set key $net,$band_side($name)
-                lappend xs $riser($key)
-                via2 $riser($key) $ty
-                riser_reach $key $ty
-            }
-            set x0 [tcl::mathfunc::min {*}$xs]
-            set x1 [tcl::mathfunc::max {*}$xs]
-            rect m2 [expr {$x0 - 36}] [expr {$ty - $half_track}] [expr {$x1 + 36}] [expr {$ty + $half_track}]
-            set track_at($name,$net) $ty
-            incr index
-        }
-    }
-}
-
-# ----------------------------------------------------------------------------
-# Guard rings
-# ----------------------------------------------------------------------------
-# p+ ring to VSS around NMOS, n+ ring to VDD in the n-well around PMOS. The
-# ring net's track takes a via1 where it crosses the side facing the spine.
-
-set space [i $rule(ringspace)]
-set half_ring [expr {[i $rule(ring)] / 2}]
-foreach ring $rings {
-    lassign $ring net enclosed
-    set x0 1000000
-    set x1 -1000000
-    set y0 1000000
-    set y1 -1000000
-    foreach name $enclosed {
-        set x0 [expr {min($x0, $band_left($name))}]
-        set x1 [expr {max($x1, $band_right($name))}]
-        set y0 [expr {min($y0, $band_line($name) + $band_lo($name))}]
-        set y1 [expr {max($y1, $band_line($name) + $band_hi($name))}]
-    }
-    set x0 [expr {$x0 - $space}]
-    set x1 [expr {$x1 + $space}]
-    set y0 [expr {$y0 - $space}]
-    set y1 [expr {$y1 + $space}]
-    box values $x0 $y0 $x1 $y1
-    if {$band_kind([lindex $enclosed 0]) eq "p"} {sky130::nwell_draw} else {sky130::subconn_guard_draw}
-    foreach {ax0 ay0 ax1 ay1} [list $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1  $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1] {
-        rect mcon [expr {$ax0 - 17}] [expr {$ay0 - 17}] [expr {$ax1 + 17}] [expr {$ay1 + 17}]
-        rect m1 [expr {$ax0 - $half_ring}] [expr {$ay0 - $half_ring}] [expr {$ax1 + $half_ring}] [expr {$ay1 + $half_ring}]
-    }
-    set last [lindex $enclosed end]
-    via1 [expr {$band_side($last) eq "left" ? $x1 : $x0}] $track_at($last,$net)
-}
-
-# ----------------------------------------------------------------------------
-# Capacitor lines: m4 from each plate to its riser
-# ----------------------------------------------------------------------------
-# The top plate leaves upwards and the bottom plate downwards, clear of the
-# cap, so that neither line crosses the other plate on its way to the spine.
-
-set half_line [expr {[i $rule(line)] / 2}]
-foreach pin $cap_pins {
-    lassign $pin key px py ly
-    set end [expr {$ly > $py ? $ly + $half_line : $ly - $half_line}]
-    rect m4 [expr {$px - $half_line}] $py [expr {$px + $half_line}] $end
-    rect m4 [expr {min($px, $riser($key)) - 50}] [expr {$ly - $half_line}] \
-            [expr {max($px, $riser($key)) + 50}] [expr {$ly + $half_line}]
-    via3 $riser($key) $ly
-    riser_reach $key $ly
-}
-
-# ----------------------------------------------------------------------------
-# Risers and port labels
-# ----------------------------------------------------------------------------
-
-# a net on both sides is bridged in m4 where its two risers overlap, clear of
-# the capacitor lines and of the other bridges
-set half_riser [expr {[i $rule(riser)] / 2}]
-set clearance [i $rule(spine)]
-set taken {}
-foreach pin $cap_pins {lappend taken [lindex $pin 3]}
-foreach net $spine_nets {
-    if {$net ni $spine_side(left) || $net ni $spine_side(right)} continue
-    set lo [expr {max($riser_lo($net,left), $riser_lo($net,right))}]
-    set hi [expr {min($riser_hi($net,left), $riser_hi($net,right))}]
-    set target [expr {($lo + $hi) / 2}]
-    for {set step 0} {1} {incr step} {
-        set y [expr {$target + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * $clearance}]
-        set free 1
-        foreach other $taken {if {abs($other - $y) < $clearance} {set free 0}}
-        if {$free} break
-    }
-    lappend taken $y
-    foreach side {left right} {
-        via3 $riser($net,$side) $y
-        riser_reach $net,$side $y
-    }
-    rect m4 [expr {$riser($net,left) - 50}] [expr {$y - $half_line}] \
-            [expr {$riser($net,right) + 50}] [expr {$y + $half_line}]
-}
-
-# labels sit on the top of a riser, which is lengthened to hold them
-proc first_riser {net} {
-    if {$net in $::spine_side(left)} {return $net,left}
-    return $net,right
-}
-foreach net [concat $ports $named] {
-    set key [first_riser $net]
-    set riser_hi($key) [expr {$riser_hi($key) + [i 1.5]}]
-}
-foreach key [array names riser] {
-    rect m3 [expr {$riser($key) - $half_riser}] [expr {$riser_lo($key) - 42}] \
-            [expr {$riser($key) + $half_riser}] [expr {$riser_hi($key) + 42}]
-}
-proc riser_label {net} {
-    set key [first_riser $net]
-    box values [expr {$::riser($key) - $::half_riser}] [expr {$::riser_hi($key) - [i 1]}] \
-               [expr {$::riser($key) + $::half_riser}] $::riser_hi($key)
-    label $net c metal3
-}
-foreach net $named {riser_label $net}
 set index 1
 foreach net $ports {
-    riser_label $net
+    tag $net {*}$at_port($net)
     port make $index
     incr index
 }
 
-# ----------------------------------------------------------------------------
-# Output
-# ----------------------------------------------------------------------------
+lassign $pin(vs,trunk) x y0 y1
+tag VS metal3 $x [expr {($y0 + $y1) / 2}]
+lassign $pin(fold,vgp) x0 x1 y
+tag VGP metal1 $x0 $y
+foreach net {X1 X2 O1 O2 T} {
+    lassign $pin(latch,$net) layer x y
+    tag $net $layer $x $y
+}
 
 select top cell
 set size [box values]

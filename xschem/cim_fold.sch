@@ -434,16 +434,3 @@ C {devices/lab_pin.sym} 2480 400 0 1 {name=l90 sig_type=std_logic lab=EQ}
 C {devices/lab_pin.sym} 2520 430 0 0 {name=l91 sig_type=std_logic lab=HZ}
 C {devices/lab_pin.sym} 2520 400 0 0 {name=l92 sig_type=std_logic lab=VDD}
 T {dummy, takes back part of the channel charge} 2540 436 0 0 0.2 0.2 {}
-T {Estimated wire loads} 1000 620 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1100 700 0 0 {name=CWH m=1 value=10f}
-C {devices/lab_pin.sym} 1100 670 0 0 {name=l93 sig_type=std_logic lab=HZ}
-C {devices/lab_pin.sym} 1100 730 0 0 {name=l94 sig_type=std_logic lab=VSS}
-T {HZ, 80 um met2 at 0.12 fF/um} 1120 736 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 700 0 0 {name=CWG m=1 value=12f}
-C {devices/lab_pin.sym} 1400 670 0 0 {name=l95 sig_type=std_logic lab=VGP}
-C {devices/lab_pin.sym} 1400 730 0 0 {name=l96 sig_type=std_logic lab=VSS}
-T {VGP, 100 um met2 at 0.12 fF/um} 1420 736 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1700 700 0 0 {name=CWR m=1 value=6f}
-C {devices/lab_pin.sym} 1700 670 0 0 {name=l97 sig_type=std_logic lab=VR}
-C {devices/lab_pin.sym} 1700 730 0 0 {name=l98 sig_type=std_logic lab=VSS}
-T {VR, 50 um met2 at 0.12 fF/um} 1720 736 0 0 0.2 0.2 {}
