@@ -8,12 +8,11 @@ core_balance: column current at which the core's HZ balances at VR
 
 .include $ROOT/build/xschem/cim_bias.spice
 
-* supply and bias, cascode bodies tied to their gates as the level above does
+* supply and bias; each cascode's p-well tied to its gate, as the read-out
+* ties them
 Vdd     vdd   0     {vdd}
 Ibias   ibias 0     10u
 xbias   ibias vbp vbc vcasc vcasr vbn vdd 0 cim_bias
-Vbcol   vcasc vbcol 0
-Vbref   vcasr vbref 0
 
 * read phase held: equalize open, strobe low, through gate-drive resistors
 Veq     eqd   0     0
@@ -27,17 +26,17 @@ Rstb    stbd  stb   1k
 Irblr   vdd   rblr  dc 80u
 Irbl    vdd   rbl   dc 80u
 
-xdut    rbl rblr vcasc vcasr vbcol vbref eq eqb stb dout vbn vdd 0 cim_core
+xdut    rbl rblr vcasc vcasr vcasc vcasc vcasr vcasr eq eqb stb dout vbn vbp hz vr vdd 0 cim_core
 
 * DOUT load: 20 fF of wire
 Cdout   dout  0     20f
 
 .control
 set num_threads=1
-save v(xdut.hz) v(xdut.vr)
+save v(hz) v(vr)
 dc Irbl 72u 88u 0.05u
-let hz = v(xdut.hz)
-let vr = v(xdut.vr)
+let hz = v(hz)
+let vr = v(vr)
 set wr_singlescale
 set wr_vecnames
 wrdata core_balance.txt hz vr

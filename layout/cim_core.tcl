@@ -22,8 +22,8 @@ set devices {
     {reference.M3   nfet_01v8_lvt    48     0.35  4   RBLR   VCASR  d1r    VBRI   40     {RBLR}}
     {reference.M4   nfet_01v8_lvt    48     0.35  4   VGP    VCASR  d2r    VBRO   40     {VGP}}
 
-    {fold.MP1       pfet_01v8_lvt    360    4     12  VGP    VGP    VDD    VDD    30     {VGP}}
-    {fold.MP2       pfet_01v8_lvt    360    4     12  HZ     VGP    VDD    VDD    30     {HZ}}
+    {fold.MP1       pfet_01v8_lvt    360    4     12  VGP    VGP    VDD    VDD    20     {VGP}}
+    {fold.MP2       pfet_01v8_lvt    360    4     12  HZ     VGP    VDD    VDD    20     {HZ}}
     {fold.MCU       pfet_01v8_lvt    60     1     4   VSS    GU     HZ     VDD    50     {HZ}}
     {fold.MCL       nfet_01v8_lvt    40     0.35  4   VDD    GL     HZ     VSS    50     {HZ}}
     {fold.MEN       nfet_01v8        4      0.15  1   HZ     EQ     VR     VSS    100    {}}
@@ -78,8 +78,10 @@ set devices {
     {latch.MON      nfet_01v8        2      0.15  1   DOUT   QB     VSS    VSS    100    {}}
 }
 
-# series resistors of the mirrors, drawn upright: top end, bottom end
-#   name            model                W      L     top    bottom
+# resistors: each R1 drawn upright with its first net at the top; RU and RL
+# as two segments of L/2 joined at the bottom, the first net on the top of
+# the first segment and the second net on the top of the second
+#   name            model                W      L     first  second
 set resistors {
     {column.R1      res_high_po_0p69     0.69   1.4   g1c    RBL}
     {reference.R1   res_high_po_0p69     0.69   1.4   g1r    RBLR}
@@ -87,13 +89,15 @@ set resistors {
     {fold.RL        res_high_po_0p35     0.35   55    SL     VR}
 }
 
-# MIM capacitors, top plate first
-#   name            W      L      top    bottom
+# MIM capacitors, top plate first. Cover is the share of the top plate
+# under its contact and m4: Magic counts m4 over the bottom plate as wiring
+# between the plates, 79 fF on CR at full cover.
+#   name            W      L      top    bottom  cover
 set capacitors {
-    {fold.CR        30     30     VR     VSS}
-    {fold.CGU       20     20     GU     VSS}
-    {fold.CGL       20     20     GL     VSS}
-    {latch.CS       9.5    9.5    VS     VSS}
+    {fold.CR        30     30     VR     VSS     20}
+    {fold.CGU       20     20     GU     VSS     20}
+    {fold.CGL       20     20     GL     VSS     20}
+    {latch.CS       9.5    9.5    VS     VSS     20}
 }
 
 # mirror primaries, top row left to right: C is one column finger, R two
@@ -101,6 +105,11 @@ set capacitors {
 # bottom row is the top row turned by 180 degrees, so that every device has
 # its centroid at the centre of the array.
 set primary_row {D R1 R2 R1 R2 R1 C1 C2 C1 C2 C1 C2 C1 C2 C1 C2 R2 R1 R2 R1 R2 D}
+
+# VS lines across the fold pair, centred on it, lengths in um from the
+# first up: they balance the MP2 drain strips and the clamp strips on HZ,
+# and are retuned with CS
+set vs_lines {110 60}
 
 # fold pair: one drain strip (two fingers) each, left to right, in four
 # groups between n+ tap columns
@@ -115,7 +124,8 @@ set rule(m2)        0.20
 set rule(m3)        0.30
 set rule(m4)        0.30
 set rule(tap_gap)   0.34
-set rule(ring_gap)  0.60
+set rule(pwell_ring) 0.45
+set rule(dnwell)     2.3
 
 # ----------------------------------------------------------------------------
 # Geometry helpers
@@ -204,9 +214,6 @@ proc cellbox {} {
 # gives strip k at x = strip0 + k * pitch, the contact span of full and of
 # partial strips, and the gate pad of each finger (side top or bottom).
 
-proc gatetype {model} {
-    return [dict get {nfet_01v8 nfet nfet_01v8_lvt nfetlvt pfet_01v8 pfet pfet_01v8_lvt pfetlvt} $model]
-}
 proc contacttype {model} {
     return [expr {[string match nfet* $model] ? "ndc" : "pdc"}]
 }
@@ -273,6 +280,21 @@ proc fet_unit {model w l nf {pads top} {cover 100} {full {}}} {
     }
     dict set geometry box [cellbox]
     set ::unit($name) $geometry
+    if {[info exists ::top]} {load $::top}
+    return $name
+}
+
+proc res_unit {model w l} {
+    set name [string map {. p} "u_${model}_w${w}_l${l}"]
+    if {[info exists ::unit($name)]} {return $name}
+    load $name -silent
+    box values 0 0 0 0
+    set device sky130_fd_pr__$model
+    set params [dict merge [sky130::${device}_defaults] [list w $w l $l guard 0]]
+    sky130::${device}_draw $params
+    lassign [bbox m1] mx0 my0 mx1 my1
+    set ::unit($name) [dict create kind res box [cellbox] x [expr {($mx0 + $mx1) / 2}] \
+        top [expr {$my1 - 60}] bottom [expr {$my0 + 60}]]
     if {[info exists ::top]} {load $::top}
     return $name
 }
@@ -521,28 +543,13 @@ proc draw_fold {xc ybottom} {
     set ::pin(fold,box) [list $rx0 $ry0 $rx1 $ry1]
 }
 
-proc res_unit {model w l} {
-    set name [string map {. p} "u_${model}_w${w}_l${l}"]
-    if {[info exists ::unit($name)]} {return $name}
-    load $name -silent
-    box values 0 0 0 0
-    set device sky130_fd_pr__$model
-    set params [dict merge [sky130::${device}_defaults] [list w $w l $l guard 0]]
-    sky130::${device}_draw $params
-    lassign [bbox m1] mx0 my0 mx1 my1
-    set ::unit($name) [dict create kind res box [cellbox] x [expr {($mx0 + $mx1) / 2}] \
-        top [expr {$my1 - 60}] bottom [expr {$my0 + 60}]]
-    if {[info exists ::top]} {load $::top}
-    return $name
-}
-
 # ----------------------------------------------------------------------------
 # Mirror primaries
 # ----------------------------------------------------------------------------
 # Two rows with the drains in the channel between them and the gates on the
-# outside. The channel holds one m2 track for each drain and one for VSS,
-# and each gate net has a track above the top row and one below the bottom
-# row, joined by an m3 riser through the array.
+# outside. The channel holds an m2 track for each drain net, and each gate
+# net has a track above the top row and one below the bottom row, joined by
+# an m3 riser through the middle of the array.
 
 proc primary_unit {code row} {
     set letter [string index $code 0]
@@ -566,8 +573,7 @@ proc draw_primaries {xc ytop} {
     # top-row and bottom-row strips of one x carry different nets, so VSS
     # and the reference drains get a track for each row
     set channel {d1r.t d2r.t VSS.t d1c d2c VSS.b d1r.b d2r.b}
-    set gate_order {g1c RBL g1r RBLR}
-    set column_nets {g1c RBL}
+    set gate_order {RBL g1c RBLR g1r}
 
     set rows [list top $::primary_row bottom [lreverse $::primary_row]]
     set made {}
@@ -717,12 +723,11 @@ proc draw_primaries {xc ytop} {
 }
 
 # ----------------------------------------------------------------------------
-# Rows of small devices
+# Units of the small devices
 # ----------------------------------------------------------------------------
-# A row is a list of units, left to right, centred on x with their
-# diffusion centres on y. Each entry is {key device pads nets ?gap?}: nets are
-# the strip nets left to right, and gap (um) the space to the next unit.
-# A device whose fingers are spread over several units has one key per unit.
+# Each unit is placed by its diffusion centre and recorded as at(GROUP,KEY)
+# with its strip nets left to right. A device drawn as several units (the
+# latch tail, the input pair) has one key for each.
 
 proc unit_of {device pads {fingers ""}} {
     lassign [device $device] - model w l nf drain gate source body cover partial
@@ -893,16 +898,14 @@ proc draw_latch {xc ytop trunk} {
     set p_line [expr {$p_bottom + [i 2.0]}]
     set n_line [expr {$n_top - [i 2.0]}]
 
+    # strip nets left to right, mirrored on the right half
     foreach side {-1 1} {
         if {$side < 0} {
-            set s L; set x X1; set o O1; set og O2; set r R1; set m M1; set inp HZ
             set M5 M5; set M3 M3; set MR3 MR3; set MR1 MR1; set MIP MIP1; set MIN MIN1
             set n5 {O1 VDD}; set n3 {O1 X1}; set nr3 {VDD O1}; set nr1 {VDD X1}; set nip {VDD R1}; set nin {VSS R1}
         } else {
-            set s R; set x X2; set o O2; set og O1; set r S2; set m M2; set inp VS
             set M5 M6; set M3 M4; set MR3 MR4; set MR1 MR2; set MIP MIP2; set MIN MIN2
-            set n5 {VDD O2}; set n3 {X2 O2}; set nr3 {O2 VDD}; set nr1 {X2 VDD}; set nip {R2 VDD}; set nin {S2 VSS}
-            set nip {S2 VDD}
+            set n5 {VDD O2}; set n3 {X2 O2}; set nr3 {O2 VDD}; set nr1 {X2 VDD}; set nip {S2 VDD}; set nin {S2 VSS}
         }
         unit_at latch $M5 latch.$M5 bottom $n5 [expr {$xc + $side * $c5}] $p_line
         unit_at latch $MR3 latch.$MR3 top $nr3 [expr {$xc + $side * $c3}] [expr {$p_bottom + [i 0.5]}]
@@ -954,9 +957,9 @@ proc draw_latch {xc ytop trunk} {
         # output node: the M5 and M3 drains meet in m2 across the gap, the
         # reset drain drops onto the line that reaches the other side's gates
         lassign [centre_of [at latch $M3] $k3] - m3y
-        set ox [drop [at latch $M5] $k5 $m3y]
+        drop [at latch $M5] $k5 $m3y
         drop [at latch $M3] $k3 $m3y
-        set rx3 [stub [at latch $MR3] [net_strip latch $MR3 $o] bottom $yo]
+        stub [at latch $MR3] [net_strip latch $MR3 $o] bottom $yo
         lassign [pad [at latch $MIP] 0] - ipx ipy
         set far [expr {$ipx - $side * [i 0.715]}]
         set near [expr {$xc - $side * $nudge}]
@@ -982,17 +985,16 @@ proc draw_latch {xc ytop trunk} {
         stub [at latch $MIN] [net_strip latch $MIN $rn] bottom $ys
         set ::pin(latch,$rn) [list [lindex [centre_of [at latch $MIN] [net_strip latch $MIN $rn]] 0] $ys]
 
-        set kx [net_strip latch $M3 $x]
         # reset sources onto the bottom side of the n-well ring
         foreach unit [list $MR1 $MR3] {
             set x0 [stub [at latch $unit] [net_strip latch $unit VDD] bottom $p_ring 0]
             mcon $x0 $p_ring
         }
 
-        # the inner node reaches the upper input unit through the next gap:
-        # m1 down from the M3 source, m2 across and down onto the drain
+        # the inner node: m1 down from the M3 source and the reset drain into
+        # the next gap, then m2 across and down onto the upper input unit
         set y_jog [expr {$q1_top + [i 1.3]}]
-        set sx [stub [at latch $M3] $kx bottom $y_jog]
+        set sx [stub [at latch $M3] [net_strip latch $M3 $x] bottom $y_jog]
         set qx [drop [at latch $upper] 1 $y_jog]
         set xr [stub [at latch $MR1] [net_strip latch $MR1 $x] bottom $y_jog]
         hwire m2 $y_jog $xr $sx
@@ -1027,9 +1029,8 @@ proc draw_latch {xc ytop trunk} {
     set tx {}
     foreach upper {Q1L Q1R} lower {Q2L Q2R} {
         foreach k {0 2} {
-            lassign [contact_span [at latch $upper] $k] x - c1
+            lassign [contact_span [at latch $upper] $k] x u0 -
             lassign [contact_span [at latch $lower] $k] - - d1
-            lassign [contact_span [at latch $upper] $k] - u0 -
             mcon $x [expr {$u0 + 17}]
             mcon $x [expr {$d1 - 17}]
             vwire m1 $x [expr {$u0 + 17}] [expr {$d1 - 17}] 34
@@ -1075,7 +1076,6 @@ proc draw_latch {xc ytop trunk} {
 
     # tail: its drains up into the gap under the quad, then an m3 line on
     # the axis to the tail strips of the channel
-    set q2_bottom [expr {$q2_top - [i 4.0]}]
     set yt [expr {$t_top + [i 0.75]}]
     set ta [stub [at latch MTL] 1 top $yt]
     set tb [stub [at latch MTR] 0 top $yt]
@@ -1089,14 +1089,9 @@ proc draw_latch {xc ytop trunk} {
         hwire m1 [expr {$t_top + [i 0.35]}] $x0 [expr {$xc + $side * $rx}] 34
     }
 
-    # supplies of the inverter pair
-    foreach key {MIP1 MIP2} {
-        set k [net_strip latch $key VDD]
-        set x0 [stub [at latch $key] $k top $ring_top 0]
-    }
-    foreach key {M5 M6} {
-        set k [net_strip latch $key VDD]
-        set x0 [stub [at latch $key] $k top $ring_top 0]
+    # supplies of the PMOS with pads below, and of the inverters' NMOS
+    foreach key {MIP1 MIP2 M5 M6} {
+        stub [at latch $key] [net_strip latch $key VDD] top $ring_top 0
     }
     foreach key {MIN1 MIN2} side {-1 1} {
         set k [net_strip latch $key VSS]
@@ -1105,8 +1100,8 @@ proc draw_latch {xc ytop trunk} {
         hwire m1 $yv $x0 [expr {$xc + $side * $rx}] 34
     }
 
-    # strobe: the reset gates on an m2 line above the PMOS row, the tail
-    # gates on one below the tail, both ending on the right
+    # strobe: the reset gates on an m2 line above the PMOS row and the tail
+    # gates on one below the tail, joined by the latch links
     set ys1 [expr {$p_bottom + [i 3.1]}]
     set ys0 [expr {$t_bottom - [i 0.75]}]
     set sx {}
@@ -1231,11 +1226,10 @@ proc draw_clusters {xc trunk ytop} {
 # ----------------------------------------------------------------------------
 # Each cascode sits in its own deep n-well. A p+ ring taps its p-well to the
 # body port, and the deep n-well's n-well ring goes to VDD. Sources join on
-# an m2 track below the fingers, the gate on one above, and the drains run in
-# m1 from their partial contacts out of the top or the bottom of the well.
-
-set rule(pwell_ring) 0.45
-set rule(dnwell)     2.3
+# an m2 track below the fingers. The input cascodes' drains run down in m1
+# to a track of their own, and the output cascodes' drains meet on an m2
+# line at the middle of their partial contacts, where the HZ trunk and the
+# VGP riser land.
 
 proc draw_island {name xc ybottom drain_exit {gate_side left}} {
     lassign [device $name] - model w l nf drain gate source body cover
@@ -1328,12 +1322,12 @@ proc draw_island {name xc ybottom drain_exit {gate_side left}} {
 # The generator's cell has the bottom plate in m3, m4 over the top plate,
 # and an m4 strip along its right edge tied to the bottom plate by via3.
 
-proc cap_unit {w l} {
-    set name [string map {. p} "u_cap_mim_w${w}_l${l}"]
+proc cap_unit {w l cover} {
+    set name [string map {. p} "u_cap_mim_w${w}_l${l}_c${cover}"]
     if {[info exists ::unit($name)]} {return $name}
     load $name -silent
     box values 0 0 0 0
-    set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
+    set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l ccov $cover]]
     sky130::sky130_fd_pr__cap_mim_m3_1_draw $params
     set plate [bbox mimcc]
     set strip [bbox via3]
@@ -1345,8 +1339,8 @@ proc cap_unit {w l} {
 # MIM capacitor with its m3 plate's lower left corner at (x, y); records the
 # top plate centre and the bottom plate strip
 proc draw_cap {name x y} {
-    foreach row $::capacitors {if {[lindex $row 0] eq $name} {lassign $row - w l top bottom}}
-    set cell [cap_unit $w $l]
+    foreach row $::capacitors {if {[lindex $row 0] eq $name} {lassign $row - w l top bottom cover}}
+    set cell [cap_unit $w $l $cover]
     set g $::unit($cell)
     lassign [dict get $g box] x0 y0 x1 y1
     set p [place $cell [expr {$x - $x0}] [expr {$y - $y0}]]
@@ -1371,11 +1365,12 @@ set string_p {{MKL fold.MKL {VDD GL}} {MSU fold.MSU {VDD SU}} {MSU2 fold.MSU2 {V
 set string_n {{MSL fold.MSL {VSS SL}} {MSL2 fold.MSL2 {VSS SL}} {MKU fold.MKU {VSS GU}} {MRL fold.MRL {SL GL}}}
 
 proc draw_string {x0 ytop} {
-    # resistor segments: RU between VR and SU, RL between SL and VR
+    # resistor segments left to right: the halves of RU, then of RL
     set seg_x {}
-    set tops {VR SU SL VR}
+    set tops {}
     foreach name {fold.RU fold.RU fold.RL fold.RL} k {0 1 2 3} {
-        foreach row $::resistors {if {[lindex $row 0] eq $name} {lassign $row - model w l}}
+        foreach row $::resistors {if {[lindex $row 0] eq $name} {lassign $row - model w l first second}}
+        lappend tops [expr {$k % 2 ? $second : $first}]
         set cell [res_unit $model $w [format %g [expr {$l / 2.0}]]]
         set g $::unit($cell)
         lassign [dict get $g box] bx0 by0 bx1 by1
@@ -1508,25 +1503,23 @@ proc draw_logic {x0 ytop} {
 # ----------------------------------------------------------------------------
 # Control and bias lines
 # ----------------------------------------------------------------------------
-# VR, EQ, EQB and VBN cross the core in m4 over the lower edge of the fold
-# pair, and each band reaches them on an m3 riser beside it.
-
-proc up_to {x y0 y1} {
-    via3 $x $y1
-    vwire m3 $x $y0 $y1
-}
+# EQ, VR and EQB cross the core in m4 just below the fold pair's ring,
+# clear of its gates. VR runs between EQ and EQB, whose opposite edges at
+# release then couple charge of opposite sign into it. VBN runs over the
+# lower end of the fold pair's fingers, away from VR. Each band reaches the
+# lines on an m3 riser beside it.
 
 proc wire_globals {} {
     lassign $::pin(fold,box) - fy0 - -
-    set y(VR) [expr {$fy0 + [i 1.7]}]
-    set y(EQ) [expr {$fy0 + [i 2.5]}]
-    set y(EQB) [expr {$fy0 + [i 3.3]}]
-    set y(VBN) [expr {$fy0 + [i 4.1]}]
+    set y(EQ) [expr {$fy0 - [i 0.4]}]
+    set y(VR) [expr {$fy0 - [i 1.2]}]
+    set y(EQB) [expr {$fy0 - [i 2.0]}]
+    set y(VBN) [expr {$fy0 + [i 1.7]}]
 
     # HZ side: VR, EQ and EQB risers left of the clusters, GU and GL carried
     # on to the string's risers
     set hx [expr {[lindex $::band(hzp,ring) 0] - [i 1.0]}]
-    foreach net {VR EQ EQB} k {0 1 2} {set rx($net) [expr {$hx - (2 - $k) * [i 0.8]}]}
+    foreach net {VR EQB EQ} k {0 1 2} {set rx($net) [expr {$hx - (2 - $k) * [i 0.8]}]}
     riser $rx(VR) {{hzp VR bottom} {hzn VR bottom}} "" $y(VR)
     via3 $rx(VR) $y(VR)
     riser $rx(EQ) {{hzp EQ top} {hzn EQ top}} "" $y(EQ)
@@ -1543,7 +1536,7 @@ proc wire_globals {} {
 
     # VS side
     set vx [expr {[lindex $::band(vsp,ring) 2] + [i 1.0]}]
-    foreach net {VR EQ EQB} k {0 1 2} {set sx($net) [expr {$vx + $k * [i 0.8]}]}
+    foreach net {VR EQB EQ} k {0 1 2} {set sx($net) [expr {$vx + $k * [i 0.8]}]}
     riser $sx(VR) {{vsp VR bottom} {vsn VR bottom}} "" $y(VR)
     via3 $sx(VR) $y(VR)
     riser $sx(EQ) {{vsp EQ top} {vsn EQ top}} "" $y(EQ)
@@ -1563,7 +1556,6 @@ proc wire_globals {} {
     via3 $vb $y(VBN)
 
     # follower: VR, VBN and VGP
-    riser $::pin(follower,VR) {} "" $y(VR)
     lassign [track fn VR top] - - fy
     vwire m3 $::pin(follower,VR) $fy $y(VR)
     via3 $::pin(follower,VR) $y(VR)
@@ -1638,8 +1630,18 @@ proc wire_latch {} {
 
 proc wire_vs {vs_x offset} {
     lassign $::pin(fold,hz) xs hy
+    lassign $::pin(fold,box) fx0 - fx1 -
+    set xc [expr {($fx0 + $fx1) / 2}]
     set y [expr {$hy + $offset}]
-    hwire m2 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    set k 0
+    foreach length $::vs_lines {
+        set half [expr {[i $length] / 2}]
+        set yk [expr {$y + $k * [i 3.0]}]
+        hwire m2 $yk [expr {$xc - $half}] [expr {$xc + $half}]
+        via2 $vs_x $yk
+        incr k
+    }
+    set y [expr {$y + ($k - 1) * [i 3.0]}]
     lassign $::band(vsn,VS,mid) - - low
     via2 $vs_x $y
     vwire m3 $vs_x $y $low
@@ -1780,7 +1782,7 @@ proc wire_bias_caps {} {
     # top plates: CGU leaves over its top edge, CGL under its bottom edge,
     # each clear of the bottom plates' strips on the right
     lassign $::pin(fold.CGU,top) cx cy a b c d
-    set y [expr {$y1 + [i 0.5]}]
+    set y [expr {$y1 + [i 0.2]}]
     vwire m4 $cx $d $y
     hwire m4 $y $cx $::pin(string,GU)
     stack $::pin(string,GU) $y 3 4
@@ -1886,6 +1888,9 @@ load cim_core
 snap internal
 set top cim_core
 
+# fold pair on top, the latch with its HZ and VS clusters under its middle,
+# the cascodes above the primaries; the trunks run 6 um either side of the
+# latch's axis, the output cascode under the HZ trunk
 draw_fold 0 0
 draw_latch 0 [i -3] [i 6.0]
 draw_clusters 0 [i 6.0] [i -3.0]
@@ -1895,11 +1900,15 @@ draw_island column.M4 [i -7.4] [i -61] top
 draw_island column.M3 [i 7.4] [i -61] bottom
 draw_island reference.M3 [i 22.2] [i -61] bottom
 wire_mirrors [i -6.0]
+
+# bias string on the left, follower under CR and the latch logic on the
+# right, CS beside the twin switches
 draw_string [i -59] [i -3.0]
 draw_follower [i 32] [i -3.0]
 draw_cap fold.CR [i 31.6] [i -34.6]
 draw_cap latch.CS [i 14.5] [i -38.9]
 draw_logic [i 36] [i -38.5]
+
 wire_globals
 wire_latch
 wire_vs [i 6.0] [i 8.0]
