@@ -235,72 +235,127 @@ release.
 
 The core (cim_core) is drawn by layout/cim_core.tcl in Magic with the kit's
 device generators, and `make layout` writes its GDS and runs Magic's full
-DRC, the kit's KLayout deck, netgen LVS and a capacitance extraction. The
-drawn core measures 210.4 um by 138.3 um.
+DRC, the kit's KLayout deck, netgen LVS against the schematic and a
+capacitance extraction. The drawn core measures 129.1 um by 123.6 um.
 
 .. image:: cim_core_layout.png
 
 The picture was drawn from the GDS by scripts/layout_png.py (make
 layout-png).
 
-Every device is a generator cell placed in a band, a row of units with its
-gate tracks above and its source and drain tracks below, all in metal 2.
-The bands sit left and right of a spine of metal 3 risers, one for each net
-that leaves its band, and a net used on both sides is bridged in metal 4.
-The arrays are placed as follows.
+The fold pair lies along the top, the latch with its HZ and VS devices
+under its middle, the cascodes in a row above the mirror primaries, the
+clamp bias string on the left and the VR follower and latch logic on the
+right. The arrays and rows are placed as the table below gives.
 
 .. list-table::
    :header-rows: 1
    :widths: 22 78
 
-   * - Array
+   * - Part
      - Placement
    * - mirror primaries
-     - both mirrors in one row of two-finger units,
-       R1 R2 C1 C2 R2 R1 R1 R2 C2 C1 R2 R1 (C column, R reference,
-       1 M1, 2 M2), with a reference-length dummy at each end and a p+ ring
-   * - cascodes
-     - M3 and M4 of each mirror each in their own deep n-well with an n-well
-       ring to VDD and a p+ ring that taps the p-well to VBCOL or VBREF,
-       drains on the outer fingers, placed above the primaries with the
-       column cascodes in the middle
+     - two rows of 22 units, the top row D R1 R2 R1 R2 R1 C1 C2 C1 C2 C1
+       C2 C1 C2 C1 C2 R2 R1 R2 R1 R2 D (C one column finger, R two
+       reference fingers on a shared drain, D a reference-length dummy;
+       1 is M1, 2 is M2) and the bottom row the top row turned by 180
+       degrees, so that each device's centroid is the array's centre; one
+       p+ ring
    * - series resistors
-     - the two R1 side by side in a p+ ring
+     - the two R1 side by side under the middle of the primaries, inside
+       their ring
+   * - cascodes
+     - each of the four in its own deep n-well with an n-well ring to VDD
+       and a p+ ring tapping its p-well to its body port; the column
+       cascodes above the column fingers, the reference cascodes outside
+       them
    * - fold pair
-     - twenty single-finger units of MP1 and MP2 in the pattern ABBA five
-       times, a dummy at each end and five n+ tap columns, which keep every
-       point of the 25 um fingers within the 15 um latch-up distance
+     - 24 fingers of 30 um in four groups of three drain strips, MP1 MP1
+       MP2, MP2 MP2 MP1, MP1 MP2 MP2, MP2 MP1 MP1, a dummy finger at each
+       end and an n+ tap column between groups, which keeps every point of
+       the fingers within the 15 um latch-up distance; one n-well ring
    * - latch input pair
-     - XM1 and XM2 cross-quadded in two rows of two-finger units, with
-       dummies at the row ends
+     - M1 upper left and lower right, M2 upper right and lower left, in two
+       rows of two-finger units with a dummy at each row end
+   * - latch core
+     - mirror-symmetric about the axis of the input pair: the PMOS row in
+       an n-well ring, the cross-coupled NMOS and the inverters' NMOS, the
+       input pair and the tail in one p+ ring
+   * - HZ and VS devices
+     - MCU, MEP and MED above MCL and MEN left of the HZ trunk, their twins
+       TED, TEP and TEN right of the VS trunk at the same heights, each
+       row in its own ring
    * - other devices
-     - one row each for the NMOS and PMOS devices of the fold and of the
-       latch, each in its own guard ring, with the MIM capacitors above them
+     - the string, the follower and the latch logic in rows with guard
+       rings; CR over the follower, CGU and CGL over the string, CS beside
+       the twin switches
 
-The table below gives the capacitance that Magic extracts on the main
-analog nets, summed over every capacitor to the substrate and to other
-nets. The junction and gate capacitance of the devices is not included,
-because the device models carry it.
+HZ and VS are drawn as a matched pair. Their m3 trunks run 6 um either side
+of the latch's axis, mirror images down to the twin switches, and HZ goes
+on to the output cascode M4. The MP2 drains meet an m2 line across the
+middle of the fold pair's fingers, and two VS lines (110 um and 60 um) run
+across the fingers above it, so that VS couples to VGP and VDD as HZ does
+and follows the same metal corners. Their length sets VS within 3 fF of HZ
+and is retuned together with CS, whose place leaves room for a side from
+8 um to 11 um. VR runs between EQ and EQB below the fold pair's ring, so
+that the opposite edges of the two couple charge of opposite sign into it.
+
+The fringe of a contact strip to the gates beside it is most of the wiring
+capacitance of a drain. The drain strips of MP1 and MP2 are contacted over
+the middle fifth of their length, the cascodes' drains over 40 % and the HZ
+strips of the clamps over half. At 80 uA the uncontacted ends of the MP2
+drains sit about 20 mV from their contact and those of the cascodes about
+9 mV, in the same way for both devices of each mirror. The extraction is
+of capacitance only, so the netlists that the benches simulate do not hold
+this diffusion resistance.
+
+The table below gives the capacitance that Magic extracts on the main nets,
+summed over every capacitor to the substrate and to other nets, with the
+budget of each. It includes the fringe of the contact strips to the gates
+beside them, but not the junction and gate capacitance of the devices,
+which the device models carry. The figures come from `make layout` on the
+current script.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20
+   :widths: 30 20 50
 
    * - Net
      - Extracted (fF)
+     - Budget
    * - RBL
-     - 59.7
+     - 25.4
+     - at most 30
    * - HZ
-     - 184.7
+     - 34.4
+     - at most 40
+   * - VS
+     - 33.1
+     - within 3 of HZ
    * - VGP
-     - 205.2
+     - 143.8
+     - as low as the fold pair allows
    * - VR
-     - 125.5
+     - 59.3
+     - as low as the arrays allow (CR carries 1.8 pF)
+   * - X1, X2
+     - 4.7, 4.9
+     - short and matched
+   * - O1, O2
+     - 4.7, 4.8
+     - short and matched
+   * - T
+     - 7.2
+     - short
+
+Of the VGP figure, 102 fF is to VDD, most of it the fringe of the fold
+pair's source strips to its gates. Of the VR figure, 19 fF is the m4 of CR's top contact over its
+own bottom plate, which Magic counts as wiring between the plates. The MIM
+capacitors therefore carry their top contacts over a fifth of the plate;
+at full cover that figure is 79 fF on CR.
 
 The estimated wire loads of the schematic (10 fF on HZ, 12 fF on VGP and
-6 fF on VR) were removed once the core was drawn. The drawn figures are
-far higher. Of the HZ figure, 64 fF is to VDD, 34 fF to VGP and 21 fF to
-VSS, and of the VGP figure 136 fF is to VDD.
+6 fF on VR) were removed once the core was drawn.
 
 7 Limitations
 =============

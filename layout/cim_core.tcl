@@ -6,10 +6,10 @@
 # Devices
 # ----------------------------------------------------------------------------
 # W is the total width and nf the finger count, as in the schematic. Cover is
-# the share of the strip length that carries diffusion contacts on the nets
-# listed under partial; every other strip is contacted over its full length.
-# The partial strips carry a few uA each, and their contact fringe to the
-# gates beside them is most of the wiring capacitance of HZ.
+# the share of the strip length, at its middle, that carries diffusion
+# contacts on the nets listed under partial; every other strip is contacted
+# over its full length. A contact strip's fringe to the gates beside it is
+# most of the wiring capacitance of these drains.
 
 #   name            model            W      L     nf  drain  gate   source body   cover  partial
 set devices {
@@ -736,7 +736,7 @@ proc unit_of {device pads {fingers ""}} {
     return [list $model $finger $l $fingers $pads $cover $partial]
 }
 
-# strip of a row unit by net: the k-th strip (from the left) carrying net
+# strip of a unit by net: the k-th strip (from the left) carrying net
 proc net_strip {name key net {which 0}} {
     lassign $::at($name,$key) p nets
     set found [lsearch -all -exact $nets $net]
@@ -745,7 +745,7 @@ proc net_strip {name key net {which 0}} {
 
 proc at {name key} {return [lindex $::at($name,$key) 0]}
 
-# one unit of a device centred on (xc, y), recorded as row name and key
+# one unit of a device centred on (xc, y), recorded under group name and key
 proc unit_at {name key device pads nets xc y} {
     lassign [unit_of $device $pads [expr {[llength $nets] - 1}]] model finger l fingers - cover partial
     set full {}
@@ -1501,6 +1501,65 @@ proc draw_logic {x0 ytop} {
 }
 
 # ----------------------------------------------------------------------------
+# Mirror wiring
+# ----------------------------------------------------------------------------
+# Cascode sources drop in m3 onto their channel tracks and the input
+# cascodes' drains onto the top gate tracks of the primaries. The output
+# cascodes' drains are met by the HZ trunk and the VGP riser.
+
+proc wire_mirrors {hz_x} {
+    foreach name {column.M3 column.M4 reference.M3 reference.M4} net {d1c d2c d1r d2r} end {1 0 1 0} {
+        lassign $::pin($name,source) x0 x1 y
+        set x [expr {$end ? $x1 : $x0}]
+        lassign $::pin(primaries,$net) - - ty
+        if {[info exists ::pin(primaries,$net.b)]} {lassign $::pin(primaries,$net.b) - - ty}
+        via2 $x $y
+        via2 $x $ty
+        if {[info exists ::pin(primaries,$net.t)]} {via2 $x [lindex $::pin(primaries,$net.t) 2]}
+        vwire m3 $x $y $ty
+    }
+    foreach name {column.M3 reference.M3} net {RBL RBLR} {
+        lassign $::pin($name,drain) x0 x1 y
+        lassign $::pin(primaries,top,$net) - - ty
+        via2 $x0 $y
+        via2 $x0 $ty
+        vwire m3 $x0 $y $ty
+    }
+
+    # gates: VCASC in m2 between the column cascodes, VCASR in m4
+    lassign $::pin(column.M4,gate) ax ay
+    lassign $::pin(column.M3,gate) bx by
+    hwire m2 $ay $ax [expr {$bx - [i 1.0]}]
+    vwire m2 [expr {$bx - [i 1.0]}] $ay $by
+    hwire m2 $by [expr {$bx - [i 1.0]}] $bx
+    set ::pin(VCASC) [list [expr {($ax + $bx) / 2}] $ay metal2]
+    lassign $::pin(reference.M4,gate) ax ay
+    lassign $::pin(reference.M3,gate) bx by
+    stack $ax $ay 2 4
+    stack $bx $by 2 4
+    hwire m4 $ay $ax $bx 100
+    vwire m4 $bx $ay $by 100
+    set ::pin(VCASR) [list $bx $ay metal4]
+
+    # HZ trunk: from the fold pair's drain line to the output cascode
+    lassign $::pin(fold,hz) xs hy
+    lassign $::pin(column.M4,drain) x0 x1 dy
+    hwire m2 $dy $x0 $hz_x
+    via2 $hz_x $dy
+    via2 $hz_x $hy
+    vwire m3 $hz_x $hy $dy
+
+    # VGP: from the reference output cascode up to the gate bar
+    lassign $::pin(reference.M4,drain) x0 x1 dy
+    lassign $::pin(fold,vgp) - - by
+    set x [expr {($x0 + $x1) / 2}]
+    hwire m2 $dy $x0 $x1
+    via2 $x $dy
+    stack $x $by 1 3
+    vwire m3 $x $dy $by
+}
+
+# ----------------------------------------------------------------------------
 # Control and bias lines
 # ----------------------------------------------------------------------------
 # EQ, VR and EQB cross the core in m4 just below the fold pair's ring,
@@ -1609,7 +1668,7 @@ proc wire_latch {} {
     foreach net {R1 S2} side {-1 1} dy {0 0.8} {
         lassign $::pin(latch,$net) x y
         set rx [expr {$xc + $side * [i 4.5]}]
-        set ly [expr {[lindex $::pin(latch,box) 1] - [i 3.2] - [i $dy]}]
+        set ly [expr {[lindex $::pin(latch,box) 1] - [i 4.0] - [i $dy]}]
         hwire m2 $y $x $rx 76
         via2 $rx $y
         vwire m3 $rx $y $ly
@@ -1618,18 +1677,19 @@ proc wire_latch {} {
         hwire m4 $ly $rx $lx
         riser $lx [list [list lp $net top]] $ly
         via3 $lx $ly
+        vwire m3 $lx $ly [lindex [track lp $net top] 2] 84
     }
 }
 
 # ----------------------------------------------------------------------------
 # VS trunk
 # ----------------------------------------------------------------------------
-# The VS trunk mirrors the HZ trunk down to the twin switches, and a VS line
-# runs across the fold pair beside the HZ drain line over the same span, so
-# that both comparison nodes see the same neighbours.
+# The VS trunk mirrors the HZ trunk down to the twin switches, and the VS
+# lines run across the fold pair above the HZ drain line, so that both
+# comparison nodes see the same neighbours.
 
 proc wire_vs {vs_x offset} {
-    lassign $::pin(fold,hz) xs hy
+    lassign $::pin(fold,hz) - hy
     lassign $::pin(fold,box) fx0 - fx1 -
     set xc [expr {($fx0 + $fx1) / 2}]
     set y [expr {$hy + $offset}]
@@ -1643,14 +1703,14 @@ proc wire_vs {vs_x offset} {
     }
     set y [expr {$y + ($k - 1) * [i 3.0]}]
     lassign $::band(vsn,VS,mid) - - low
-    via2 $vs_x $y
     vwire m3 $vs_x $y $low
-    set ::pin(vs,line) [list [tcl::mathfunc::min {*}$xs] $y]
 
-    # CS's top plate meets the foot of the trunk in m4
+    # CS's top plate meets the foot of the trunk in m4, at the middle of
+    # its contact whatever CS's size
     lassign $::pin(latch.CS,top) cx cy a b c d
     via3 $vs_x $low
-    hwire m4 $low $vs_x [expr {$a + [i 0.6]}]
+    hwire m4 $low $vs_x $cx
+    vwire m4 $cx $low $cy
     set ::pin(vs,trunk) [list $vs_x $y $low]
 }
 
@@ -1728,7 +1788,7 @@ proc wire_supplies {} {
     stack $xc $ly0 1 3
     stack $xc $py1 1 3
     vwire m3 $xc $ly0 $py1
-    set ys [expr {$ly0 - [i 5.8]}]
+    set ys [expr {$ly0 - [i 6.2]}]
     via3 $xc $ys
     hwire m4 $ys $xc $vss
     via3 $vss $ys
@@ -1738,8 +1798,10 @@ proc wire_supplies {} {
     lassign $::pin(latch.CS,box) c0 cy0 c1 cy1
     lassign $::band(vsn,ring) nx0 ny0 nx1 ny1
     set x [expr {$c1 - [i 0.5]}]
+    set yc [expr {($cy0 + $cy1) / 2}]
     set y [expr {($ny0 + $ny1) / 2}]
-    via2 $x $y
+    via2 $x $yc
+    vwire m2 $x $yc $y
     hwire m2 $y $nx1 $x
     via1 $nx1 $y
 
@@ -1821,65 +1883,6 @@ proc tag {net layer x y} {
 set ports {RBL RBLR VCASC VCASR VBCI VBCO VBRI VBRO EQ EQB STB DOUT VBN VBP HZ VR VDD VSS}
 
 # ----------------------------------------------------------------------------
-# Mirror wiring
-# ----------------------------------------------------------------------------
-# Cascode sources drop in m3 onto their channel tracks and the input
-# cascodes' drains onto the top gate tracks of the primaries. The output
-# cascodes' drains are met by the HZ trunk and the VGP riser.
-
-proc wire_mirrors {hz_x} {
-    foreach name {column.M3 column.M4 reference.M3 reference.M4} net {d1c d2c d1r d2r} end {1 0 1 0} {
-        lassign $::pin($name,source) x0 x1 y
-        set x [expr {$end ? $x1 : $x0}]
-        lassign $::pin(primaries,$net) - - ty
-        if {[info exists ::pin(primaries,$net.b)]} {lassign $::pin(primaries,$net.b) - - ty}
-        via2 $x $y
-        via2 $x $ty
-        if {[info exists ::pin(primaries,$net.t)]} {via2 $x [lindex $::pin(primaries,$net.t) 2]}
-        vwire m3 $x $y $ty
-    }
-    foreach name {column.M3 reference.M3} net {RBL RBLR} {
-        lassign $::pin($name,drain) x0 x1 y
-        lassign $::pin(primaries,top,$net) - - ty
-        via2 $x0 $y
-        via2 $x0 $ty
-        vwire m3 $x0 $y $ty
-    }
-
-    # gates: VCASC in m2 between the column cascodes, VCASR in m4
-    lassign $::pin(column.M4,gate) ax ay
-    lassign $::pin(column.M3,gate) bx by
-    hwire m2 $ay $ax [expr {$bx - [i 1.0]}]
-    vwire m2 [expr {$bx - [i 1.0]}] $ay $by
-    hwire m2 $by [expr {$bx - [i 1.0]}] $bx
-    set ::pin(VCASC) [list [expr {($ax + $bx) / 2}] $ay metal2]
-    lassign $::pin(reference.M4,gate) ax ay
-    lassign $::pin(reference.M3,gate) bx by
-    stack $ax $ay 2 4
-    stack $bx $by 2 4
-    hwire m4 $ay $ax $bx 100
-    vwire m4 $bx $ay $by 100
-    set ::pin(VCASR) [list $bx $ay metal4]
-
-    # HZ trunk: from the fold pair's drain line to the output cascode
-    lassign $::pin(fold,hz) xs hy
-    lassign $::pin(column.M4,drain) x0 x1 dy
-    hwire m2 $dy $x0 $hz_x
-    via2 $hz_x $dy
-    via2 $hz_x $hy
-    vwire m3 $hz_x $hy $dy
-
-    # VGP: from the reference output cascode up to the gate bar
-    lassign $::pin(reference.M4,drain) x0 x1 dy
-    lassign $::pin(fold,vgp) - - by
-    set x [expr {($x0 + $x1) / 2}]
-    hwire m2 $dy $x0 $x1
-    via2 $x $dy
-    stack $x $by 1 3
-    vwire m3 $x $dy $by
-}
-
-# ----------------------------------------------------------------------------
 # Drawing
 # ----------------------------------------------------------------------------
 
@@ -1902,12 +1905,12 @@ draw_island reference.M3 [i 22.2] [i -61] bottom
 wire_mirrors [i -6.0]
 
 # bias string on the left, follower under CR and the latch logic on the
-# right, CS beside the twin switches
+# right, CS beside the twin switches with 1.5 um to grow to its right
 draw_string [i -59] [i -3.0]
-draw_follower [i 32] [i -3.0]
-draw_cap fold.CR [i 31.6] [i -34.6]
-draw_cap latch.CS [i 14.5] [i -38.9]
-draw_logic [i 36] [i -38.5]
+draw_follower [i 33.5] [i -3.0]
+draw_cap fold.CR [i 33.1] [i -34.6]
+draw_cap latch.CS [i 14.5] [i -39.9]
+draw_logic [i 37.5] [i -38.5]
 
 wire_globals
 wire_latch
