@@ -20,8 +20,8 @@ C {devices/iopin.sym} -200 320 0 0 {name=p9 lab=VSS}
 T {Fold mirror} 0 -80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 0 {name=MP1
 L=4
-W=360
-nf=12
+W=180
+nf=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -36,11 +36,11 @@ C {devices/lab_pin.sym} 120 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 80 0 0 1 {name=l2 sig_type=std_logic lab=VGP}
 C {devices/lab_pin.sym} 120 30 0 0 {name=l3 sig_type=std_logic lab=VGP}
 C {devices/lab_pin.sym} 120 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {1440 um2, the fold gain sigma about 0.2 % at 92.5 uA} 140 36 0 0 0.2 0.2 {}
+T {720 um2, the fold gain sigma about 0.2 % at 92.5 uA} 140 36 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MP2
 L=4
-W=360
-nf=12
+W=180
+nf=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l6 sig_type=std_logic lab=VGP}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=HZ}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {matched to MP1, twelve fingers each} 440 36 0 0 0.2 0.2 {}
+T {matched to MP1, six fingers each; its drain is most of the HZ load} 440 36 0 0 0.2 0.2 {}
 T {Equalize level VR, a follower of VGP} 0 170 0 0 0.25 0.25 {}
 T {HZ equalizes to the fold gate level, so MP2 sees the Vsd of MP1 and the follower sinks or sources the idle difference.} 0 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 500 0 0 {name=MT

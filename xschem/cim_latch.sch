@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 680 0 0 1 {name=l10 sig_type=std_logic lab=EQ}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l11 sig_type=std_logic lab=VS}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
 T {twin of MED} 740 36 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 30 0 0 {name=CS model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 30 0 0 {name=CS model=cap_mim_m3_1 W=8.0 L=8.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 0 0 0 {name=l13 sig_type=std_logic lab=VS}
 C {devices/lab_pin.sym} 1000 60 0 0 {name=l14 sig_type=std_logic lab=VSS}
 T {matches the HZ capacitance, so kickback and release charge are common mode} 1020 66 0 0 0.2 0.2 {}
@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 80 1200 0 1 {name=l16 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 120 1230 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 1200 0 0 {name=l18 sig_type=std_logic lab=VSS}
 T {10 uA, four times the VBN diode} 140 1236 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1050 0 0 {name=MA1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1050 0 0 {name=MA1
 L=1
 W=8
 nf=2
@@ -112,15 +112,15 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 1020 0 0 {name=l19 sig_type=std_logic lab=A1}
 C {devices/lab_pin.sym} 380 1050 0 1 {name=l20 sig_type=std_logic lab=HZ}
 C {devices/lab_pin.sym} 420 1080 0 0 {name=l21 sig_type=std_logic lab=AT}
 C {devices/lab_pin.sym} 420 1050 0 0 {name=l22 sig_type=std_logic lab=VSS}
-T {8 um2, 1.7 mV offset sigma, weak inversion at 5 uA} 440 1086 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 1050 0 0 {name=MA2
+T {8 um2, weak inversion at 5 uA; lvt keeps MAT in saturation with VR at 0.79 V} 440 1086 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1050 0 0 {name=MA2
 L=1
 W=8
 nf=2
@@ -131,7 +131,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 720 1020 0 0 {name=l23 sig_type=std_logic lab=A2}
