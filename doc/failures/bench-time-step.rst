@@ -28,3 +28,20 @@ three runs, so the errors were numerical. The benches that judge
 half-unit decisions (function, fast_rate and offset) use 5e-4. The offset
 search solves one operating point per sample and steps its test current
 between reads of one transient.
+
+Truncation tolerance
+====================
+
+The reltol settings did not hold once the latch gained its NMOS StrongARM
+and the strobe came from the ramp timer. At ss, 0 C, reads near the
+threshold decided differently with Sparse and KLU, and with small changes
+of reltol, although the circuit was the same. The waveforms showed the
+cause. At the default truncation tolerance (trtol = 7) the step grew to
+about 0.2 ns while HZ integrated, and one step crossed the whole
+regeneration of the latch, so the decision depended on where that step
+fell.
+
+The benches that judge decisions (decision, function, fast_rate, offset,
+offset_code1) and the transient averages of power and body_diode now run
+with ``.option klu trtol=1`` at the default reltol. On the reads that had
+flipped, the decisions and delays then matched a run at a 10 ps fixed step.
