@@ -16,9 +16,53 @@ headroom bench, Vds less Vdsat of the signal path at the read
 .include $ROOT/spice/cim_column.spice
 .include $ROOT/spice/cim_reference.spice
 .include $ROOT/spice/cim_control.spice
-.include $ROOT/spice/cim_core.spice
-.include $ROOT/spice/cim_readout.spice
-.include $ROOT/benches/harness.inc
+
+* --------------------------------------------------------------------------
+* Read-out with its core built from the leaf blocks
+* --------------------------------------------------------------------------
+* The devices are judged by their schematic names, which the extracted core
+* does not keep, so this bench holds its own copy of cim_core and
+* cim_readout on the schematic. Headroom is a DC figure, and the drawn
+* wiring adds only capacitance.
+.subckt cim_core_leaves RBL RBLR VCASC VCASR EQ EQB STB DOUT VBN VBP HZ VR VDD VSS
+xcolumn    RBL  HZ  VCASC VCASC VCASC VSS cim_mirror
+xreference RBLR VGP VCASR VCASR VCASR VSS cim_mirror_reference
+xfold      VGP HZ VR EQ EQB VBN VBP VDD VSS cim_fold
+xlatch     HZ VR EQ EQB STB VBN DOUT VDD VSS cim_latch
+.ends cim_core_leaves
+
+.subckt cim_readout_leaves VDD VSS IBIAS CLK
++ X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ DIN WE CODE0 CODE1 CODE2 CODE3 CODE4 TEST DOUT
+xbias      IBIAS VBP VBC VCASC VCASR VBN VDD VSS cim_bias
+xcontrol   CLK CODE0 CODE1 CODE2 CODE3 CODE4 TEST VSS VSS VSS VSS VSS
++          T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
++          U0 U1 U2 U3 U4 U5 U6 U7 RE REB EQ EQB STB VBP VDD VSS cim_control
+xcolumn    X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15
++          WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++          DIN WE RE REB
++          T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
++          U0 U1 U2 U3 U4 U5 U6 U7 RBL VBP VBC VDD VSS cim_column
+xreference T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
++          U0 U1 U2 U3 U4 U5 U6 U7 RBLR VBP VBC VDD VSS cim_reference
+xcore      RBL RBLR VCASC VCASR EQ EQB STB DECISION VBN VBP HZ VR VDD VSS cim_core_leaves
+xdout      DECISION VSS VSS VDD VDD DOUT sky130_fd_sc_hd__buf_4
+.ends cim_readout_leaves
+
+* --------------------------------------------------------------------------
+* Supplies, bias and pins
+* --------------------------------------------------------------------------
+vdd       vdd   0   {vdd}
+vdrv      vdrv  0   {vdd}
+ibias     ibias 0   10u
+xdut      vdd 0 ibias clk
++         x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 x15
++         wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++         din we code0 code1 code2 code3 code4 test dout cim_readout_leaves
+xload     dout 0 0 vdrv vdrv dout_load sky130_fd_sc_hd__inv_4
+cdout     dout  0   20f
+.nodeset v(xdut.vcasc)=0.85 v(xdut.vcasr)=0.85
 
 * read code, 0 or 16, on the CODE4 pin alone
 .param code=0
@@ -90,7 +134,7 @@ vcode3 code3 low 0
 .ic v(xdut.xcolumn.xcell14.q)={vdd} v(xdut.xcolumn.xcell14.qb)=0
 .ic v(xdut.xcolumn.xcell15.q)={vdd} v(xdut.xcolumn.xcell15.qb)=0
 
-.save v(clk) v(xdut.rbl) v(xdut.rblr) v(xdut.xcore.hz)
+.save v(clk) v(xdut.rbl) v(xdut.rblr) v(xdut.hz)
 * RBL is still settling when the read devices are judged; at reltol 1e-4
 * every device came within 1.1 mV of a run at a 2 ps step, at sf and fs
 .option klu reltol=1e-4
@@ -128,8 +172,8 @@ set read = ( xcolumn.xcell15.xmu.msky130_fd_pr__pfet_01v8
 set idle = ( xcore.xcolumn.xm4.msky130_fd_pr__nfet_01v8_lvt
 + xcore.xfold.xmp2.msky130_fd_pr__pfet_01v8_lvt
 + xcore.xlatch.xmat.msky130_fd_pr__nfet_01v8
-+ xcore.xlatch.xma1.msky130_fd_pr__nfet_01v8
-+ xcore.xlatch.xma2.msky130_fd_pr__nfet_01v8 )
++ xcore.xlatch.xma1.msky130_fd_pr__nfet_01v8_lvt
++ xcore.xlatch.xma2.msky130_fd_pr__nfet_01v8_lvt )
 
 let least = 1e6
 let missing = 0

@@ -99,11 +99,21 @@ xconventional rbl2 hz2 vcasc2 0 cim_mirror_conventional
 Ehz2    hz2_level 0 vr 0 1
 Vhz2    hz2 hz2_level 0
 
+* --------------------------------------------------------------------------
+* Threshold probe, a schematic copy of the column mirror
+* --------------------------------------------------------------------------
+* The extracted core keeps no device names, so the cascode threshold is read
+* from this copy at the same 90 uA, with its output held at the VR level.
+Iprobe  vdd probe_in dc 90u
+xprobe  probe_in probe_out vcasc vcasc vcasc 0 cim_mirror
+Eprobe  probe_level 0 vr 0 1
+Vprobe  probe_out probe_level 0
+
 .control
 set num_threads=1
 op
 * cascode threshold with the body on the gate against the body on the source
-let vth_body = @m.xcore.xcolumn.xm4.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vth_body = @m.xprobe.xm4.msky130_fd_pr__nfet_01v8_lvt[vth]
 let vth_conventional = @m.xconventional.xm4.msky130_fd_pr__nfet_01v8_lvt[vth]
 let vth_shift_mv = (vth_conventional - vth_body) * 1000
 let vcas_mv = v(vcasc) * 1000

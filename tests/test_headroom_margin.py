@@ -37,8 +37,8 @@ xml2 gp gp vhigh vhigh sky130_fd_pr__pfet_01v8_lvt
 .ends
 .subckt latch
 xmat dn gn 0 0 sky130_fd_pr__nfet_01v8
-xma1 dn gn 0 0 sky130_fd_pr__nfet_01v8
-xma2 dn gn 0 0 sky130_fd_pr__nfet_01v8
+xma1 dn gn 0 0 sky130_fd_pr__nfet_01v8_lvt
+xma2 dn gn 0 0 sky130_fd_pr__nfet_01v8_lvt
 .ends
 .subckt column
 xcell15 unit
@@ -131,6 +131,6 @@ def test_hz_devices_judged_before_the_edge(tmp_path):
     assert idle == {"xcore.xcolumn.xm4.msky130_fd_pr__nfet_01v8_lvt",
                     "xcore.xfold.xmp2.msky130_fd_pr__pfet_01v8_lvt",
                     "xcore.xlatch.xmat.msky130_fd_pr__nfet_01v8",
-                    "xcore.xlatch.xma1.msky130_fd_pr__nfet_01v8",
-                    "xcore.xlatch.xma2.msky130_fd_pr__nfet_01v8"}
+                    "xcore.xlatch.xma1.msky130_fd_pr__nfet_01v8_lvt",
+                    "xcore.xlatch.xma2.msky130_fd_pr__nfet_01v8_lvt"}
     assert len(judged) == 2 * 28

@@ -103,8 +103,8 @@ C {devices/lab_pin.sym} 120 1200 0 0 {name=l18 sig_type=std_logic lab=VSS}
 T {10 uA, four times the VBN diode} 140 1236 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1050 0 0 {name=MA1
 L=1
-W=8
-nf=2
+W=16
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -119,11 +119,11 @@ C {devices/lab_pin.sym} 420 1020 0 0 {name=l19 sig_type=std_logic lab=A1}
 C {devices/lab_pin.sym} 380 1050 0 1 {name=l20 sig_type=std_logic lab=HZ}
 C {devices/lab_pin.sym} 420 1080 0 0 {name=l21 sig_type=std_logic lab=AT}
 C {devices/lab_pin.sym} 420 1050 0 0 {name=l22 sig_type=std_logic lab=VSS}
-T {8 um2, weak inversion at 5 uA; lvt keeps MAT in saturation with VR at 0.79 V} 440 1086 0 0 0.2 0.2 {}
+T {lvt keeps MAT in saturation with VR at 0.72 V; 16 um2 for the offset of an 8 um2 standard pair} 440 1086 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1050 0 0 {name=MA2
 L=1
-W=8
-nf=2
+W=16
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
