@@ -243,10 +243,12 @@ capacitance extraction. The drawn core measures 129.1 um by 123.6 um.
 The picture was drawn from the GDS by scripts/layout_png.py (make
 layout-png).
 
-The fold pair lies along the top, the latch with its HZ and VS devices
-under its middle, the cascodes in a row above the mirror primaries, the
-clamp bias string on the left and the VR follower and latch logic on the
-right. The arrays and rows are placed as the table below gives.
+The fold pair lies along the top, with CS beside its right end. Under its
+middle sits the preamplifier between the HZ and VS devices, and the
+StrongARM to the right of them. The cascodes stand in a row above the
+mirror primaries, the clamp bias string on the left, and the VR follower
+and latch logic on the right. The arrays and rows are placed as the table
+below gives.
 
 .. list-table::
    :header-rows: 1
@@ -270,44 +272,61 @@ right. The arrays and rows are placed as the table below gives.
        cascodes above the column fingers, the reference cascodes outside
        them
    * - fold pair
-     - 24 fingers of 30 um in four groups of three drain strips, MP1 MP1
-       MP2, MP2 MP2 MP1, MP1 MP2 MP2, MP2 MP1 MP1, a dummy finger at each
-       end and an n+ tap column between groups, which keeps every point of
-       the fingers within the 15 um latch-up distance; one n-well ring
-   * - latch input pair
-     - M1 upper left and lower right, M2 upper right and lower left, in two
-       rows of two-finger units with a dummy at each row end
-   * - latch core
-     - mirror-symmetric about the axis of the input pair: the PMOS row in
-       an n-well ring, the cross-coupled NMOS and the inverters' NMOS, the
-       input pair and the tail in one p+ ring
+     - 12 fingers of 30 um and a dummy finger at each end in three groups,
+       whose drain strips read MP2 MP1, MP1 MP2 MP1, MP1 MP2 from left to
+       right; each MP2 strip and the middle MP1 strips serve two fingers,
+       the MP1 strips at the inner group ends one, so that both devices
+       have their centroid at the array's centre; an n+ tap column between
+       groups keeps every point of the fingers within the 15 um latch-up
+       distance; one n-well ring
+   * - preamplifier input pair
+     - MA1 upper left and lower right, MA2 upper right and lower left, one
+       finger a unit with a dummy at each row end, between the HZ and VS
+       trunks; MAT under the pair in the same p+ ring
+   * - preamplifier loads
+     - RA1 and RA2 above the pair, side by side and mirrored about its
+       axis, each as three segments of 9.335 um in series
+   * - StrongARM
+     - mirror-symmetric about its own axis: the PMOS row in an n-well
+       ring, the cross-coupled NMOS and the inverters' NMOS, the input
+       pair as a cross quad (M1 upper left and lower right, M2 upper right
+       and lower left, with dummies) in the rows of the preamplifier's
+       pair, and the tail in one p+ ring
    * - HZ and VS devices
      - MCU, MEP and MED above MCL and MEN left of the HZ trunk, their twins
        TED, TEP and TEN right of the VS trunk at the same heights, each
        row in its own ring
    * - other devices
      - the string, the follower and the latch logic in rows with guard
-       rings; CR over the follower, CGU and CGL over the string, CS beside
-       the twin switches
+       rings; CR over the follower, CGU and CGL over the string
 
 HZ and VS are drawn as a matched pair. Their m3 trunks run 6 um either side
-of the latch's axis, mirror images down to the twin switches, and HZ goes
-on to the output cascode M4. The MP2 drains meet an m2 line across the
-middle of the fold pair's fingers, and two VS lines (110 um and 60 um) run
-across the fingers above it, so that VS couples to VGP and VDD as HZ does
-and follows the same metal corners. Their length sets VS within 3 fF of HZ
-and is retuned together with CS, whose place leaves room for a side from
-8 um to 11 um. VR runs between EQ and EQB below the fold pair's ring, so
+of the preamplifier's axis, mirror images down to the twin switches, and
+HZ goes on to the output cascode M4. Each trunk meets the gate of its own
+preamplifier device in the upper row at that row's outer end and the one
+in the lower row through a line under the pair. The MP2 drains meet an m2
+line across the middle of the fold pair's fingers, and two VS lines of
+60 um run across the fingers above it, so that VS couples to VGP and VDD
+as HZ does and follows the same metal corners. Their length sets VS within
+3 fF of HZ and is retuned together with CS, which meets the top of the VS
+trunk in m4. VR runs between EQ and EQB below the fold pair's ring, so
 that the opposite edges of the two couple charge of opposite sign into it.
+
+A1 and A2 leave the channel between the rows of the preamplifier's pair as
+two parallel m2 lines and reach two m3 trunks west of the StrongARM. Each
+net takes one gate of its own row directly and the far gate of the other
+row across the pair, so both carry the same length of wire. The two lines
+couple 3.9 fF to each other, which loads both nodes alike.
 
 The fringe of a contact strip to the gates beside it is most of the wiring
 capacitance of a drain. The drain strips of MP1 and MP2 are contacted over
 the middle fifth of their length, the cascodes' drains over 40 % and the HZ
 strips of the clamps over half. At 80 uA the uncontacted ends of the MP2
-drains sit about 20 mV from their contact and those of the cascodes about
-9 mV, in the same way for both devices of each mirror. The extraction is
-of capacitance only, so the netlists that the benches simulate do not hold
-this diffusion resistance.
+drains are estimated to sit about 40 mV from their contact (six fingers
+carry the current) and those of the cascodes about 9 mV, in the same way
+for both devices of each mirror. The extraction is of capacitance only, so
+the netlists that the benches simulate do not hold this diffusion
+resistance.
 
 The table below gives the capacitance that Magic extracts on the main nets,
 summed over every capacitor to the substrate and to other nets, with the
@@ -327,32 +346,35 @@ current script.
      - 25.4
      - at most 30
    * - HZ
-     - 34.4
+     - 28.0
      - at most 40
    * - VS
-     - 33.1
+     - 27.9
      - within 3 of HZ
+   * - A1, A2
+     - 10.5, 10.3
+     - within 1 of each other
    * - VGP
-     - 143.8
+     - 88.2
      - as low as the fold pair allows
    * - VR
      - 59.3
      - as low as the arrays allow (CR carries 1.8 pF)
    * - X1, X2
-     - 4.7, 4.9
+     - 4.6, 4.7
      - short and matched
    * - O1, O2
      - 4.7, 4.8
      - short and matched
    * - T
-     - 7.2
+     - 5.5
      - short
 
-Of the VGP figure, 102 fF is to VDD, most of it the fringe of the fold
-pair's source strips to its gates. Of the VR figure, 19 fF is the m4 of CR's top contact over its
-own bottom plate, which Magic counts as wiring between the plates. The MIM
-capacitors therefore carry their top contacts over a fifth of the plate;
-at full cover that figure is 79 fF on CR.
+Of the VGP figure, 56 fF is to VDD, most of it the fringe of the fold
+pair's source strips to its gates. Of the VR figure, 19 fF is the m4 of
+CR's top contact over its own bottom plate, which Magic counts as wiring
+between the plates. The MIM capacitors therefore carry their top contacts
+over a fifth of the plate; at full cover that figure is 79 fF on CR.
 
 The estimated wire loads of the schematic (10 fF on HZ, 12 fF on VGP and
 6 fF on VR) were removed once the core was drawn.

@@ -22,13 +22,13 @@ set devices {
     {reference.M3   nfet_01v8_lvt    48     0.35  4   RBLR   VCASR  d1r    VBRI   40     {RBLR}}
     {reference.M4   nfet_01v8_lvt    48     0.35  4   VGP    VCASR  d2r    VBRO   40     {VGP}}
 
-    {fold.MP1       pfet_01v8_lvt    360    4     12  VGP    VGP    VDD    VDD    20     {VGP}}
-    {fold.MP2       pfet_01v8_lvt    360    4     12  HZ     VGP    VDD    VDD    20     {HZ}}
+    {fold.MP1       pfet_01v8_lvt    180    4     6   VGP    VGP    VDD    VDD    20     {VGP}}
+    {fold.MP2       pfet_01v8_lvt    180    4     6   HZ     VGP    VDD    VDD    20     {HZ}}
     {fold.MCU       pfet_01v8_lvt    60     1     4   VSS    GU     HZ     VDD    50     {HZ}}
     {fold.MCL       nfet_01v8_lvt    40     0.35  4   VDD    GL     HZ     VSS    50     {HZ}}
     {fold.MEN       nfet_01v8        4      0.15  1   HZ     EQ     VR     VSS    100    {}}
-    {fold.MEP       pfet_01v8        8      0.35  1   VR     EQB    HZ     VDD    100    {}}
-    {fold.MED       pfet_01v8        3      0.35  1   HZ     EQ     HZ     VDD    100    {}}
+    {fold.MEP       pfet_01v8_lvt    8      0.35  1   VR     EQB    HZ     VDD    100    {}}
+    {fold.MED       pfet_01v8_lvt    3      0.35  1   HZ     EQ     HZ     VDD    100    {}}
 
     {fold.MT        nfet_01v8        4      2     1   tail   VBN    VSS    VSS    100    {}}
     {fold.MA        nfet_01v8_lvt    4      1     1   na     VGP    tail   VSS    100    {}}
@@ -45,11 +45,14 @@ set devices {
     {fold.MRL       nfet_01v8_lvt    10     0.35  1   GL     GL     SL     VSS    100    {}}
 
     {latch.TEN      nfet_01v8        4      0.15  1   VS     EQ     VR     VSS    100    {}}
-    {latch.TEP      pfet_01v8        8      0.35  1   VR     EQB    VS     VDD    100    {}}
-    {latch.TED      pfet_01v8        3      0.35  1   VS     EQ     VS     VDD    100    {}}
+    {latch.TEP      pfet_01v8_lvt    8      0.35  1   VR     EQB    VS     VDD    100    {}}
+    {latch.TED      pfet_01v8_lvt    3      0.35  1   VS     EQ     VS     VDD    100    {}}
+    {latch.MAT      nfet_01v8        8      2     2   AT     VBN    VSS    VSS    100    {}}
+    {latch.MA1      nfet_01v8_lvt    8      1     2   A1     HZ     AT     VSS    100    {}}
+    {latch.MA2      nfet_01v8_lvt    8      1     2   A2     VS     AT     VSS    100    {}}
     {latch.MT       nfet_01v8        8      0.15  2   T      STBD   VSS    VSS    100    {}}
-    {latch.M1       nfet_01v8        16     0.5   4   X1     HZ     T      VSS    100    {}}
-    {latch.M2       nfet_01v8        16     0.5   4   X2     VS     T      VSS    100    {}}
+    {latch.M1       nfet_01v8        8      0.5   2   X1     A2     T      VSS    100    {}}
+    {latch.M2       nfet_01v8        8      0.5   2   X2     A1     T      VSS    100    {}}
     {latch.M3       nfet_01v8        4      0.3   1   O1     O2     X1     VSS    100    {}}
     {latch.M4       nfet_01v8        4      0.3   1   O2     O1     X2     VSS    100    {}}
     {latch.M5       pfet_01v8        4      0.3   1   O1     O2     VDD    VDD    100    {}}
@@ -80,13 +83,17 @@ set devices {
 
 # resistors: each R1 drawn upright with its first net at the top; RU and RL
 # as two segments of L/2 joined at the bottom, the first net on the top of
-# the first segment and the second net on the top of the second
+# the first segment and the second net on the top of the second; RA1 and
+# RA2 as three segments of L/3 on the 5 nm grid, the first net on the top
+# of the outer one and the second on the bottom of the inner one
 #   name            model                W      L     first  second
 set resistors {
     {column.R1      res_high_po_0p69     0.69   1.4   g1c    RBL}
     {reference.R1   res_high_po_0p69     0.69   1.4   g1r    RBLR}
     {fold.RU        res_high_po_0p35     0.35   55    VR     SU}
     {fold.RL        res_high_po_0p35     0.35   55    SL     VR}
+    {latch.RA1      res_high_po_0p35     0.35   28    VDD    A1}
+    {latch.RA2      res_high_po_0p35     0.35   28    VDD    A2}
 }
 
 # MIM capacitors, top plate first. Cover is the share of the top plate
@@ -97,7 +104,7 @@ set capacitors {
     {fold.CR        30     30     VR     VSS     20}
     {fold.CGU       20     20     GU     VSS     20}
     {fold.CGL       20     20     GL     VSS     20}
-    {latch.CS       9.5    9.5    VS     VSS     20}
+    {latch.CS       8.0    8.0    VS     VSS     20}
 }
 
 # mirror primaries, top row left to right: C is one column finger, R two
@@ -109,11 +116,18 @@ set primary_row {D R1 R2 R1 R2 R1 C1 C2 C1 C2 C1 C2 C1 C2 C1 C2 R2 R1 R2 R1 R2 D
 # VS lines across the fold pair, centred on it, lengths in um from the
 # first up: they balance the MP2 drain strips and the clamp strips on HZ,
 # and are retuned with CS
-set vs_lines {110 60}
+set vs_lines {60 60}
 
-# fold pair: one drain strip (two fingers) each, left to right, in four
-# groups between n+ tap columns
-set fold_pattern {{MP1 MP1 MP2} {MP2 MP2 MP1} {MP1 MP2 MP2} {MP2 MP1 MP1}}
+# fold pair: the strips of each group left to right, three groups between
+# n+ tap columns. Three two-finger drain strips of each device cannot share
+# a centre, so MP1's outer two are single fingers at the inner group ends
+# and MP2 keeps three whole strips on HZ. A finger between two VDD strips
+# is a dummy.
+set fold_pattern {
+    {VDD VDD MP2 VDD MP1}
+    {VDD MP1 VDD MP2 VDD MP1 VDD}
+    {MP1 VDD MP2 VDD VDD}
+}
 
 # ----------------------------------------------------------------------------
 # Drawing rules (um)
@@ -425,11 +439,11 @@ proc tap_column {type x y0 y1} {
 # ----------------------------------------------------------------------------
 # Fold pair
 # ----------------------------------------------------------------------------
-# Twelve drain strips of two fingers in four groups of three, the first and
-# the last group with a dummy finger on the outside. Gates are contacted
-# along the bottom and joined by one m1 bar (VGP), the sources run up in m1
-# to the ring, the MP2 drains meet an m2 line across the middle of the
-# fingers (HZ) and the MP1 drains drop in m1 onto the gate bar.
+# Six drain strips in three groups, as fold_pattern gives, a dummy finger at
+# each end and an n+ tap column between groups. Gates are contacted along
+# the bottom and joined by one m1 bar (VGP), the sources run up in m1 to the
+# ring, the MP2 drains meet an m2 line across the middle of the fingers (HZ)
+# and the MP1 drains drop in m1 onto the gate bar.
 
 proc draw_fold {xc ybottom} {
     lassign [device fold.MP1] - model w l nf - - - - cover
@@ -437,15 +451,9 @@ proc draw_fold {xc ybottom} {
     set finger [expr {double($w) / $nf}]
     set gap [i $::rule(tap_gap)]
 
-    # group cells: strip nets, then the cell
+    # group cells
     set layouts {}
-    for {set g 0} {$g < $groups} {incr g} {
-        set drains [lindex $::fold_pattern $g]
-        set nets {}
-        if {$g == 0} {lappend nets VDD}
-        lappend nets VDD
-        foreach d $drains {lappend nets $d VDD}
-        if {$g == $groups - 1} {lappend nets VDD}
+    foreach nets $::fold_pattern {
         set full {}
         for {set k 0} {$k < [llength $nets]} {incr k} {
             if {[lindex $nets $k] eq "VDD"} {lappend full $k}
@@ -499,11 +507,12 @@ proc draw_fold {xc ybottom} {
                      vwire m1 $x $y $pady 46}
             }
         }
-        set count [expr {[llength $nets] - 1}]
-        for {set k 0} {$k < $count} {incr k} {
-            set first [expr {$item eq [lindex $placed 0] && $k == 0}]
-            set last [expr {$item eq [lindex $placed end] && $k == $count - 1}]
-            if {$first || $last} {lappend dummies [pad $unit $k]} else {lappend gates [pad $unit $k]}
+        for {set k 0} {$k < [llength $nets] - 1} {incr k} {
+            if {[lindex $nets $k] eq "VDD" && [lindex $nets $k+1] eq "VDD"} {
+                lappend dummies [pad $unit $k]
+            } else {
+                lappend gates [pad $unit $k]
+            }
         }
     }
 
@@ -858,34 +867,211 @@ proc iota {n} {
 }
 
 # ----------------------------------------------------------------------------
-# Latch core
+# Cross quads
 # ----------------------------------------------------------------------------
-# The StrongARM is drawn mirror-symmetric about x = xc, with the HZ side on
-# the left and the VS side on the right. From the top: the PMOS row (M5, M6,
-# the reset devices and the output inverters' PMOS) in its n-well, the
-# cross-coupled NMOS M3 and M4 with the inverters' NMOS, the input pair as a
-# cross quad in two rows, and the tail. Gate pads of M5 and M3 (and of each
-# inverter) face each other across the gap between the PMOS and NMOS rows.
+# Two rows of one-finger units about x = xc: the first device upper left and
+# lower right, the second upper right and lower left, each unit with its
+# source outside and its drain inside, and a dummy at each row end. Upper
+# units have their gate pads on top and lower ones below. Between the rows
+# the sources run straight through in m1 onto an m2 line (ytc), and each
+# drain crosses to its lower unit on an m2 line (the first device's at ya,
+# the second's at yc) and an m3 jumper. The inner gap leaves room for an m3
+# line on the axis beside the jumpers.
 
 proc centre_of {p k} {
     lassign [contact_span $p $k] x c0 c1
     return [list $x [expr {($c0 + $c1) / 2}]]
 }
 
-proc draw_latch {xc ytop trunk} {
+proc draw_quad {name xc q1_top first second ring_x} {
+    lassign [device $first] - - - - - drain1 - source
+    lassign [device $second] - - - - - drain2
+    set hq [half_width $first 1]
+    set cq [expr {[i 0.6] + $hq}]
+    set cd [expr {$cq + 2 * $hq + [i 0.3]}]
+    set q1_line [expr {$q1_top - [i 2.0]}]
+    set q2_line [expr {$q1_line - [i 7.0]}]
+    unit_at $name Q1L $first top [list $source $drain1] [expr {$xc - $cq}] $q1_line
+    unit_at $name Q1R $second top [list $drain2 $source] [expr {$xc + $cq}] $q1_line
+    unit_at $name Q2L $second bottom [list $source $drain2] [expr {$xc - $cq}] $q2_line
+    unit_at $name Q2R $first bottom [list $drain1 $source] [expr {$xc + $cq}] $q2_line
+    foreach row {Q1 Q2} line [list $q1_line $q2_line] pads {top bottom} {
+        unit_at $name ${row}DL $first $pads {VSS VSS} [expr {$xc - $cd}] $line
+        unit_at $name ${row}DR $first $pads {VSS VSS} [expr {$xc + $cd}] $line
+    }
+
+    # channel lines
+    set ya [expr {$q1_top - [i 4.6]}]
+    set yc [expr {$ya - [i 0.55]}]
+    set ytc [expr {$yc - [i 0.55]}]
+    set ybd [expr {$ytc - [i 0.55]}]
+
+    # sources
+    set tx {}
+    foreach upper {Q1L Q1R} lower {Q2L Q2R} {
+        lassign [contact_span [at $name $upper] [net_strip $name $upper $source]] x u0 -
+        lassign [contact_span [at $name $lower] [net_strip $name $lower $source]] - - d1
+        mcon $x [expr {$u0 + 17}]
+        mcon $x [expr {$d1 - 17}]
+        vwire m1 $x [expr {$u0 + 17}] [expr {$d1 - 17}] 34
+        via1 $x $ytc
+        lappend tx $x
+    }
+    hwire m2 $ytc [tcl::mathfunc::min {*}$tx] [tcl::mathfunc::max {*}$tx]
+
+    # drains
+    foreach upper {Q1L Q1R} lower {Q2R Q2L} yh [list $ya $yc] net [list $drain1 $drain2] {
+        set x0 [stub [at $name $upper] [net_strip $name $upper $net] bottom $yh]
+        lassign [contact_span [at $name $lower] [net_strip $name $lower $net]] x1 - d1
+        hwire m2 $yh $x0 $x1
+        stack $x1 $yh 2 3
+        vwire m3 $x1 $yh $ybd
+        stack $x1 $ybd 1 3
+        mcon $x1 [expr {$d1 - 17}]
+        vwire m1 $x1 [expr {$d1 - 17}] $ybd 34
+        set ::quad($name,$net) [list $x0 $x1 $yh]
+    }
+
+    # dummies: strips and gates to VSS, out to the ring sides
+    foreach row {Q1 Q2} end {bottom top} {
+        foreach side {L R} {
+            set dummy [at $name ${row}D$side]
+            foreach k {0 1} {
+                lassign [contact_span $dummy $k] x c0 c1
+                set yc0 [expr {$end eq "bottom" ? $c0 + 17 : $c1 - 17}]
+                mcon $x $yc0
+                vwire m1 $x $yc0 $ytc 34
+            }
+            lassign [pad $dummy 0] - px py
+            lassign [contact_span $dummy [expr {$side eq "L" ? 0 : 1}]] ox c0 c1
+            set yc0 [expr {$end eq "bottom" ? $c1 - 17 : $c0 + 17}]
+            mcon $ox $yc0
+            hwire m1 $py $px $ox 58
+            vwire m1 $ox $py $yc0 46
+        }
+    }
+    foreach side {-1 1} {
+        set x0 [lindex [contact_span [at $name Q1D[expr {$side < 0 ? "L" : "R"}]] [expr {$side < 0 ? 1 : 0}]] 0]
+        hwire m1 $ytc $x0 [expr {$xc + $side * $ring_x}] 34
+    }
+    set ::quad($name,lines) [list $ya $yc $ytc $ybd]
+}
+
+# ----------------------------------------------------------------------------
+# Preamplifier
+# ----------------------------------------------------------------------------
+# The input pair MA1 and MA2 sets the decision offset, so it takes the cross
+# quad between the HZ and VS trunks, MA1 on the HZ side. Its tail MAT lies
+# below it in the same p+ ring, and the loads RA1 and RA2 above the ring,
+# side by side and mirrored about the axis. A1 and A2 leave the channel of
+# the quad side by side towards the StrongARM on the right.
+
+proc draw_preamp {xc q1_top trunk rx} {
+    set ht [half_width latch.MAT 1]
+    set ct [expr {[i 0.15] + $ht}]
+    set q2_top [expr {$q1_top - [i 7.0]}]
+    set t_top [expr {$q2_top - [i 7.0]}]
+    set t_line [expr {$t_top - [i 2.0]}]
+    set t_bottom [expr {$t_top - [i 4.0]}]
+    set s_ring [expr {$t_bottom - [i 1.3]}]
+    set n_ring [expr {$q1_top + [i 1.0]}]
+
+    draw_quad preamp $xc $q1_top latch.MA1 latch.MA2 $rx
+    lassign $::quad(preamp,lines) ya yc ytc ybd
+    unit_at preamp MTL latch.MAT bottom {VSS AT} [expr {$xc - $ct}] $t_line
+    unit_at preamp MTR latch.MAT bottom {AT VSS} [expr {$xc + $ct}] $t_line
+    ring p [expr {$xc - $rx}] $s_ring [expr {$xc + $rx}] $n_ring
+
+    # inputs: HZ (VS) meets the upper unit's pad at its outer end and the
+    # lower unit's pad through a line under the quad
+    foreach side {-1 1} upper {Q1L Q1R} lower {Q2R Q2L} {
+        set trunk_x [expr {$xc + $side * $trunk}]
+        lassign [gate_bar [at preamp $upper]] bx0 bx1 by
+        set bx [expr {$side < 0 ? $bx0 - [i 0.1] : $bx1 + [i 0.1]}]
+        via1 $bx $by
+        hwire m2 $by $trunk_x $bx
+        via2 $trunk_x $by
+        lassign [gate_bar [at preamp $lower]] lx0 lx1 ly
+        set lx [expr {$side < 0 ? $lx1 + [i 0.1] : $lx0 - [i 0.1]}]
+        set ll [expr {$ly - ($side < 0 ? [i 0.6] : [i 1.15])}]
+        vwire m1 $lx $ly $ll 34
+        via1 $lx $ll
+        hwire m2 $ll $trunk_x $lx
+        via2 $trunk_x $ll
+        set ::pin(preamp,$side) [list $trunk_x $by $ll]
+    }
+
+    # loads: the outer segment's top on VDD, the inner segment's bottom
+    # straight above the drain strip of the upper unit
+    set pitch [i 1.0]
+    foreach name {latch.RA1 latch.RA2} side {-1 1} upper {Q1L Q1R} {
+        foreach row $::resistors {if {[lindex $row 0] eq $name} {lassign $row - model w l first second}}
+        set cell [res_unit $model $w [format %g [expr {round($l / 3.0 * 200) / 200.0}]]]
+        set g $::unit($cell)
+        lassign [dict get $g box] bx0 by0 bx1 by1
+        set k [net_strip preamp $upper $second]
+        lassign [centre_of [at preamp $upper] $k] ax ay
+        for {set s 0} {$s < 3} {incr s} {
+            set x [expr {$ax + $side * (2 - $s) * $pitch}]
+            set p [place $cell [expr {$x - [dict get $g x]}] [expr {$n_ring + [i 0.8] - $by0}]]
+            lassign $p - ox oy
+            set seg_x($s) $x
+            set top_y($s) [expr {$oy + [dict get $g top]}]
+            set yb($s) [expr {$oy + [dict get $g bottom]}]
+        }
+        hwire m1 $yb(0) $seg_x(0) $seg_x(1) 46
+        hwire m1 $top_y(1) $seg_x(1) $seg_x(2) 46
+        via1 $ax $yb(2)
+        drop [at preamp $upper] $k $yb(2)
+        set ::pin(preamp,vdd,$side) [list $seg_x(0) $top_y(0)]
+        set top [expr {$oy + $by1}]
+    }
+
+    # tail: its drains up into the gap under the quad, then an m3 line on
+    # the axis to the source line of the channel; its gate bar below
+    set yt [expr {$t_top + [i 0.75]}]
+    set ta [stub [at preamp MTL] 1 top $yt]
+    set tb [stub [at preamp MTR] 0 top $yt]
+    hwire m2 $yt $ta $tb
+    via2 $xc $yt
+    via2 $xc $ytc
+    vwire m3 $xc $yt $ytc
+    foreach key {MTL MTR} k {0 1} side {-1 1} {
+        set x0 [stub [at preamp $key] $k top [expr {$t_top + [i 0.35]}] 0]
+        hwire m1 [expr {$t_top + [i 0.35]}] $x0 [expr {$xc + $side * $rx}] 34
+    }
+    lassign [pad [at preamp MTL] 0] - ax ay
+    lassign [pad [at preamp MTR] 0] - bx by
+    hwire m1 $ay $ax $bx 46
+    stack $xc $ay 1 4
+
+    set ::pin(preamp,vbn) [list $xc $ay [expr {$n_ring + [i 0.4]}]]
+    set ::pin(preamp,AT) [list metal2 $xc $yt]
+    set ::pin(preamp,box) [list [expr {$xc - $rx}] $s_ring [expr {$xc + $rx}] $n_ring]
+    set ::pin(preamp,top) $top
+}
+
+# ----------------------------------------------------------------------------
+# StrongARM
+# ----------------------------------------------------------------------------
+# The StrongARM is drawn mirror-symmetric about x = xc, with the X1 side on
+# the left and the X2 side on the right. From the top: the PMOS row (M5,
+# M6, the reset devices and the output inverters' PMOS) in its n-well, the
+# cross-coupled NMOS M3 and M4 with the inverters' NMOS, the input pair as a
+# cross quad in two rows, and the tail. Gate pads of M5 and M3 (and of each
+# inverter) face each other across the gap between the PMOS and NMOS rows.
+# Both input trunks stand on the west side, facing the preamplifier.
+
+proc draw_strongarm {xc ytop trunk} {
     set gap [i 0.3]
     set h5 [half_width latch.M5 1]
     set hr [half_width latch.MR1 1]
     set hi [half_width latch.MIP1 1]
-    set hq [half_width latch.M1 2]
-    set hd [half_width latch.M1 1]
     set ht [half_width latch.MT 1]
     set c5 [expr {[i 0.31] + $h5}]
     set c3 [expr {$c5 + $h5 + $gap + $hr}]
     set c1 [expr {$c3 + 2 * $hr + $gap}]
     set ci [expr {$c1 + $hr + [i 0.7] + $hi}]
-    set cq [expr {$gap / 2 + $hq}]
-    set cd [expr {$cq + $hq + $gap + $hd}]
     set ct [expr {$gap / 2 + $ht}]
 
     # rows, from the top: diffusion bottom of the PMOS row, tops below it
@@ -914,23 +1100,16 @@ proc draw_latch {xc ytop trunk} {
         unit_at latch $M3 latch.$M3 top $n3 [expr {$xc + $side * $c5}] $n_line
         unit_at latch $MIN latch.$MIN top $nin [expr {$xc + $side * $ci}] [expr {$n_top - [i 0.21]}]
     }
+
     # input pair: M1 upper left and lower right, M2 upper right and lower left
-    set q1_line [expr {$q1_top - [i 2.0]}]
-    set q2_line [expr {$q2_top - [i 2.0]}]
-    unit_at latch Q1L latch.M1 top {T X1 T} [expr {$xc - $cq}] $q1_line
-    unit_at latch Q1R latch.M2 top {T X2 T} [expr {$xc + $cq}] $q1_line
-    unit_at latch Q2L latch.M2 bottom {T X2 T} [expr {$xc - $cq}] $q2_line
-    unit_at latch Q2R latch.M1 bottom {T X1 T} [expr {$xc + $cq}] $q2_line
-    foreach row {Q1 Q2} line [list $q1_line $q2_line] pads {top bottom} {
-        unit_at latch ${row}DL latch.M1 $pads {VSS VSS} [expr {$xc - $cd}] $line
-        unit_at latch ${row}DR latch.M1 $pads {VSS VSS} [expr {$xc + $cd}] $line
-    }
+    set rx [expr {$ci + $hi + [i 0.5]}]
+    draw_quad latch $xc $q1_top latch.M1 latch.M2 $rx
+    lassign $::quad(latch,lines) ya yc ytc ybd
     set t_line [expr {$t_top - [i 2.0]}]
     unit_at latch MTL latch.MT bottom {VSS T} [expr {$xc - $ct}] $t_line
     unit_at latch MTR latch.MT bottom {T VSS} [expr {$xc + $ct}] $t_line
 
     # rings: n-well around the PMOS row, p+ around the NMOS rows
-    set rx [expr {$ci + $hi + [i 0.5]}]
     set p_ring [expr {$p_bottom - [i 0.76]}]
     set n_ring [expr {$p_bottom - [i 1.7]}]
     set t_bottom [expr {$t_top - [i 4.0]}]
@@ -946,10 +1125,10 @@ proc draw_latch {xc ytop trunk} {
     foreach side {-1 1} {
         if {$side < 0} {
             set M5 M5; set M3 M3; set MR3 MR3; set MR1 MR1; set MIP MIP1; set MIN MIN1
-            set o O1; set x X1; set yo $y1; set yg $y2; set upper Q1L; set lower Q2R
+            set o O1; set x X1; set yo $y1; set yg $y2; set upper Q1L
         } else {
             set M5 M6; set M3 M4; set MR3 MR4; set MR1 MR2; set MIP MIP2; set MIN MIN2
-            set o O2; set x X2; set yo $y2; set yg $y1; set upper Q1R; set lower Q2L
+            set o O2; set x X2; set yo $y2; set yg $y1; set upper Q1R
         }
         set k5 [net_strip latch $M5 $o]
         set k3 [net_strip latch $M3 $o]
@@ -992,87 +1171,55 @@ proc draw_latch {xc ytop trunk} {
         }
 
         # the inner node: m1 down from the M3 source and the reset drain into
-        # the next gap, then m2 across and down onto the upper input unit
-        set y_jog [expr {$q1_top + [i 1.3]}]
+        # the next gap, where the upper input unit's drain comes up in m3; the
+        # gate pads of the input pair leave no room for m1 beside them
+        set y_jog [expr {$q1_top + [i 1.5]}]
         set sx [stub [at latch $M3] [net_strip latch $M3 $x] bottom $y_jog]
-        set qx [drop [at latch $upper] 1 $y_jog]
+        lassign [centre_of [at latch $upper] [net_strip latch $upper $x]] qx qy
+        mcon $qx $qy
+        stack $qx $qy 1 3
+        vwire m3 $qx $qy $y_jog
+        via2 $qx $y_jog
         set xr [stub [at latch $MR1] [net_strip latch $MR1 $x] bottom $y_jog]
         hwire m2 $y_jog $xr $sx
         set ::pin(latch,$x) [list metal2 [expr {($xr + $qx) / 2}] $y_jog]
         set ::pin(latch,$o) [list metal2 [expr {($far + $near) / 2}] $yo]
-
-        # inputs: HZ (VS) meets the upper unit's gate bar at its outer end
-        # and the lower unit's bar through a line under the quad
-        set trunk_x [expr {$xc + $side * $trunk}]
-        lassign [gate_bar [at latch $upper]] bx0 bx1 by
-        set bx [expr {$side < 0 ? $bx0 - [i 0.1] : $bx1 + [i 0.1]}]
-        via1 $bx $by
-        hwire m2 $by $trunk_x $bx
-        via2 $trunk_x $by
-        lassign [gate_bar [at latch $lower]] lx0 lx1 ly
-        set lx [expr {$side < 0 ? $lx1 + [i 0.1] : $lx0 - [i 0.1]}]
-        set ll [expr {$ly - ($side < 0 ? [i 0.6] : [i 1.15])}]
-        vwire m1 $lx $ly $ll 34
-        via1 $lx $ll
-        hwire m2 $ll $trunk_x $lx
-        via2 $trunk_x $ll
-        set ::pin(latch,$side) [list $trunk_x $by $ll]
     }
 
-    # channel between the quad rows: the tail strips run straight through
-    # in m1, the inner nodes cross with an m3 jumper each
-    set q1_bottom [expr {$q1_top - [i 4.0]}]
-    set ya [expr {$q1_bottom - [i 0.6]}]
-    set yc [expr {$ya - [i 0.55]}]
-    set ytc [expr {$yc - [i 0.55]}]
-    set ybd [expr {$ytc - [i 0.55]}]
-    set tx {}
-    foreach upper {Q1L Q1R} lower {Q2L Q2R} {
-        foreach k {0 2} {
-            lassign [contact_span [at latch $upper] $k] x u0 -
-            lassign [contact_span [at latch $lower] $k] - - d1
-            mcon $x [expr {$u0 + 17}]
-            mcon $x [expr {$d1 - 17}]
-            vwire m1 $x [expr {$u0 + 17}] [expr {$d1 - 17}] 34
-            via1 $x $ytc
-            lappend tx $x
-        }
-    }
-    hwire m2 $ytc [tcl::mathfunc::min {*}$tx] [tcl::mathfunc::max {*}$tx]
-    foreach upper {Q1L Q1R} lower {Q2R Q2L} yh [list $ya $yc] {
-        set x0 [stub [at latch $upper] 1 bottom $yh]
-        lassign [contact_span [at latch $lower] 1] x1 - d1
-        hwire m2 $yh $x0 $x1
-        stack $x1 $yh 2 3
-        vwire m3 $x1 $yh $ybd
-        stack $x1 $ybd 1 3
-        mcon $x1 [expr {$d1 - 17}]
-        vwire m1 $x1 [expr {$d1 - 17}] $ybd 34
-    }
-
-    # dummies: strips and gates to VSS, out to the ring sides
-    foreach row {Q1 Q2} end {bottom top} {
-        foreach side {L R} {
-            set p [at latch $row$side]
-            set dummy [at latch ${row}D$side]
-            foreach k {0 1} {
-                lassign [contact_span $dummy $k] x c0 c1
-                set yc0 [expr {$end eq "bottom" ? $c0 + 17 : $c1 - 17}]
-                mcon $x $yc0
-                vwire m1 $x $yc0 $ytc 34
-            }
-            lassign [pad $dummy 0] - px py
-            lassign [contact_span $dummy [expr {$side eq "L" ? 0 : 1}]] ox c0 c1
-            set yc0 [expr {$end eq "bottom" ? $c1 - 17 : $c0 + 17}]
-            mcon $ox $yc0
-            hwire m1 $py $px $ox 58
-            vwire m1 $ox $py $yc0 46
-        }
-    }
-    foreach side {-1 1} {
-        set x0 [lindex [contact_span [at latch Q1D[expr {$side < 0 ? "L" : "R"}]] [expr {$side < 0 ? 1 : 0}]] 0]
-        hwire m1 $ytc $x0 [expr {$xc + $side * $rx}] 34
-    }
+    # inputs: both trunks west of the ring, A2 outside A1. Each net takes
+    # one pad of its own row at the row's west end and the far pad of the
+    # other row across the quad, so both carry the same length of wire.
+    set a1_x [expr {$xc - $trunk}]
+    set a2_x [expr {$a1_x - [i 0.8]}]
+    foreach key {Q1L Q1R Q2L Q2R} {gate_bar [at latch $key]}
+    lassign [pad [at latch Q1L] 0] - ulx uy
+    lassign [pad [at latch Q1R] 0] - urx -
+    lassign [pad [at latch Q2L] 0] - llx ly
+    lassign [pad [at latch Q2R] 0] - lrx -
+    set ya1 [expr {$uy + [i 0.55]}]
+    set yl1 [expr {$ly - [i 0.6]}]
+    set yl2 [expr {$ly - [i 1.15]}]
+    set x [expr {$ulx - [i 0.1]}]
+    via1 $x $uy
+    hwire m2 $uy $a2_x $x
+    set x [expr {$lrx + [i 0.1]}]
+    vwire m1 $x $ly $yl2 34
+    via1 $x $yl2
+    hwire m2 $yl2 $a2_x $x
+    set x [expr {$urx + [i 0.1]}]
+    vwire m1 $x $uy $ya1 34
+    via1 $x $ya1
+    hwire m2 $ya1 $a1_x $x
+    set x [expr {$llx - [i 0.1]}]
+    vwire m1 $x $ly $yl1 34
+    via1 $x $yl1
+    hwire m2 $yl1 $a1_x $x
+    foreach y [list $ya1 $yl1] {via2 $a1_x $y}
+    foreach y [list $uy $yl2] {via2 $a2_x $y}
+    vwire m3 $a1_x $yl1 $ya1
+    vwire m3 $a2_x $yl2 $uy
+    set ::pin(latch,A1) [list $a1_x $yl1 $ya1]
+    set ::pin(latch,A2) [list $a2_x $yl2 $uy]
 
     # tail: its drains up into the gap under the quad, then an m3 line on
     # the axis to the tail strips of the channel
@@ -1114,7 +1261,6 @@ proc draw_latch {xc ytop trunk} {
     set ::pin(latch,stbd) [list [tcl::mathfunc::min {*}$sx] $ys1 $xc $ys0]
     hwire m2 $ys1 [tcl::mathfunc::min {*}$sx] [tcl::mathfunc::max {*}$sx]
     set ::pin(latch,box) [list [expr {$xc - $rx}] $s_ring [expr {$xc + $rx}] $ring_top]
-    set ::pin(latch,gap) [list $y1 $y2]
 }
 
 proc band_width {entries} {
@@ -1565,8 +1711,9 @@ proc wire_mirrors {hz_x} {
 # EQ, VR and EQB cross the core in m4 just below the fold pair's ring,
 # clear of its gates. VR runs between EQ and EQB, whose opposite edges at
 # release then couple charge of opposite sign into it. VBN runs over the
-# lower end of the fold pair's fingers, away from VR. Each band reaches the
-# lines on an m3 riser beside it.
+# lower end of the fold pair's fingers, away from VR, and drops to the
+# preamplifier's tail on its axis. Each band reaches the lines on an m3
+# riser beside it.
 
 proc wire_globals {} {
     lassign $::pin(fold,box) - fy0 - -
@@ -1620,9 +1767,24 @@ proc wire_globals {} {
     via3 $::pin(follower,VR) $y(VR)
     riser $::pin(follower,VBN) {{fn VBN top}} "" $y(VBN)
     via3 $::pin(follower,VBN) $y(VBN)
-    lassign $::pin(fold,vgp) - - by
-    riser $::pin(follower,VGP) {{fn VGP top}} "" $by
-    stack $::pin(follower,VGP) $by 1 3
+    lassign $::pin(fold,vgp) bar0 bar1 by
+    set x $::pin(follower,VGP)
+    riser $x {{fn VGP top}} "" $by
+    if {$x > $bar1} {
+        via2 $x $by
+        hwire m2 $by $bar1 $x
+        via1 $bar1 $by
+    } else {
+        stack $x $by 1 3
+    }
+
+    # preamplifier tail: down the axis in m3 to just above the quad's ring,
+    # then in m4 over the quad, whose channel holds m3 on the axis
+    lassign $::pin(preamp,vbn) px py pb
+    via3 $px $y(VBN)
+    vwire m3 $px $y(VBN) $pb
+    via3 $px $pb
+    vwire m4 $px $pb $py
 
     # CR's top plate hangs from the VR line
     lassign $::pin(fold.CR,top) cx - - - - cy1
@@ -1639,17 +1801,17 @@ proc wire_globals {} {
 # ----------------------------------------------------------------------------
 # Latch links
 # ----------------------------------------------------------------------------
-# STBD: two risers inside the latch, one each side of the axis, join the
-# reset gates' line to the tail's, and the tail's line runs on to the strobe
-# buffer. R1 and S2 leave the inverters on m3 risers and cross to the SR
-# latch in m4 below the latch.
+# STBD: two risers inside the StrongARM, one each side of its axis, join
+# the reset gates' line to the tail's, and the tail's line runs on to the
+# strobe buffer. R1 and S2 leave the inverters on m3 risers and cross to the
+# SR latch in m4 below the StrongARM.
 
 proc wire_latch {} {
     lassign $::pin(latch,stbd) sx0 ys1 xc ys0
     set d [i 3.0]
     foreach side {-1 1} {
         set x [expr {$xc + $side * $d}]
-        hwire m2 $ys1 $x [expr {$xc - $side * $sx0}]
+        hwire m2 $ys1 $x [expr {$xc + $side * ($xc - $sx0)}]
         via2 $x $ys1
         via2 $x $ys0
         vwire m3 $x $ys1 $ys0
@@ -1686,7 +1848,8 @@ proc wire_latch {} {
 # ----------------------------------------------------------------------------
 # The VS trunk mirrors the HZ trunk down to the twin switches, and the VS
 # lines run across the fold pair above the HZ drain line, so that both
-# comparison nodes see the same neighbours.
+# comparison nodes see the same neighbours. CS sits beside the fold pair
+# and meets the top of the trunk in m4.
 
 proc wire_vs {vs_x offset} {
     lassign $::pin(fold,hz) - hy
@@ -1705,32 +1868,59 @@ proc wire_vs {vs_x offset} {
     lassign $::band(vsn,VS,mid) - - low
     vwire m3 $vs_x $y $low
 
-    # CS's top plate meets the foot of the trunk in m4, at the middle of
-    # its contact whatever CS's size
+    # CS's top plate meets the top of the trunk in m4, at the middle of its
+    # contact whatever CS's size
     lassign $::pin(latch.CS,top) cx cy a b c d
-    via3 $vs_x $low
-    hwire m4 $low $vs_x $cx
-    vwire m4 $cx $low $cy
+    via3 $vs_x $y
+    hwire m4 $y $vs_x $cx
+    vwire m4 $cx $y $cy
     set ::pin(vs,trunk) [list $vs_x $y $low]
+}
+
+# ----------------------------------------------------------------------------
+# A1 and A2
+# ----------------------------------------------------------------------------
+# The preamplifier's drain lines run on side by side to the StrongARM's
+# input trunks.
+
+proc wire_pair {} {
+    foreach net {A1 A2} {
+        lassign $::quad(preamp,$net) x0 x1 y
+        lassign $::pin(latch,$net) x
+        hwire m2 $y [expr {min($x0, $x1)}] $x
+        via2 $x $y
+        set ::pin(pair,$net) [list metal2 [expr {($x1 + $x) / 2}] $y]
+    }
 }
 
 # ----------------------------------------------------------------------------
 # Supplies
 # ----------------------------------------------------------------------------
-# The n-well rings below the fold pair strap up to its ring in m1. On the
-# right an m3 rail pair (VDD, VSS) takes the logic, the follower's NMOS, CR
-# and, through an m4 line across the deep n-wells, the cascodes' n-well
-# rings. The latch's p+ ring drops to the primaries' ring between the
-# column cascodes.
+# The n-well rings below the fold pair and the tops of RA1 and RA2 strap up
+# in m1 to a line along the lower side of the fold pair's ring, which runs
+# on to the rings beyond it. On the right an m3 rail pair (VDD, VSS) takes
+# the logic, the follower's NMOS, CR, CS and, through an m4 line across the
+# deep n-wells, the cascodes' n-well rings. The preamplifier's p+ ring
+# drops to the primaries' ring between the column cascodes.
 
 proc wire_supplies {} {
     lassign $::pin(fold,box) fx0 fy0 fx1 fy1
+    set straps {}
     foreach name {hzp vsp sp fp} {
         lassign $::band($name,ring) x0 y0 x1 y1
-        foreach x [list [expr {$x0 + [i 1.0]}] [expr {$x1 - [i 1.0]}]] {vwire m1 $x $y1 $fy0 46}
+        foreach x [list [expr {$x0 + [i 1.0]}] [expr {$x1 - [i 1.0]}]] {
+            vwire m1 $x $y1 $fy0 46
+            lappend straps $x
+        }
     }
-    lassign $::pin(latch,box) lx0 ly0 lx1 ly1
-    foreach x [list [expr {$lx0 + [i 0.8]}] [expr {$lx1 - [i 0.8]}]] {vwire m1 $x $ly1 $fy0 46}
+    lassign $::pin(latch,box) sx0 sy0 sx1 sy1
+    foreach x [list [expr {$sx0 + [i 0.8]}] [expr {$sx1 - [i 0.8]}]] {vwire m1 $x $sy1 $fy0 46}
+    foreach side {-1 1} {
+        lassign $::pin(preamp,vdd,$side) x y
+        vwire m1 $x $y $fy0 46
+    }
+    hwire m1 $fy0 [tcl::mathfunc::min {*}$straps] [tcl::mathfunc::max {*}$straps] 46
+    lassign $::pin(preamp,box) lx0 ly0 lx1 ly1
 
     # rails on the right
     lassign $::pin(fold.CR,box) - - crx1 -
@@ -1783,7 +1973,7 @@ proc wire_supplies {} {
     hwire m4 $y $sx $vss
     via3 $vss $y
 
-    # latch ring down to the primaries' ring, VSS m4 line to the rail
+    # preamplifier ring down to the primaries' ring, VSS m4 line to the rail
     set xc [expr {($lx0 + $lx1) / 2 - [i 2.0]}]
     stack $xc $ly0 1 3
     stack $xc $py1 1 3
@@ -1793,24 +1983,21 @@ proc wire_supplies {} {
     hwire m4 $ys $xc $vss
     via3 $vss $ys
 
-    # CS's plate drops through a via2 beside its strip onto the twin
-    # switch's p+ ring
-    lassign $::pin(latch.CS,box) c0 cy0 c1 cy1
-    lassign $::band(vsn,ring) nx0 ny0 nx1 ny1
-    set x [expr {$c1 - [i 0.5]}]
-    set yc [expr {($cy0 + $cy1) / 2}]
-    set y [expr {($ny0 + $ny1) / 2}]
-    via2 $x $yc
-    vwire m2 $x $yc $y
-    hwire m2 $y $nx1 $x
-    via1 $nx1 $y
+    # CS's plate reaches the VSS rail, carried up beside the fold pair
+    lassign $::pin(latch.CS,bottom) cx cy0 cy1
+    set y [expr {($cy0 + $cy1) / 2}]
+    hwire m4 $y $cx $vss
+    via3 $vss $y
+    vwire m3 $vss $fn1 $y
 
-    # the clusters' p+ rings join the latch's beside the trunks
+    # the clusters' p+ rings join the preamplifier's beside the trunks, and
+    # the twin switches' ring the StrongARM's beyond the input trunks
     foreach name {hzn vsn} {
         lassign $::band($name,ring) x0 y0 x1 y1
         set y [expr {($y0 + $y1) / 2}]
         if {$name eq "hzn"} {hwire m1 $y $x1 $lx0 46} else {hwire m1 $y $lx1 $x0 46}
     }
+    hwire m1 $y $x1 $sx0 46
     # the clamp's VSS drains land on the NMOS ring below
     lassign [track hzp VSS bottom] a b y
     set x [expr {[lindex $::band(hzn,ring) 0] + [i 0.8]}]
@@ -1891,11 +2078,14 @@ load cim_core
 snap internal
 set top cim_core
 
-# fold pair on top, the latch with its HZ and VS clusters under its middle,
-# the cascodes above the primaries; the trunks run 6 um either side of the
-# latch's axis, the output cascode under the HZ trunk
+# fold pair on top, the preamplifier with the HZ and VS clusters under its
+# middle and the StrongARM right of them, the cascodes above the
+# primaries; the trunks run 6 um either side of the preamplifier's axis,
+# the output cascode under the HZ trunk. The quads of the preamplifier and
+# the StrongARM share their rows.
 draw_fold 0 0
-draw_latch 0 [i -3] [i 6.0]
+draw_preamp 0 [i -17.1] [i 6.0] [i 5.18]
+draw_strongarm [i 21.5] [i -3] [i 5.6]
 draw_clusters 0 [i 6.0] [i -3.0]
 draw_primaries 0 [i -69]
 draw_island reference.M4 [i -22.2] [i -61] top right
@@ -1905,15 +2095,20 @@ draw_island reference.M3 [i 22.2] [i -61] bottom
 wire_mirrors [i -6.0]
 
 # bias string on the left, follower under CR and the latch logic on the
-# right, CS beside the twin switches with 1.5 um to grow to its right
+# right, CS beside the fold pair with its top just under the top VS line
 draw_string [i -59] [i -3.0]
 draw_follower [i 33.5] [i -3.0]
 draw_cap fold.CR [i 33.1] [i -34.6]
-draw_cap latch.CS [i 14.5] [i -39.9]
+lassign $pin(fold,box) - - fx1 -
+lassign $pin(fold,hz) - hy
+foreach row $capacitors {if {[lindex $row 0] eq "latch.CS"} {set cs_height [i [lindex $row 2]]}}
+draw_cap latch.CS [expr {$fx1 + [i 2.0]}] \
+    [expr {$hy + [i 8.0] + ([llength $vs_lines] - 1) * [i 3.0] - [i 0.8] - $cs_height}]
 draw_logic [i 37.5] [i -38.5]
 
 wire_globals
 wire_latch
+wire_pair
 wire_vs [i 6.0] [i 8.0]
 wire_bias_caps
 wire_supplies
@@ -1965,6 +2160,12 @@ foreach net {X1 X2 O1 O2 T} {
     lassign $pin(latch,$net) layer x y
     tag $net $layer $x $y
 }
+foreach net {A1 A2} {
+    lassign $pin(pair,$net) layer x y
+    tag $net $layer $x $y
+}
+lassign $pin(preamp,AT) layer x y
+tag AT $layer $x $y
 
 select top cell
 set size [box values]
