@@ -280,9 +280,11 @@ below gives.
        groups keeps every point of the fingers within the 15 um latch-up
        distance; one n-well ring
    * - preamplifier input pair
-     - MA1 upper left and lower right, MA2 upper right and lower left, one
-       finger a unit with a dummy at each row end, between the HZ and VS
-       trunks; MAT under the pair in the same p+ ring
+     - a cross quad of two-finger units (source, drain, source), MA1 upper
+       left and lower right, MA2 upper right and lower left, so that each
+       device has four 4 um fingers about the quad's centre; a one-finger
+       dummy at each row end, between the HZ and VS trunks; MAT under the
+       pair in the same p+ ring
    * - preamplifier loads
      - RA1 and RA2 above the pair, side by side and mirrored about its
        axis, each as three segments of 9.335 um in series
@@ -300,10 +302,10 @@ below gives.
      - the string, the follower and the latch logic in rows with guard
        rings; CR over the follower, CGU and CGL over the string
 
-HZ and VS are drawn as a matched pair. Their m3 trunks run 6 um either side
-of the preamplifier's axis, mirror images down to the twin switches, and
-HZ goes on to the output cascode M4. Each trunk meets the gate of its own
-preamplifier device in the upper row at that row's outer end and the one
+HZ and VS are drawn as a matched pair. Their m3 trunks run 7.3 um either
+side of the preamplifier's axis, mirror images down to the twin switches,
+and HZ goes on to the output cascode M4. Each trunk meets the gate of its
+own preamplifier device in the upper row at that row's outer end and the one
 in the lower row through a line under the pair. The MP2 drains meet an m2
 line across the middle of the fold pair's fingers, and two VS lines of
 60 um run across the fingers above it, so that VS couples to VGP and VDD
@@ -316,7 +318,7 @@ A1 and A2 leave the channel between the rows of the preamplifier's pair as
 two parallel m2 lines and reach two m3 trunks west of the StrongARM. Each
 net takes one gate of its own row directly and the far gate of the other
 row across the pair, so both carry the same length of wire. The two lines
-couple 3.9 fF to each other, which loads both nodes alike.
+couple 3.7 fF to each other, which loads both nodes alike.
 
 The fringe of a contact strip to the gates beside it is most of the wiring
 capacitance of a drain. The drain strips of MP1 and MP2 are contacted over
@@ -346,19 +348,19 @@ current script.
      - 25.4
      - at most 30
    * - HZ
-     - 28.0
+     - 29.7
      - at most 40
    * - VS
-     - 27.9
+     - 29.5
      - within 3 of HZ
    * - A1, A2
-     - 10.5, 10.3
+     - 10.9, 10.8
      - within 1 of each other
    * - VGP
-     - 88.2
+     - 88.5
      - as low as the fold pair allows
    * - VR
-     - 59.3
+     - 59.8
      - as low as the arrays allow (CR carries 1.8 pF)
    * - X1, X2
      - 4.6, 4.7

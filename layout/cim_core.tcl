@@ -48,8 +48,8 @@ set devices {
     {latch.TEP      pfet_01v8_lvt    8      0.35  1   VR     EQB    VS     VDD    100    {}}
     {latch.TED      pfet_01v8_lvt    3      0.35  1   VS     EQ     VS     VDD    100    {}}
     {latch.MAT      nfet_01v8        8      2     2   AT     VBN    VSS    VSS    100    {}}
-    {latch.MA1      nfet_01v8_lvt    8      1     2   A1     HZ     AT     VSS    100    {}}
-    {latch.MA2      nfet_01v8_lvt    8      1     2   A2     VS     AT     VSS    100    {}}
+    {latch.MA1      nfet_01v8_lvt    16     1     4   A1     HZ     AT     VSS    100    {}}
+    {latch.MA2      nfet_01v8_lvt    16     1     4   A2     VS     AT     VSS    100    {}}
     {latch.MT       nfet_01v8        8      0.15  2   T      STBD   VSS    VSS    100    {}}
     {latch.M1       nfet_01v8        8      0.5   2   X1     A2     T      VSS    100    {}}
     {latch.M2       nfet_01v8        8      0.5   2   X2     A1     T      VSS    100    {}}
@@ -869,32 +869,47 @@ proc iota {n} {
 # ----------------------------------------------------------------------------
 # Cross quads
 # ----------------------------------------------------------------------------
-# Two rows of one-finger units about x = xc: the first device upper left and
-# lower right, the second upper right and lower left, each unit with its
-# source outside and its drain inside, and a dummy at each row end. Upper
-# units have their gate pads on top and lower ones below. Between the rows
-# the sources run straight through in m1 onto an m2 line (ytc), and each
-# drain crosses to its lower unit on an m2 line (the first device's at ya,
-# the second's at yc) and an m3 jumper. The inner gap leaves room for an m3
-# line on the axis beside the jumpers.
+# Two rows of units about x = xc: the first device upper left and lower
+# right, the second upper right and lower left, and a one-finger dummy at
+# each row end. Each unit carries half the fingers of its device, with a
+# source strip at its outer end and sources and drains alternating inwards
+# (a one-finger unit has its drain inside, a two-finger unit its drain in
+# the middle). Upper units have their gate pads on top and lower ones below.
+# Between the rows the sources run straight through in m1 onto an m2 line
+# (ytc), and each drain crosses to its lower unit on an m2 line (the first
+# device's at ya, the second's at yc) and an m3 jumper. The inner gap leaves
+# room for an m3 line on the axis beside the jumpers.
 
 proc centre_of {p k} {
     lassign [contact_span $p $k] x c0 c1
     return [list $x [expr {($c0 + $c1) / 2}]]
 }
 
+# strip nets of a quad unit from its outer end inwards
+proc quad_nets {fingers source drain} {
+    set nets {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend nets [expr {$k % 2 ? $drain : $source}]
+    }
+    return $nets
+}
+
 proc draw_quad {name xc q1_top first second ring_x} {
-    lassign [device $first] - - - - - drain1 - source
+    lassign [device $first] - - - - nf drain1 - source
     lassign [device $second] - - - - - drain2
-    set hq [half_width $first 1]
+    set fingers [expr {$nf / 2}]
+    set hq [half_width $first $fingers]
+    set hd [half_width $first 1]
     set cq [expr {[i 0.6] + $hq}]
-    set cd [expr {$cq + 2 * $hq + [i 0.3]}]
+    set cd [expr {$cq + $hq + [i 0.3] + $hd}]
     set q1_line [expr {$q1_top - [i 2.0]}]
     set q2_line [expr {$q1_line - [i 7.0]}]
-    unit_at $name Q1L $first top [list $source $drain1] [expr {$xc - $cq}] $q1_line
-    unit_at $name Q1R $second top [list $drain2 $source] [expr {$xc + $cq}] $q1_line
-    unit_at $name Q2L $second bottom [list $source $drain2] [expr {$xc - $cq}] $q2_line
-    unit_at $name Q2R $first bottom [list $drain1 $source] [expr {$xc + $cq}] $q2_line
+    set outer1 [quad_nets $fingers $source $drain1]
+    set outer2 [quad_nets $fingers $source $drain2]
+    unit_at $name Q1L $first top $outer1 [expr {$xc - $cq}] $q1_line
+    unit_at $name Q1R $second top [lreverse $outer2] [expr {$xc + $cq}] $q1_line
+    unit_at $name Q2L $second bottom $outer2 [expr {$xc - $cq}] $q2_line
+    unit_at $name Q2R $first bottom [lreverse $outer1] [expr {$xc + $cq}] $q2_line
     foreach row {Q1 Q2} line [list $q1_line $q2_line] pads {top bottom} {
         unit_at $name ${row}DL $first $pads {VSS VSS} [expr {$xc - $cd}] $line
         unit_at $name ${row}DR $first $pads {VSS VSS} [expr {$xc + $cd}] $line
@@ -909,26 +924,35 @@ proc draw_quad {name xc q1_top first second ring_x} {
     # sources
     set tx {}
     foreach upper {Q1L Q1R} lower {Q2L Q2R} {
-        lassign [contact_span [at $name $upper] [net_strip $name $upper $source]] x u0 -
-        lassign [contact_span [at $name $lower] [net_strip $name $lower $source]] - - d1
-        mcon $x [expr {$u0 + 17}]
-        mcon $x [expr {$d1 - 17}]
-        vwire m1 $x [expr {$u0 + 17}] [expr {$d1 - 17}] 34
-        via1 $x $ytc
-        lappend tx $x
+        foreach k [lsearch -all -exact [lindex $::at($name,$upper) 1] $source] {
+            lassign [contact_span [at $name $upper] $k] x u0 -
+            lassign [contact_span [at $name $lower] $k] - - d1
+            mcon $x [expr {$u0 + 17}]
+            mcon $x [expr {$d1 - 17}]
+            vwire m1 $x [expr {$u0 + 17}] [expr {$d1 - 17}] 34
+            via1 $x $ytc
+            lappend tx $x
+        }
     }
     hwire m2 $ytc [tcl::mathfunc::min {*}$tx] [tcl::mathfunc::max {*}$tx]
 
     # drains
     foreach upper {Q1L Q1R} lower {Q2R Q2L} yh [list $ya $yc] net [list $drain1 $drain2] {
-        set x0 [stub [at $name $upper] [net_strip $name $upper $net] bottom $yh]
-        lassign [contact_span [at $name $lower] [net_strip $name $lower $net]] x1 - d1
-        hwire m2 $yh $x0 $x1
-        stack $x1 $yh 2 3
-        vwire m3 $x1 $yh $ybd
-        stack $x1 $ybd 1 3
-        mcon $x1 [expr {$d1 - 17}]
-        vwire m1 $x1 [expr {$d1 - 17}] $ybd 34
+        set xs {}
+        foreach k [lsearch -all -exact [lindex $::at($name,$upper) 1] $net] {
+            lappend xs [stub [at $name $upper] $k bottom $yh]
+        }
+        set x0 [lindex $xs 0]
+        foreach k [lsearch -all -exact [lindex $::at($name,$lower) 1] $net] {
+            lassign [contact_span [at $name $lower] $k] x1 - d1
+            stack $x1 $yh 2 3
+            vwire m3 $x1 $yh $ybd
+            stack $x1 $ybd 1 3
+            mcon $x1 [expr {$d1 - 17}]
+            vwire m1 $x1 [expr {$d1 - 17}] $ybd 34
+            lappend xs $x1
+        }
+        hwire m2 $yh [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
         set ::quad($name,$net) [list $x0 $x1 $yh]
     }
 
@@ -961,10 +985,11 @@ proc draw_quad {name xc q1_top first second ring_x} {
 # Preamplifier
 # ----------------------------------------------------------------------------
 # The input pair MA1 and MA2 sets the decision offset, so it takes the cross
-# quad between the HZ and VS trunks, MA1 on the HZ side. Its tail MAT lies
-# below it in the same p+ ring, and the loads RA1 and RA2 above the ring,
-# side by side and mirrored about the axis. A1 and A2 leave the channel of
-# the quad side by side towards the StrongARM on the right.
+# quad between the HZ and VS trunks, in units of two fingers, MA1 on the HZ
+# side. Its tail MAT lies below it in the same p+ ring, and the loads RA1
+# and RA2 above the ring, side by side and mirrored about the axis. A1 and
+# A2 leave the channel of the quad side by side towards the StrongARM on
+# the right.
 
 proc draw_preamp {xc q1_top trunk rx} {
     set ht [half_width latch.MAT 1]
@@ -2080,19 +2105,20 @@ set top cim_core
 
 # fold pair on top, the preamplifier with the HZ and VS clusters under its
 # middle and the StrongARM right of them, the cascodes above the
-# primaries; the trunks run 6 um either side of the preamplifier's axis,
-# the output cascode under the HZ trunk. The quads of the preamplifier and
-# the StrongARM share their rows.
+# primaries; the trunks run 7.3 um either side of the preamplifier's
+# axis, the output cascode under the HZ trunk. The quads of the
+# preamplifier and the StrongARM share their rows.
+set trunk [i 7.3]
 draw_fold 0 0
-draw_preamp 0 [i -17.1] [i 6.0] [i 5.18]
-draw_strongarm [i 21.5] [i -3] [i 5.6]
-draw_clusters 0 [i 6.0] [i -3.0]
+draw_preamp 0 [i -17.1] $trunk [i 6.47]
+draw_strongarm [i 22.8] [i -3] [i 5.6]
+draw_clusters 0 $trunk [i -3.0]
 draw_primaries 0 [i -69]
 draw_island reference.M4 [i -22.2] [i -61] top right
 draw_island column.M4 [i -7.4] [i -61] top
 draw_island column.M3 [i 7.4] [i -61] bottom
 draw_island reference.M3 [i 22.2] [i -61] bottom
-wire_mirrors [i -6.0]
+wire_mirrors [expr {-$trunk}]
 
 # bias string on the left, follower under CR and the latch logic on the
 # right, CS beside the fold pair with its top just under the top VS line
@@ -2109,7 +2135,7 @@ draw_logic [i 37.5] [i -38.5]
 wire_globals
 wire_latch
 wire_pair
-wire_vs [i 6.0] [i 8.0]
+wire_vs $trunk [i 8.0]
 wire_bias_caps
 wire_supplies
 

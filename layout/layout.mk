@@ -53,15 +53,19 @@ $(LAYOUT_DIR)/extract/cim_core_lvs.spice: $(LAYOUT_DIR)/cim_core.gds layout/extr
 	cd $(LAYOUT_DIR)/extract && $(MAGIC) $(CURDIR)/layout/extract.tcl > extract.log 2>&1
 	@test -s $@ && test -s $(LAYOUT_DIR)/extract/cim_core_pex.spice
 
-# dummies (all four terminals on one net) are dropped before the match
+# dummies (all four terminals on one net) are dropped before the match.
+# netgen reports a match even where device sizes differ, so property errors
+# fail the step as well.
 layout-lvs: $(LAYOUT_DIR)/extract/cim_core_lvs.spice $(LAYOUT_DIR)/cim_core.spice
 	awk '!($$1 ~ /^X/ && $$6 ~ /fet/ && $$2 == $$3 && $$3 == $$4 && $$4 == $$5)' $< \
 	  > $(LAYOUT_DIR)/extract/cim_core_active.spice
 	cd $(LAYOUT_DIR)/extract && netgen -batch lvs "cim_core_active.spice cim_core" \
 	  "../cim_core.spice cim_core" $(NETGEN_SETUP) lvs.report > netgen.log 2>&1
 	@grep -q 'Circuits match uniquely' $(LAYOUT_DIR)/extract/lvs.report \
-	  && echo "netgen lvs: circuits match uniquely" \
 	  || { echo "netgen lvs: no match, see $(LAYOUT_DIR)/extract/lvs.report"; exit 1; }
+	@! grep -q 'Property errors were found' $(LAYOUT_DIR)/extract/lvs.report \
+	  || { echo "netgen lvs: property errors, see $(LAYOUT_DIR)/extract/lvs.report"; exit 1; }
+	@echo "netgen lvs: circuits match uniquely"
 
 layout-pex: $(LAYOUT_DIR)/extract/cim_core_lvs.spice
 	python3 scripts/net_caps.py $(LAYOUT_DIR)/extract/cim_core_pex.spice $(CORE_NETS)
