@@ -9,7 +9,7 @@ CONFIG    := signoff/cim_readout.toml
 VENV      := build/venv
 PYTHON    := $(VENV)/bin/python
 
-.PHONY: all venv netlists stimulus check-generated run signoff test headroom plots clean clean-netlists
+.PHONY: all venv netlists stimulus check-generated run signoff test headroom crossings plots clean clean-netlists
 
 all: venv netlists
 
@@ -71,6 +71,21 @@ test: venv
 headroom: netlists
 	signoff sim $(CONFIG) headroom --corner sf_1v62_0c --out build/headroom_sf
 	signoff sim $(CONFIG) headroom --corner fs_1v62_0c --out build/headroom_fs
+
+# each block's shortest bench beyond the sign-off corners, outside CI
+CROSS_BENCHES := mirror_ac control stability headroom decision
+CROSS_CORNERS := ss_1v62_0c ff_1v62_85c ss_lowrc_1v62_85c ff_highrc_1v98_85c
+
+crossings: netlists layout-gds
+	rm -rf build/crossings
+	@mkdir -p build/crossings
+	for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do echo $$bench $$corner; done; done \
+	  | xargs -P 4 -L 1 sh -c 'signoff sim crossings/crossings.toml $$0 --corner $$1 \
+	      --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1 \
+	      || echo "run failed: $$0 at $$1" >> build/crossings/failed.txt'
+	grep -h '^row \|^[a-z_0-9]* [a-z_0-9]*: ' build/crossings/*.log | sort > build/crossings/summary.txt
+	cat build/crossings/summary.txt
+	@if [ -s build/crossings/failed.txt ]; then cat build/crossings/failed.txt; exit 1; fi
 
 # datasheet curves from the typical runs of mirror_ac and decision
 plots: venv netlists

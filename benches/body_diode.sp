@@ -12,7 +12,6 @@ body_diode bench, p-well current of each mirror cascode at full column
 .include $ROOT/spice/cim_column.spice
 .include $ROOT/spice/cim_reference.spice
 .include $ROOT/spice/cim_control.spice
-.include $ROOT/spice/cim_core.spice
 .include $ROOT/benches/stimulus/body_diode.inc
 
 * --------------------------------------------------------------------------

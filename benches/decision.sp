@@ -6,7 +6,6 @@ decision bench, read-enable edge to valid decision at codes 0, 15 and 16
 .include $ROOT/spice/cim_column.spice
 .include $ROOT/spice/cim_reference.spice
 .include $ROOT/spice/cim_control.spice
-.include $ROOT/spice/cim_core.spice
 .include $ROOT/spice/cim_readout.spice
 .include $ROOT/benches/harness.inc
 .include $ROOT/benches/stimulus/decision.inc

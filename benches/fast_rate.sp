@@ -6,7 +6,6 @@ fast-rate bench, edge cases at a 200 MHz clock
 .include $ROOT/spice/cim_column.spice
 .include $ROOT/spice/cim_reference.spice
 .include $ROOT/spice/cim_control.spice
-.include $ROOT/spice/cim_core.spice
 .include $ROOT/spice/cim_readout.spice
 .include $ROOT/benches/harness.inc
 .include $ROOT/benches/stimulus/fast_rate.inc

@@ -6,7 +6,6 @@ function bench, written pattern of reads at 100 MHz
 .include $ROOT/spice/cim_column.spice
 .include $ROOT/spice/cim_reference.spice
 .include $ROOT/spice/cim_control.spice
-.include $ROOT/spice/cim_core.spice
 .include $ROOT/spice/cim_readout.spice
 .include $ROOT/benches/harness.inc
 .include $ROOT/benches/stimulus/function.inc

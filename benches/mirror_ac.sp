@@ -8,7 +8,6 @@ mirror_ac: column mirror AC at an 80 uA column current
 
 .include $ROOT/spice/cim_column.spice
 .include $ROOT/spice/cim_reference.spice
-.include $ROOT/spice/cim_core.spice
 
 * --------------------------------------------------------------------------
 * Conventional mirror and its cascode bias

@@ -8,7 +8,6 @@ offset_code1 bench, decision offset at code 1 by test-current bisection
 .include $ROOT/spice/cim_column.spice
 .include $ROOT/spice/cim_reference.spice
 .include $ROOT/spice/cim_control.spice
-.include $ROOT/spice/cim_core.spice
 .include $ROOT/spice/cim_readout.spice
 .include $ROOT/benches/harness.inc
 .include $ROOT/benches/stimulus/offset_code1.inc

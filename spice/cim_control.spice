@@ -60,15 +60,16 @@ Xnor37     c4 c3 p0 VSS VSS VDD VDD U7 sky130_fd_sc_hd__nor3_1
 * ----------------------------------------------------------------------
 * Read enable
 * ----------------------------------------------------------------------
+* RE and REB drive 16 and2 inputs each and are sized for 50 fF of wire.
+* A joining row's steering switch turns on late in the fall of its gate
+* and a leaving row's turns off early in the rise, so joins must lead
+* leaves at the row gates. REB's path has one pull-down stage more than
+* RE's (the buffer), a lead that scales with the same nfet edges as the
+* cells' falling gates. Equal drivers and two extra RE stages were both
+* tried and moved the code 8 reads further off centre (row-skew failure
+* note).
 Xinv1      CLK VSS VSS VDD VDD clk_n sky130_fd_sc_hd__inv_2
-* RE is delayed by two inverters so that rows joining RBL at its rise meet
-* rows leaving at REB's fall. With RE one stage behind clk_n, joins led
-* leaves by 66 to 154 ps at the row gates, and at code 8 eight units of
-* that lead charged RBL ahead of the read; two inv_2 leave -19 to +45 ps.
-Xdelay1    clk_n VSS VSS VDD VDD re_d1 sky130_fd_sc_hd__inv_2
-Xdelay2    re_d1 VSS VSS VDD VDD re_d2 sky130_fd_sc_hd__inv_2
-* 16 and2 inputs and 50 fF of wire
-Xinv2      re_d2 VSS VSS VDD VDD RE sky130_fd_sc_hd__inv_8
+Xinv2      clk_n VSS VSS VDD VDD RE sky130_fd_sc_hd__inv_8
 Xbuf2      clk_n VSS VSS VDD VDD REB sky130_fd_sc_hd__buf_8
 
 * ----------------------------------------------------------------------
