@@ -440,7 +440,7 @@ T {Isolation and SR latch, NOR pair, set by O2 falling} 1600 170 0 0 0.25 0.25 {
 T {The inverters give O1 and O2 the same load whatever the latch holds, so the last decision leaves no offset in the next.} 1600 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 250 0 0 {name=MIP1
 L=0.15
-W=0.84
+W=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -456,9 +456,10 @@ C {devices/lab_pin.sym} 1720 220 0 0 {name=l93 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1680 250 0 1 {name=l94 sig_type=std_logic lab=O1}
 C {devices/lab_pin.sym} 1720 280 0 0 {name=l95 sig_type=std_logic lab=R1}
 C {devices/lab_pin.sym} 1720 250 0 0 {name=l96 sig_type=std_logic lab=VDD}
+T {drives the NOR gates and their wire, 10 to 12 fF extracted} 1740 286 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 400 0 0 {name=MIN1
 L=0.15
-W=0.42
+W=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -476,7 +477,7 @@ C {devices/lab_pin.sym} 1720 430 0 0 {name=l99 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 400 0 0 {name=l100 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 250 0 0 {name=MIP2
 L=0.15
-W=0.84
+W=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -494,7 +495,7 @@ C {devices/lab_pin.sym} 2020 280 0 0 {name=l103 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} 2020 250 0 0 {name=l104 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=MIN2
 L=0.15
-W=0.42
+W=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -512,7 +513,7 @@ C {devices/lab_pin.sym} 2020 430 0 0 {name=l107 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2020 400 0 0 {name=l108 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 250 0 0 {name=MQP1
 L=0.15
-W=1.68
+W=3.36
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -528,9 +529,10 @@ C {devices/lab_pin.sym} 2320 220 0 0 {name=l109 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2280 250 0 1 {name=l110 sig_type=std_logic lab=R1}
 C {devices/lab_pin.sym} 2320 280 0 0 {name=l111 sig_type=std_logic lab=QA}
 C {devices/lab_pin.sym} 2320 250 0 0 {name=l112 sig_type=std_logic lab=VDD}
+T {stacked pair at twice the nfet width per device, so Q rises as fast as it falls} 2340 286 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 400 0 0 {name=MQP2
 L=0.15
-W=1.68
+W=3.36
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -548,7 +550,7 @@ C {devices/lab_pin.sym} 2320 430 0 0 {name=l115 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 2320 400 0 0 {name=l116 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 250 0 0 {name=MQN1
 L=0.15
-W=0.42
+W=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -564,9 +566,10 @@ C {devices/lab_pin.sym} 2620 220 0 0 {name=l117 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 2580 250 0 1 {name=l118 sig_type=std_logic lab=R1}
 C {devices/lab_pin.sym} 2620 280 0 0 {name=l119 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2620 250 0 0 {name=l120 sig_type=std_logic lab=VSS}
+T {with the SR latch at 0.42 um nfets the decision took 0.44 ns more at ss, 0 C on the extracted wire} 2640 286 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 400 0 0 {name=MQN2
 L=0.15
-W=0.42
+W=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -584,7 +587,7 @@ C {devices/lab_pin.sym} 2620 430 0 0 {name=l123 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2620 400 0 0 {name=l124 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 600 0 0 {name=MBP1
 L=0.15
-W=1.68
+W=3.36
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -602,7 +605,7 @@ C {devices/lab_pin.sym} 2320 630 0 0 {name=l127 sig_type=std_logic lab=QC}
 C {devices/lab_pin.sym} 2320 600 0 0 {name=l128 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 750 0 0 {name=MBP2
 L=0.15
-W=1.68
+W=3.36
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -620,7 +623,7 @@ C {devices/lab_pin.sym} 2320 780 0 0 {name=l131 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 2320 750 0 0 {name=l132 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 600 0 0 {name=MBN1
 L=0.15
-W=0.42
+W=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -638,7 +641,7 @@ C {devices/lab_pin.sym} 2620 630 0 0 {name=l135 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2620 600 0 0 {name=l136 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 750 0 0 {name=MBN2
 L=0.15
-W=0.42
+W=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
