@@ -108,6 +108,11 @@ xprobe  probe_in probe_out vcasc vcasc vcasc 0 cim_mirror
 Eprobe  probe_level 0 vr 0 1
 Vprobe  probe_out probe_level 0
 
+* reference mirror copy at the same current, for gm/Id of both primaries
+Iprobe_ref vdd probe_ref_in dc 90u
+xprobe_ref probe_ref_in probe_ref_out vcasr vcasr vcasr 0 cim_mirror_reference
+Vprobe_ref probe_ref_out probe_level 0
+
 .control
 set num_threads=1
 op
@@ -122,6 +127,11 @@ echo vth_shift_mv = $&vth_shift_mv
 echo vcas_mv = $&vcas_mv
 echo vcas_conventional_mv = $&vcas_conventional_mv
 echo hz_mv = $&hz_mv
+* gm/Id of the output primaries, column and reference
+let gmid_column = @m.xprobe.xm2.msky130_fd_pr__nfet_01v8[gm] / @m.xprobe.xm2.msky130_fd_pr__nfet_01v8[id]
+let gmid_reference = @m.xprobe_ref.xm2.msky130_fd_pr__nfet_01v8[gm] / @m.xprobe_ref.xm2.msky130_fd_pr__nfet_01v8[id]
+echo gmid_column = $&gmid_column
+echo gmid_reference = $&gmid_reference
 save i(vhz) i(vhz2)
 ac dec 100 1e6 1e10
 let body = abs(i(vhz))

@@ -84,8 +84,8 @@ T {Preamplifier, always on} 0 900 0 0 0.25 0.25 {}
 T {The StrongARM tail node drops by VR less a threshold at the strobe, which would kick HZ and VS by over 100 mV through the input pair. The preamplifier takes that kick on A1 and A2, and its gain divides the latch offset.} 0 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1200 0 0 {name=MAT
 L=2
-W=8
-nf=2
+W=16
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 120 1170 0 0 {name=l15 sig_type=std_logic lab=AT}
 C {devices/lab_pin.sym} 80 1200 0 1 {name=l16 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 120 1230 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 1200 0 0 {name=l18 sig_type=std_logic lab=VSS}
-T {10 uA, four times the VBN diode} 140 1236 0 0 0.2 0.2 {}
+T {20 uA, eight times the VBN diode; at 10 uA the preamplifier had settled to half its gain at the strobe} 140 1236 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1050 0 0 {name=MA1
 L=1
 W=16
@@ -140,16 +140,16 @@ C {devices/lab_pin.sym} 720 1080 0 0 {name=l25 sig_type=std_logic lab=AT}
 C {devices/lab_pin.sym} 720 1050 0 0 {name=l26 sig_type=std_logic lab=VSS}
 T {matches MA1} 740 1086 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 950 0 0 {name=RA1
-L=28
+L=14
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 400 920 0 0 {name=l27 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 400 980 0 0 {name=l28 sig_type=std_logic lab=A1}
 C {devices/lab_pin.sym} 380 950 0 1 {name=l29 sig_type=std_logic lab=VSS}
-T {about 30 kOhm, gain near 4, 0.15 V of drop} 420 986 0 0 0.2 0.2 {}
+T {about 15 kOhm, gain near 4, 0.15 V of drop, pole near 200 MHz} 420 986 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 700 950 0 0 {name=RA2
-L=28
+L=14
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
