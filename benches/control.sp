@@ -45,8 +45,8 @@ xdut      clk low low low low low low low low low low low
 * EQ, EQB and STB drive the real fold and latch. The fold mirror is held
 * off (VGP on VDD), so HZ rests at VR, and a half unit into HZ gives the
 * latch a decision to make at each strobe.
-xfold     vdd hz vr eq eqb vbn vbp vdd 0 cim_fold
-xlatch    hz vr eq eqb stb vbn dout vdd 0 cim_latch
+xfold     vdd hz vs vr eq eqb vbn vbp vdd 0 cim_fold
+xlatch    hz vs vr eq eqb stb vbn dout vdd 0 cim_latch
 xdout     dout 0 0 vdd vdd dout_pin sky130_fd_sc_hd__buf_4
 xhalf     hz vbp vdd vdd sky130_fd_pr__pfet_01v8 L=7 W=7 nf=1
 +         ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.041 nrs=0.041 sa=0 sb=0 sd=0 mult=1

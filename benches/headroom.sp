@@ -27,8 +27,8 @@ headroom bench, Vds less Vdsat of the signal path at the read
 .subckt cim_core_leaves RBL RBLR VCASC VCASR EQ EQB STB DOUT VBN VBP HZ VR VDD VSS
 xcolumn    RBL  HZ  VCASC VCASC VCASC VSS cim_mirror
 xreference RBLR VGP VCASR VCASR VCASR VSS cim_mirror_reference
-xfold      VGP HZ VR EQ EQB VBN VBP VDD VSS cim_fold
-xlatch     HZ VR EQ EQB STB VBN DOUT VDD VSS cim_latch
+xfold      VGP HZ VS VR EQ EQB VBN VBP VDD VSS cim_fold
+xlatch     HZ VS VR EQ EQB STB VBN DOUT VDD VSS cim_latch
 .ends cim_core_leaves
 
 .subckt cim_readout_leaves VDD VSS IBIAS CLK

@@ -202,8 +202,8 @@ irblr 0 rblr %g
 irbl 0 rbl %g
 xreference rblr vgp vcasr vcasr vcasr 0 cim_mirror_reference
 xcolumn rbl hz vcasc vcasc vcasc 0 cim_mirror
-xfold vgp hz vr eq eqb vbn vbp vdd 0 vrb cim_fold_open
-xlatch hz vr eq eqb stb vbn dout vdd 0 cim_latch
+xfold vgp hz vs vr eq eqb vbn vbp vdd 0 vrb cim_fold_open
+xlatch hz vs vr eq eqb stb vbn dout vdd 0 cim_latch
 lbreak vr vrb %s
 cbreak vrb inject %s
 vinject inject 0 dc 0 ac 1

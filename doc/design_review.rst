@@ -207,3 +207,126 @@ following table.
      - Each word line is gated with WE inside the column.
      - ``function`` (the rewrite ends with a 0, then WL4 pulses with WE low
        while row 4 holds 1, then reads that count row 4).
+
+4 Review of the first landing
+=============================
+
+The column as first landed (function met at tt on the schematic, failing
+at the other corners) was reviewed from its netlists, its benches and
+waveform runs of the decision bench at tt and sf, 0 C. The findings and
+what was done about each are listed in the following table. Figures name
+the ``signoff sim`` run that made them; runs on the extracted core are
+marked so, and the others are on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - At sf the equalize level rose to the supply and the PMOS latch
+       input pair turned off, so every read decided 0.
+     - serious
+     - VR comes from a five-transistor follower of VGP that sources and
+       sinks, and the latch is an NMOS StrongARM behind an always-on lvt
+       NMOS preamplifier whose input range holds VR at every corner (VR
+       sink failure note).
+     - ``headroom`` at sf_1v62_0c and fs_1v62_0c judges the follower and
+       the preamplifier pair with the signal path; ``decision`` and
+       ``function`` at sf_1v62_0c.
+   * - L2
+     - The reference mirror was four column sections at a quarter of the
+       column's current density, so it matched no better than the column,
+       and the mean offset was -0.24 unit.
+     - serious
+     - One reference section of the column's W/L (80/3.6 against 40/1.8),
+       its cascode bias scaled with it. ``mirror_ac`` prints gm/Id of both
+       output primaries from schematic copies at 90 uA: 11.28 and 11.21 at
+       tt, 0 C (``mirror_ac``, tt_1v80_27c).
+     - ``offset`` (offset_sigma at tt and the nominal offset at every
+       corner) and ``offset_code1``. Open: the offset_sigma and nominal
+       offset rows, figures on the pending list.
+   * - L3
+     - A far read drove the fold output into triode and kicked VGP for
+       more than a period.
+     - serious
+     - The fold pair is pfet_01v8_lvt 180/4, the HZ window clamps bound
+       the excess at VR plus and minus the window, and the RBL clamp bounds
+       the column side. HZ stays 561 mV above VCASC less 0.3 V at ff
+       (``body_diode``, ff_1v98_85c, extracted core).
+     - ``decision`` and ``function`` at every corner, each measured read
+       after the largest opposite swing; ``headroom`` at sf and fs.
+   * - L4
+     - The body-diode figures summed devices, and sizing alone cannot meet
+       0.5 uA.
+     - serious
+     - The bench reports the largest forward current of any one cascode
+       device, with each p-well on its own probe and VCASC fed by its own
+       branch.
+     - ``body_diode`` at ff_1v98_85c: 0.66 uA column and 0.43 uA
+       reference on the extracted core. Open: the column row, on the
+       pending list.
+   * - L5
+     - A fixed chain of kit delay cells set the strobe, so the window
+       shrank at ff and the decision took 5.0 to 5.3 ns at ss, 0 C.
+     - serious
+     - The strobe is a unit-current ramp started at the release
+       (cim_timing), so the window tracks the corner (2.08 ns to 2.15 ns at
+       tt, ss and ff, 85 C, ``control``); the SR latch and preamplifier
+       were resized for the extracted wiring (latch speed on the extracted
+       core failure note).
+     - ``control`` at tt, ss and ff; ``decision`` at every corner and both
+       temperatures, on the schematic and on the extracted core.
+   * - L6
+     - The drawn core would use up the bandwidth margin.
+     - serious
+     - One reference section and one deep n-well per cascode, each beside
+       its own primary; RBL at 25.4 fF of wiring in the core.
+     - ``mirror_ac`` at every corner on the extracted core: at least
+       284 MHz (ss and fs, 85 C), 13.6 % over 250 MHz, peaking at most
+       0.54 dB.
+   * - l1
+     - The technique gives slightly less bandwidth than a conventional
+       mirror.
+     - minor
+     - The datasheet gives the technique's measured effect at every
+       corner (bandwidth, peaking, the cascode threshold shift and the VCAS
+       level) beside the conventional mirror, and claims no extension.
+     - ``mirror_ac`` at every corner prints both mirrors, vth_shift_mv
+       and vcas_mv.
+   * - l2
+     - RE from one inverter and REB from a buffer let joining rows lead
+       leaving rows by about 95 ps at tt.
+     - minor
+     - Kept: a joining row's switch turns on late in its gate's fall, so
+       joins must lead. Two alternatives moved the code 8 reads further off
+       centre (rows joining and leaving RBL failure note). The 50 fF of
+       wire on RE and REB is not in the netlist; their drivers were
+       checked with and without it in the control bench.
+     - ``decision`` rows code8_sum8_top and code8_sum9_top at every
+       corner and both temperatures.
+   * - l3
+     - MEN and MSN stay off at the equalize level, so the dummy MED cancels
+       the PMOS switch's charge at one corner only.
+     - minor
+     - HZ and VS carry the same three switches, and CS sets the VS
+       capacitance to that of HZ, so the release charge is common mode at
+       every corner (HZ less VS at most 1.1 mV after the release on the
+       schematic at the five corners).
+     - ``offset`` and ``offset_code1`` nominal at every corner.
+   * - l4
+     - mirror_ac held HZ with an ideal 0.8 V source, 0.4 V below VR.
+     - minor
+     - HZ is held at VR of its own corner; the column carries the 16
+       units and the 2-unit pedestal.
+     - ``mirror_ac`` (hz_mv printed).
+   * - l5
+     - CI took 47.7 minutes and 298 core-minutes before any layout.
+     - minor
+     - KLU in the transient decks, one short transient a code in the
+       headroom bench (bench run time failure note).
+     - The README's CPU table, from the last CI run.

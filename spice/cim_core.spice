@@ -14,9 +14,9 @@ xcolumn   RBL  HZ  VCASC VBCI VBCO VSS cim_mirror
 xreference RBLR VGP VCASR VBRI VBRO VSS cim_mirror_reference
 
 * fold sources the reference copy into HZ
-xfold     VGP HZ VR EQ EQB VBN VBP VDD VSS cim_fold
+xfold     VGP HZ VS VR EQ EQB VBN VBP VDD VSS cim_fold
 
 * HZ against its twin sample node
-xlatch    HZ VR EQ EQB STB VBN DOUT VDD VSS cim_latch
+xlatch    HZ VS VR EQ EQB STB VBN DOUT VDD VSS cim_latch
 
 .ends cim_core

@@ -10,13 +10,14 @@ cim_fold.sch  fold mirror, VR follower, HZ clamps, equalize
 ============================================================} -40 -260 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=VGP}
 C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=HZ}
-C {devices/iopin.sym} -200 80 0 0 {name=p3 lab=VR}
-C {devices/ipin.sym} -200 120 0 0 {name=p4 lab=EQ}
-C {devices/ipin.sym} -200 160 0 0 {name=p5 lab=EQB}
-C {devices/ipin.sym} -200 200 0 0 {name=p6 lab=VBN}
-C {devices/ipin.sym} -200 240 0 0 {name=p7 lab=VBP}
-C {devices/iopin.sym} -200 280 0 0 {name=p8 lab=VDD}
-C {devices/iopin.sym} -200 320 0 0 {name=p9 lab=VSS}
+C {devices/iopin.sym} -200 80 0 0 {name=p3 lab=VS}
+C {devices/iopin.sym} -200 120 0 0 {name=p4 lab=VR}
+C {devices/ipin.sym} -200 160 0 0 {name=p5 lab=EQ}
+C {devices/ipin.sym} -200 200 0 0 {name=p6 lab=EQB}
+C {devices/ipin.sym} -200 240 0 0 {name=p7 lab=VBN}
+C {devices/ipin.sym} -200 280 0 0 {name=p8 lab=VBP}
+C {devices/iopin.sym} -200 320 0 0 {name=p9 lab=VDD}
+C {devices/iopin.sym} -200 360 0 0 {name=p10 lab=VSS}
 T {Fold mirror} 0 -80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 0 {name=MP1
 L=4
@@ -376,6 +377,44 @@ C {devices/lab_pin.sym} 2080 200 0 1 {name=l78 sig_type=std_logic lab=GL}
 C {devices/lab_pin.sym} 2120 230 0 0 {name=l79 sig_type=std_logic lab=HZ}
 C {devices/lab_pin.sym} 2120 200 0 0 {name=l80 sig_type=std_logic lab=VSS}
 T {lower edge, sources up to 78 uA of column excess} 2140 236 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 400 0 0 {name=MCUS
+L=1
+W=60
+nf=4
+ad="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+as="'int((nf+1)/2) * W/nf * 0.29'"
+ps="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 370 0 0 {name=l81 sig_type=std_logic lab=VS}
+C {devices/lab_pin.sym} 2080 400 0 1 {name=l82 sig_type=std_logic lab=GU}
+C {devices/lab_pin.sym} 2120 430 0 0 {name=l83 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2120 400 0 0 {name=l84 sig_type=std_logic lab=VDD}
+T {twin of MCU on the sample node; at 85 C the clamps leak several hundred nA at VR, and the twins make that leak common mode} 2140 436 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 600 0 0 {name=MCLS
+L=0.35
+W=40
+nf=4
+ad="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+as="'int((nf+1)/2) * W/nf * 0.29'"
+ps="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 570 0 0 {name=l85 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2080 600 0 1 {name=l86 sig_type=std_logic lab=GL}
+C {devices/lab_pin.sym} 2120 630 0 0 {name=l87 sig_type=std_logic lab=VS}
+C {devices/lab_pin.sym} 2120 600 0 0 {name=l88 sig_type=std_logic lab=VSS}
+T {twin of MCL} 2140 636 0 0 0.2 0.2 {}
 T {Equalize switch} 2400 -80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=MEN
 L=0.15
@@ -391,10 +430,10 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2520 -30 0 0 {name=l81 sig_type=std_logic lab=HZ}
-C {devices/lab_pin.sym} 2480 0 0 1 {name=l82 sig_type=std_logic lab=EQ}
-C {devices/lab_pin.sym} 2520 30 0 0 {name=l83 sig_type=std_logic lab=VR}
-C {devices/lab_pin.sym} 2520 0 0 0 {name=l84 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2520 -30 0 0 {name=l89 sig_type=std_logic lab=HZ}
+C {devices/lab_pin.sym} 2480 0 0 1 {name=l90 sig_type=std_logic lab=EQ}
+C {devices/lab_pin.sym} 2520 30 0 0 {name=l91 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 2520 0 0 0 {name=l92 sig_type=std_logic lab=VSS}
 T {the latch holds a twin of these three} 2540 36 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 200 0 0 {name=MEP
 L=0.35
@@ -410,10 +449,10 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2520 170 0 0 {name=l85 sig_type=std_logic lab=HZ}
-C {devices/lab_pin.sym} 2480 200 0 1 {name=l86 sig_type=std_logic lab=EQB}
-C {devices/lab_pin.sym} 2520 230 0 0 {name=l87 sig_type=std_logic lab=VR}
-C {devices/lab_pin.sym} 2520 200 0 0 {name=l88 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2520 170 0 0 {name=l93 sig_type=std_logic lab=HZ}
+C {devices/lab_pin.sym} 2480 200 0 1 {name=l94 sig_type=std_logic lab=EQB}
+C {devices/lab_pin.sym} 2520 230 0 0 {name=l95 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 2520 200 0 0 {name=l96 sig_type=std_logic lab=VDD}
 T {lvt: at VR near mid-supply MEN and a standard PMOS are both weak} 2540 236 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 400 0 0 {name=MED
 L=0.35
@@ -429,8 +468,8 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2520 370 0 0 {name=l89 sig_type=std_logic lab=HZ}
-C {devices/lab_pin.sym} 2480 400 0 1 {name=l90 sig_type=std_logic lab=EQ}
-C {devices/lab_pin.sym} 2520 430 0 0 {name=l91 sig_type=std_logic lab=HZ}
-C {devices/lab_pin.sym} 2520 400 0 0 {name=l92 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2520 370 0 0 {name=l97 sig_type=std_logic lab=HZ}
+C {devices/lab_pin.sym} 2480 400 0 1 {name=l98 sig_type=std_logic lab=EQ}
+C {devices/lab_pin.sym} 2520 430 0 0 {name=l99 sig_type=std_logic lab=HZ}
+C {devices/lab_pin.sym} 2520 400 0 0 {name=l100 sig_type=std_logic lab=VDD}
 T {dummy, takes back part of the channel charge} 2540 436 0 0 0.2 0.2 {}

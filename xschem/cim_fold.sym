@@ -20,6 +20,9 @@ T {VGP} -75 -6 0 0 0.2 0.2 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=HZ dir=inout}
 L 4 -100 20 -80 20 {}
 T {HZ} -75 14 0 0 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=VS dir=inout}
+L 4 80 40 100 40 {}
+T {VS} 75 34 0 1 0.2 0.2 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=VR dir=inout}
 L 4 -100 40 -80 40 {}
 T {VR} -75 34 0 0 0.2 0.2 {}

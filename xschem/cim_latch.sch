@@ -9,14 +9,15 @@ T {============================================================
 cim_latch.sch  sample node, StrongARM and SR latch
 ============================================================} -40 -260 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -200 0 0 0 {name=p1 lab=HZ}
-C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=VR}
-C {devices/ipin.sym} -200 80 0 0 {name=p3 lab=EQ}
-C {devices/ipin.sym} -200 120 0 0 {name=p4 lab=EQB}
-C {devices/ipin.sym} -200 160 0 0 {name=p5 lab=STB}
-C {devices/ipin.sym} -200 200 0 0 {name=p6 lab=VBN}
-C {devices/opin.sym} -200 240 0 0 {name=p7 lab=DOUT}
-C {devices/iopin.sym} -200 280 0 0 {name=p8 lab=VDD}
-C {devices/iopin.sym} -200 320 0 0 {name=p9 lab=VSS}
+C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=VS}
+C {devices/iopin.sym} -200 80 0 0 {name=p3 lab=VR}
+C {devices/ipin.sym} -200 120 0 0 {name=p4 lab=EQ}
+C {devices/ipin.sym} -200 160 0 0 {name=p5 lab=EQB}
+C {devices/ipin.sym} -200 200 0 0 {name=p6 lab=STB}
+C {devices/ipin.sym} -200 240 0 0 {name=p7 lab=VBN}
+C {devices/opin.sym} -200 280 0 0 {name=p8 lab=DOUT}
+C {devices/iopin.sym} -200 320 0 0 {name=p9 lab=VDD}
+C {devices/iopin.sym} -200 360 0 0 {name=p10 lab=VSS}
 T {Sample node, equalized beside HZ} 0 -80 0 0 0.25 0.25 {}
 T {VS is equalized to VR by a twin of the fold equalize switch and released with it, so the release charge is common mode.} 0 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=TEN

@@ -9,14 +9,17 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 80 80 80 {}
-L 4 -80 -20 -80 80 {}
-L 4 80 -20 80 80 {}
-T {@symname} -40 85 0 0 0.25 0.25 {}
+L 4 -80 100 80 100 {}
+L 4 -80 -20 -80 100 {}
+L 4 80 -20 80 100 {}
+T {@symname} -40 105 0 0 0.25 0.25 {}
 T {@name} -40 -40 0 0 0.25 0.25 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=HZ dir=in}
 L 4 -100 0 -80 0 {}
 T {HZ} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=VS dir=inout}
+L 4 -100 80 -80 80 {}
+T {VS} -75 74 0 0 0.2 0.2 {}
 B 5 97.5 57.5 102.5 62.5 {name=VR dir=inout}
 L 4 80 60 100 60 {}
 T {VR} 75 54 0 1 0.2 0.2 {}
