@@ -236,7 +236,7 @@ release.
 The core (cim_core) is drawn by layout/cim_core.tcl in Magic with the kit's
 device generators, and `make layout` writes its GDS and runs Magic's full
 DRC, the kit's KLayout deck, netgen LVS against the schematic and a
-capacitance extraction. The drawn core measures 129.1 um by 123.6 um.
+capacitance extraction. The drawn core measures 131.5 um by 123.6 um.
 
 .. image:: cim_core_layout.png
 
@@ -245,10 +245,10 @@ layout-png).
 
 The fold pair lies along the top, with CS beside its right end. Under its
 middle sits the preamplifier between the HZ and VS devices, and the
-StrongARM to the right of them. The cascodes stand in a row above the
-mirror primaries, the clamp bias string on the left, and the VR follower
-and latch logic on the right. The arrays and rows are placed as the table
-below gives.
+StrongARM with the SR latch to the right of them, the strobe buffer beside
+the StrongARM's tail. The cascodes stand in a row above the mirror
+primaries, the clamp bias string on the left, and the VR follower under CR
+on the right. The arrays and rows are placed as the table below gives.
 
 .. list-table::
    :header-rows: 1
@@ -290,17 +290,26 @@ below gives.
        axis, each as three segments of 9.335 um in series
    * - StrongARM
      - mirror-symmetric about its own axis: the PMOS row in an n-well
-       ring, the cross-coupled NMOS and the inverters' NMOS, the input
-       pair as a cross quad (M1 upper left and lower right, M2 upper right
-       and lower left, with dummies) in the rows of the preamplifier's
-       pair, and the tail in one p+ ring
+       ring; the NMOS row, the input pair as a cross quad (M1 upper left
+       and lower right, M2 upper right and lower left, with dummies) in the
+       rows of the preamplifier's pair, and the tail in one p+ ring; the
+       inverters on O1 and O2 at the outer ends of the two upper rows
+   * - SR latch and output buffer
+     - in the StrongARM's two upper rows, outside the inverters: each NOR
+       gate in two columns of one PMOS over one NMOS, the inner column on
+       the inverter's output and the outer on the other gate's output,
+       NOR1 on the R1 side and NOR2 on the S2 side; MOP over MON outside
+       NOR2
+   * - strobe buffer
+     - MIP over MIN and MBUFP over MBUFN right of the StrongARM's tail, in
+       an n-well ring and a p+ ring of their own
    * - HZ and VS devices
      - MCU, MEP and MED above MCL and MEN left of the HZ trunk, their twins
        TED, TEP and TEN right of the VS trunk at the same heights, each
        row in its own ring
    * - other devices
-     - the string, the follower and the latch logic in rows with guard
-       rings; CR over the follower, CGU and CGL over the string
+     - the string and the follower in rows with guard rings; CR over the
+       follower, CGU and CGL over the string
 
 HZ and VS are drawn as a matched pair. Their m3 trunks run 7.3 um either
 side of the preamplifier's axis, mirror images down to the twin switches,
@@ -314,21 +323,35 @@ as HZ does and follows the same metal corners. Their length sets VS within
 trunk in m4. VR runs between EQ and EQB below the fold pair's ring, so
 that the opposite edges of the two couple charge of opposite sign into it.
 
-A1 and A2 leave the channel between the rows of the preamplifier's pair as
-two parallel m2 lines and reach two m3 trunks west of the StrongARM. Each
-net takes one gate of its own row directly and the far gate of the other
-row across the pair, so both carry the same length of wire. The two lines
-couple 3.7 fF to each other, which loads both nodes alike.
+A1 and A2 leave the channel between the rows of the preamplifier's pair
+side by side, part in m3 just past the pair (A1 up, A2 down) and run 2.2 um
+apart in m2 to two m3 trunks west of the StrongARM's quad, A1's trunk
+2.5 um outside A2's. Each net takes one gate of its own row directly and
+the far gate of the other row across the quad. The two nets couple 2.1 fF
+to each other, which loads both alike.
+
+Each inverter of the StrongARM drives the inner column of the NOR gate
+beside it through a short m2 line, so R1 and S2 never leave their side of
+the StrongARM. Q and QB cross the StrongARM in the gap between its PMOS and
+NMOS rows, each from the outer column of its own NOR gate to the outer
+column of the other. QB also carries the output buffer's gates, whose pads
+and gate wiring add about 0.9 fF that Q does not carry, so QB crosses in
+m4, where its line is lighter than Q's in m3, and its drain strips are
+contacted over a shorter length. STBD leaves the strobe buffer on the tail
+gates' line and rises to the reset gates' line on one m4 riser on the
+StrongARM's axis, which drops to m3 under QB's line.
 
 The fringe of a contact strip to the gates beside it is most of the wiring
 capacitance of a drain. The drain strips of MP1 and MP2 are contacted over
-the middle fifth of their length, the cascodes' drains over 40 % and the HZ
-strips of the clamps over half. At 80 uA the uncontacted ends of the MP2
-drains are estimated to sit about 40 mV from their contact (six fingers
+the middle fifth of their length, the cascodes' drains over 40 %, the HZ
+strips of the clamps over half, the preamplifier pair's strips over 40 %
+and the SR latch's over 20 % to 50 %. At 80 uA the uncontacted ends of the
+MP2 drains are estimated to sit about 40 mV from their contact (six fingers
 carry the current) and those of the cascodes about 9 mV, in the same way
-for both devices of each mirror. The extraction is of capacitance only, so
-the netlists that the benches simulate do not hold this diffusion
-resistance.
+for both devices of each mirror. At 5 uA a side those of the preamplifier
+are estimated to sit well under 1 mV from theirs. The extraction is of
+capacitance only, so the netlists that the benches simulate do not hold
+this diffusion resistance.
 
 The table below gives the capacitance that Magic extracts on the main nets,
 summed over every capacitor to the substrate and to other nets, with the
@@ -345,32 +368,61 @@ current script.
      - Extracted (fF)
      - Budget
    * - RBL
-     - 25.4
+     - 25.36
      - at most 30
    * - HZ
-     - 29.7
+     - 29.39
      - at most 40
    * - VS
-     - 29.5
+     - 29.23
      - within 3 of HZ
    * - A1, A2
-     - 10.9, 10.8
-     - within 1 of each other
+     - 9.18, 9.20
+     - at most 7 each, within 0.5 of each other (not met)
    * - VGP
-     - 88.5
+     - 88.76
      - as low as the fold pair allows
    * - VR
-     - 59.8
+     - 60.08
      - as low as the arrays allow (CR carries 1.8 pF)
    * - X1, X2
-     - 4.6, 4.7
+     - 4.62, 4.71
      - short and matched
    * - O1, O2
-     - 4.7, 4.8
+     - 4.95, 4.95
      - short and matched
    * - T
-     - 5.5
+     - 5.68
      - short
+   * - R1, S2
+     - 1.90, 1.89
+     - at most 5 each, within 0.5 of each other
+   * - Q, QB
+     - 4.52, 4.97
+     - at most 5 each, within 0.5 of each other
+   * - STBD
+     - 9.19
+     - at most 10
+   * - STBB
+     - 2.33
+     - short
+   * - DOUT
+     - 1.46
+     - short
+
+The extraction that sign-off runs (signoff extract) gives the same figures
+within 0.1 fF, except HZ at 28.46 fF and VGP at 87.64 fF.
+
+A1 and A2 miss their budget. Extractions of variants of the script without
+the long lines and the StrongARM's input wiring put about 3.3 fF of each in
+the preamplifier (its drain strips, channel lines and the drop to its
+loads). The rest is about 45 um of wire to the StrongARM's trunks and gates
+and the pads of those gates. The VS trunk and the VS devices, which mirror
+the HZ side, keep the StrongARM's quad about 14 um from the preamplifier's,
+and the cross quad needs a trunk over both of its rows. Parting the two
+long lines by 2.2 um cut their mutual capacitance by 0.7 fF but each total
+by only 0.3 fF, because most of it came back as fringe to the substrate.
+The budget needs the StrongARM's quad beside the preamplifier's.
 
 Of the VGP figure, 56 fF is to VDD, most of it the fringe of the fold
 pair's source strips to its gates. Of the VR figure, 19 fF is the m4 of
@@ -380,6 +432,16 @@ over a fifth of the plate; at full cover that figure is 79 fF on CR.
 
 The estimated wire loads of the schematic (10 fF on HZ, 12 fF on VGP and
 6 fF on VR) were removed once the core was drawn.
+
+Magic gives a device whose source and drain lie on one net the whole net's
+diffusion as its source area and perimeter. The equalize dummies MED (on
+HZ) and TED (on VS) are such devices, so the extracted netlist gives MED
+as = 38.9 um2 and ps = 272.6 um, the sum of every pfet diffusion on HZ, and
+TED as = 4.1 um2 and ps = 29.7 um. HZ therefore carries its pfet junction
+about twice, some 53 fF more than drawn at zero bias by the kit's junction
+parameters for pfet_01v8_lvt, and VS about 5 fF more. In a test cell,
+abutting the dummy to its neighbour's strip or drawing it in two fingers
+left the source area at the net's total.
 
 7 Limitations
 =============

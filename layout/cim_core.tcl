@@ -48,8 +48,8 @@ set devices {
     {latch.TEP      pfet_01v8_lvt    8      0.35  1   VR     EQB    VS     VDD    100    {}}
     {latch.TED      pfet_01v8_lvt    3      0.35  1   VS     EQ     VS     VDD    100    {}}
     {latch.MAT      nfet_01v8        8      2     2   AT     VBN    VSS    VSS    100    {}}
-    {latch.MA1      nfet_01v8_lvt    16     1     4   A1     HZ     AT     VSS    100    {}}
-    {latch.MA2      nfet_01v8_lvt    16     1     4   A2     VS     AT     VSS    100    {}}
+    {latch.MA1      nfet_01v8_lvt    16     1     4   A1     HZ     AT     VSS    40     {A1 AT}}
+    {latch.MA2      nfet_01v8_lvt    16     1     4   A2     VS     AT     VSS    40     {A2 AT}}
     {latch.MT       nfet_01v8        8      0.15  2   T      STBD   VSS    VSS    100    {}}
     {latch.M1       nfet_01v8        8      0.5   2   X1     A2     T      VSS    100    {}}
     {latch.M2       nfet_01v8        8      0.5   2   X2     A1     T      VSS    100    {}}
@@ -65,20 +65,20 @@ set devices {
     {latch.MIN      nfet_01v8        1      0.15  1   STBB   STB    VSS    VSS    100    {}}
     {latch.MBUFP    pfet_01v8        4      0.15  1   STBD   STBB   VDD    VDD    100    {}}
     {latch.MBUFN    nfet_01v8        2      0.15  1   STBD   STBB   VSS    VSS    100    {}}
-    {latch.MIP1     pfet_01v8        0.84   0.15  1   R1     O1     VDD    VDD    100    {}}
-    {latch.MIN1     nfet_01v8        0.42   0.15  1   R1     O1     VSS    VSS    100    {}}
-    {latch.MIP2     pfet_01v8        0.84   0.15  1   S2     O2     VDD    VDD    100    {}}
-    {latch.MIN2     nfet_01v8        0.42   0.15  1   S2     O2     VSS    VSS    100    {}}
-    {latch.MQP1     pfet_01v8        1.68   0.15  1   QA     R1     VDD    VDD    100    {}}
-    {latch.MQP2     pfet_01v8        1.68   0.15  1   Q      QB     QA     VDD    100    {}}
-    {latch.MQN1     nfet_01v8        0.42   0.15  1   Q      R1     VSS    VSS    100    {}}
-    {latch.MQN2     nfet_01v8        0.42   0.15  1   Q      QB     VSS    VSS    100    {}}
-    {latch.MBP1     pfet_01v8        1.68   0.15  1   QC     S2     VDD    VDD    100    {}}
-    {latch.MBP2     pfet_01v8        1.68   0.15  1   QB     Q      QC     VDD    100    {}}
-    {latch.MBN1     nfet_01v8        0.42   0.15  1   QB     S2     VSS    VSS    100    {}}
-    {latch.MBN2     nfet_01v8        0.42   0.15  1   QB     Q      VSS    VSS    100    {}}
-    {latch.MOP      pfet_01v8        4      0.15  1   DOUT   QB     VDD    VDD    100    {}}
-    {latch.MON      nfet_01v8        2      0.15  1   DOUT   QB     VSS    VSS    100    {}}
+    {latch.MIP1     pfet_01v8        2      0.15  1   R1     O1     VDD    VDD    40     {R1 VDD}}
+    {latch.MIN1     nfet_01v8        1      0.15  1   R1     O1     VSS    VSS    50     {R1 VSS}}
+    {latch.MIP2     pfet_01v8        2      0.15  1   S2     O2     VDD    VDD    40     {S2 VDD}}
+    {latch.MIN2     nfet_01v8        1      0.15  1   S2     O2     VSS    VSS    50     {S2 VSS}}
+    {latch.MQP1     pfet_01v8        3.36   0.15  1   QA     R1     VDD    VDD    40     {QA VDD}}
+    {latch.MQP2     pfet_01v8        3.36   0.15  1   Q      QB     QA     VDD    40     {Q QA}}
+    {latch.MQN1     nfet_01v8        1      0.15  1   Q      R1     VSS    VSS    50     {Q VSS}}
+    {latch.MQN2     nfet_01v8        1      0.15  1   Q      QB     VSS    VSS    50     {Q VSS}}
+    {latch.MBP1     pfet_01v8        3.36   0.15  1   QC     S2     VDD    VDD    40     {QC VDD}}
+    {latch.MBP2     pfet_01v8        3.36   0.15  1   QB     Q      QC     VDD    20     {QB QC}}
+    {latch.MBN1     nfet_01v8        1      0.15  1   QB     S2     VSS    VSS    30     {QB VSS}}
+    {latch.MBN2     nfet_01v8        1      0.15  1   QB     Q      VSS    VSS    30     {QB VSS}}
+    {latch.MOP      pfet_01v8        4      0.15  1   DOUT   QB     VDD    VDD    40     {DOUT VDD}}
+    {latch.MON      nfet_01v8        2      0.15  1   DOUT   QB     VSS    VSS    50     {DOUT VSS}}
 }
 
 # resistors: each R1 drawn upright with its first net at the top; RU and RL
@@ -1077,15 +1077,31 @@ proc draw_preamp {xc q1_top trunk rx} {
 }
 
 # ----------------------------------------------------------------------------
-# StrongARM
+# StrongARM and SR latch
 # ----------------------------------------------------------------------------
 # The StrongARM is drawn mirror-symmetric about x = xc, with the X1 side on
 # the left and the X2 side on the right. From the top: the PMOS row (M5,
-# M6, the reset devices and the output inverters' PMOS) in its n-well, the
-# cross-coupled NMOS M3 and M4 with the inverters' NMOS, the input pair as a
-# cross quad in two rows, and the tail. Gate pads of M5 and M3 (and of each
-# inverter) face each other across the gap between the PMOS and NMOS rows.
-# Both input trunks stand on the west side, facing the preamplifier.
+# M6, the reset devices, the output inverters and the NOR gates) in its
+# n-well, the NMOS row (M3, M4 and the NMOS of the inverters and NOR gates),
+# the input pair as a cross quad in two rows, and the tail. Each NOR gate
+# stands outside the inverter that drives it, in two columns (A on the
+# inverter's output, B on the other NOR gate's output), and the output
+# buffer outside the right NOR gate. The gate pads of M5, M3, the inverters,
+# the NOR gates and the buffer face the gap between the upper two rows,
+# where Q and QB cross. Both input trunks stand on the west side, facing the
+# preamplifier.
+
+# outer columns of each side, from the inverter outwards: column, PMOS and
+# NMOS device, and their strip nets from the outer end inwards
+set sr_left {
+    {A  MQP1 {QA VDD}   MQN1 {Q VSS}}
+    {B  MQP2 {Q QA}     MQN2 {Q VSS}}
+}
+set sr_right {
+    {A  MBP1 {QC VDD}   MBN1 {QB VSS}}
+    {B  MBP2 {QB QC}    MBN2 {QB VSS}}
+    {O  MOP  {DOUT VDD} MON  {DOUT VSS}}
+}
 
 proc draw_strongarm {xc ytop trunk} {
     set gap [i 0.3]
@@ -1113,17 +1129,35 @@ proc draw_strongarm {xc ytop trunk} {
     foreach side {-1 1} {
         if {$side < 0} {
             set M5 M5; set M3 M3; set MR3 MR3; set MR1 MR1; set MIP MIP1; set MIN MIN1
-            set n5 {O1 VDD}; set n3 {O1 X1}; set nr3 {VDD O1}; set nr1 {VDD X1}; set nip {VDD R1}; set nin {VSS R1}
+            set n5 {O1 VDD}; set n3 {O1 X1}; set nr3 {VDD O1}; set nr1 {VDD X1}; set nip {R1 VDD}; set nin {R1 VSS}
         } else {
             set M5 M6; set M3 M4; set MR3 MR4; set MR1 MR2; set MIP MIP2; set MIN MIN2
-            set n5 {VDD O2}; set n3 {X2 O2}; set nr3 {O2 VDD}; set nr1 {X2 VDD}; set nip {S2 VDD}; set nin {S2 VSS}
+            set n5 {VDD O2}; set n3 {X2 O2}; set nr3 {O2 VDD}; set nr1 {X2 VDD}; set nip {VDD S2}; set nin {VSS S2}
         }
         unit_at latch $M5 latch.$M5 bottom $n5 [expr {$xc + $side * $c5}] $p_line
         unit_at latch $MR3 latch.$MR3 top $nr3 [expr {$xc + $side * $c3}] [expr {$p_bottom + [i 0.5]}]
         unit_at latch $MR1 latch.$MR1 top $nr1 [expr {$xc + $side * $c1}] [expr {$p_bottom + [i 0.5]}]
-        unit_at latch $MIP latch.$MIP bottom $nip [expr {$xc + $side * $ci}] [expr {$p_bottom + [i 0.42]}]
+        unit_at latch $MIP latch.$MIP bottom $nip [expr {$xc + $side * $ci}] [expr {$p_bottom + [i 1.0]}]
         unit_at latch $M3 latch.$M3 top $n3 [expr {$xc + $side * $c5}] $n_line
-        unit_at latch $MIN latch.$MIN top $nin [expr {$xc + $side * $ci}] [expr {$n_top - [i 0.21]}]
+        unit_at latch $MIN latch.$MIN top $nin [expr {$xc + $side * $ci}] [expr {$n_top - [i 0.5]}]
+
+        # NOR gates and output buffer, diffusions on the row edges
+        set c $ci
+        foreach column [expr {$side < 0 ? $::sr_left : $::sr_right}] {
+            lassign $column name pmos pnets nmos nnets
+            set c [expr {$c + 2 * $hi + $gap}]
+            if {$side > 0} {
+                set pnets [lreverse $pnets]
+                set nnets [lreverse $nnets]
+            }
+            set x [expr {$xc + $side * $c}]
+            unit_at latch $pmos latch.$pmos bottom $pnets $x \
+                [expr {$p_bottom + [i [lindex [device latch.$pmos] 2]] / 2}]
+            unit_at latch $nmos latch.$nmos top $nnets $x \
+                [expr {$n_top - [i [lindex [device latch.$nmos] 2]] / 2}]
+            set col($side,$name) [list $x $pmos $nmos]
+        }
+        set edge($side) [expr {$c + $hi + [i 0.5]}]
     }
 
     # input pair: M1 upper left and lower right, M2 upper right and lower left
@@ -1134,13 +1168,18 @@ proc draw_strongarm {xc ytop trunk} {
     unit_at latch MTL latch.MT bottom {VSS T} [expr {$xc - $ct}] $t_line
     unit_at latch MTR latch.MT bottom {T VSS} [expr {$xc + $ct}] $t_line
 
-    # rings: n-well around the PMOS row, p+ around the NMOS rows
+    # rings: n-well around the PMOS row, p+ around the NMOS rows; the quad's
+    # dummy ties and the tail's sources run on to the sides of the p+ ring
+    set west [expr {$xc - $edge(-1)}]
+    set east [expr {$xc + $edge(1)}]
     set p_ring [expr {$p_bottom - [i 0.76]}]
     set n_ring [expr {$p_bottom - [i 1.7]}]
     set t_bottom [expr {$t_top - [i 4.0]}]
     set s_ring [expr {$t_bottom - [i 1.3]}]
-    ring n [expr {$xc - $rx}] $p_ring [expr {$xc + $rx}] $ring_top {n e w}
-    ring p [expr {$xc - $rx}] $s_ring [expr {$xc + $rx}] $n_ring {s e w}
+    ring n $west $p_ring $east $ring_top {n e w}
+    ring p $west $s_ring $east $n_ring {s e w}
+    hwire m1 $ytc $west [expr {$xc - $rx}] 34
+    hwire m1 $ytc [expr {$xc + $rx}] $east 34
 
     # lines in the gap between the PMOS and NMOS rows
     set y1 [expr {$p_bottom - [i 1.1]}]
@@ -1180,15 +1219,6 @@ proc draw_strongarm {xc ytop trunk} {
         vwire m1 $gx $gpy $gny 34
         hwire m1 $yg $gx [expr {$xc + $side * $nudge}] 34
 
-        # the inverter output: the PMOS drain drops in m2 past the NMOS,
-        # whose drain leaves from its lower end, clear of the gate join
-        set rn [expr {$side < 0 ? "R1" : "S2"}]
-        set kr [net_strip latch $MIP $rn]
-        set ys [expr {$n_top - [i 0.8]}]
-        drop [at latch $MIP] $kr $ys
-        stub [at latch $MIN] [net_strip latch $MIN $rn] bottom $ys
-        set ::pin(latch,$rn) [list [lindex [centre_of [at latch $MIN] [net_strip latch $MIN $rn]] 0] $ys]
-
         # reset sources onto the bottom side of the n-well ring
         foreach unit [list $MR1 $MR3] {
             set x0 [stub [at latch $unit] [net_strip latch $unit VDD] bottom $p_ring 0]
@@ -1211,11 +1241,90 @@ proc draw_strongarm {xc ytop trunk} {
         set ::pin(latch,$o) [list metal2 [expr {($far + $near) / 2}] $yo]
     }
 
-    # inputs: both trunks west of the ring, A2 outside A1. Each net takes
-    # one pad of its own row at the row's west end and the far pad of the
-    # other row across the quad, so both carry the same length of wire.
+    # SR latch. Each column's gates meet in m1 across the gap. Outputs leave
+    # their PMOS strip from its middle and their NMOS strips from below, and
+    # join in m2 on the column's outer strip, which carries the output to its
+    # line across the gap. Each line lands beside the far NOR gate's B
+    # column, on its inner side; QB runs on to the output buffer. QB also
+    # carries the buffer's gates, so it crosses in m4 and its drain strips
+    # have shorter contacts, which keeps it within 0.5 fF of Q.
+    set ys [expr {$n_top - [i 0.8]}]
+    set yv [expr {$n_top - [i 1.45]}]
+    set yr [expr {$p_bottom - [i 1.4]}]
+    set yline(Q) [expr {$p_bottom - [i 0.8]}]
+    set yline(QB) [expr {$p_bottom - [i 2.2]}]
+    set level(Q) 3
+    set level(QB) 4
+    set land [i 0.35]
+    foreach side {-1 1} {
+        if {$side < 0} {
+            set MIP MIP1; set MIN MIN1; set in R1; set own Q; set other QB; set ink QA
+        } else {
+            set MIP MIP2; set MIN MIN2; set in S2; set own QB; set other Q; set ink QC
+        }
+        foreach name [array names col $side,*] {
+            lassign $col($name) cx pmos nmos
+            lassign [pad [at latch $pmos] 0] - - py
+            lassign [pad [at latch $nmos] 0] - - ny
+            vwire m1 $cx $py $ny 34
+        }
+
+        # inverter output to column A's gates
+        lassign $col($side,A) xa pa na
+        set xin [drop [at latch $MIP] [net_strip latch $MIP $in] $ys]
+        stub [at latch $MIN] [net_strip latch $MIN $in] bottom $ys
+        hwire m2 $yr $xin $xa
+        via1 $xa $yr
+        set ::pin(latch,$in) [list metal2 $xin $yr]
+
+        # this gate's output on the outer strip of column B
+        lassign $col($side,B) xb pb nb
+        set xo [drop [at latch $pb] [net_strip latch $pb $own] $ys]
+        set xs $xo
+        foreach nmos [list $na $nb] {
+            lappend xs [stub [at latch $nmos] [net_strip latch $nmos $own] bottom $ys]
+        }
+        hwire m2 $ys [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        stack $xo $yline($own) 2 $level($own)
+        lappend ends($own) $xo
+        set ::pin(latch,$own) [list metal2 $xo $ys]
+
+        # the other gate's output lands beside column B, clear of the m2 on
+        # its outer strip
+        set xl [expr {$xb - $side * $land}]
+        hwire m1 $yline($other) $xb $xl 72
+        stack $xl $yline($other) 1 $level($other)
+        lappend ends($other) $xl
+
+        # series node of the PMOS pair
+        set xs {}
+        foreach pmos [list $pa $pb] {
+            lappend xs [stub [at latch $pmos] [net_strip latch $pmos $ink] top [expr {$p_bottom + [i 3.55]}] 0]
+        }
+        hwire m1 [expr {$p_bottom + [i 3.55]}] {*}$xs 34
+    }
+
+    # QB on in m2 to the output buffer's gates, DOUT from its drains
+    lassign $col(1,O) xd pd nd
+    set xl [expr {$xd - $land}]
+    lassign $::pin(latch,QB) - xo
+    hwire m2 $yline(QB) $xo $xl 76
+    via1 $xl $yline(QB)
+    hwire m1 $yline(QB) $xd $xl 72
+    lassign [centre_of [at latch $nd] [net_strip latch $nd DOUT]] - ydout
+    set x [drop [at latch $pd] [net_strip latch $pd DOUT] $ydout]
+    drop [at latch $nd] [net_strip latch $nd DOUT] $ydout
+    set ::pin(latch,DOUT) [list metal2 $x [expr {($p_bottom + $ydout) / 2}]]
+    foreach net {Q QB} {
+        hwire m$level($net) $yline($net) [tcl::mathfunc::min {*}$ends($net)] [tcl::mathfunc::max {*}$ends($net)]
+    }
+
+    # inputs: both trunks west of the quad, A1 outside A2 and 2.5 um from
+    # it, which keeps their coupling down. Each net takes one pad of its own
+    # row at the row's west end and the far pad of the other row across the
+    # quad.
     set a1_x [expr {$xc - $trunk}]
-    set a2_x [expr {$a1_x - [i 0.8]}]
+    set a2_x [expr {$a1_x + [i 2.5]}]
     foreach key {Q1L Q1R Q2L Q2R} {gate_bar [at latch $key]}
     lassign [pad [at latch Q1L] 0] - ulx uy
     lassign [pad [at latch Q1R] 0] - urx -
@@ -1258,22 +1367,23 @@ proc draw_strongarm {xc ytop trunk} {
     vwire m3 $xc $yt $ytc
     foreach key {MTL MTR} k {0 1} side {-1 1} {
         set x0 [stub [at latch $key] $k top [expr {$t_top + [i 0.35]}] 0]
-        hwire m1 [expr {$t_top + [i 0.35]}] $x0 [expr {$xc + $side * $rx}] 34
+        hwire m1 [expr {$t_top + [i 0.35]}] $x0 [expr {$side < 0 ? $west : $east}] 34
     }
 
-    # supplies of the PMOS with pads below, and of the inverters' NMOS
-    foreach key {MIP1 MIP2 M5 M6} {
+    # supplies: PMOS with pads below up to the ring, NMOS of the upper row
+    # down to a line out to the ring's sides
+    foreach key {MIP1 MIP2 M5 M6 MQP1 MBP1 MOP} {
         stub [at latch $key] [net_strip latch $key VDD] top $ring_top 0
     }
-    foreach key {MIN1 MIN2} side {-1 1} {
-        set k [net_strip latch $key VSS]
-        set yv [expr {$n_top - [i 1.2]}]
-        set x0 [stub [at latch $key] $k bottom $yv 0]
-        hwire m1 $yv $x0 [expr {$xc + $side * $rx}] 34
+    foreach key {MIN1 MQN1 MQN2 MIN2 MBN1 MBN2 MON} {
+        lappend vss [stub [at latch $key] [net_strip latch $key VSS] bottom $yv 0]
     }
+    hwire m1 $yv $west [tcl::mathfunc::max {*}[lrange $vss 0 2]] 34
+    hwire m1 $yv [tcl::mathfunc::min {*}[lrange $vss 3 end]] $east 34
 
     # strobe: the reset gates on an m2 line above the PMOS row and the tail
-    # gates on one below the tail, joined by the latch links
+    # gates on one below the tail, joined by one m4 riser on the axis, which
+    # passes under QB's line in m3
     set ys1 [expr {$p_bottom + [i 3.1]}]
     set ys0 [expr {$t_bottom - [i 0.75]}]
     set sx {}
@@ -1283,9 +1393,77 @@ proc draw_strongarm {xc ytop trunk} {
     hwire m1 $ay $ax $bx 46
     vwire m1 $xc $ay $ys0 34
     via1 $xc $ys0
-    set ::pin(latch,stbd) [list [tcl::mathfunc::min {*}$sx] $ys1 $xc $ys0]
     hwire m2 $ys1 [tcl::mathfunc::min {*}$sx] [tcl::mathfunc::max {*}$sx]
-    set ::pin(latch,box) [list [expr {$xc - $rx}] $s_ring [expr {$xc + $rx}] $ring_top]
+    stack $xc $ys1 2 4
+    stack $xc $ys0 2 4
+    set under0 [expr {$yline(QB) - [i 1.0]}]
+    set under1 [expr {$yline(QB) + [i 0.72]}]
+    vwire m4 $xc $ys0 $under0
+    via3 $xc $under0
+    vwire m3 $xc $under0 $under1
+    via3 $xc $under1
+    vwire m4 $xc $under1 $ys1
+    set ::pin(latch,stbd) [list $xc $ys0]
+    set ::pin(latch,box) [list $west $s_ring $east $ring_top]
+    set ::pin(latch,ring) [list $west $s_ring $east $n_ring]
+}
+
+# ----------------------------------------------------------------------------
+# Strobe buffer
+# ----------------------------------------------------------------------------
+# Two inverters beside the StrongARM's tail, PMOS above NMOS with the gate
+# pads facing each other, the second (MBUFP, MBUFN) on the StrongARM's side.
+# STBD leaves its NMOS on the level of the tail gates' line.
+
+proc draw_strobe {x0 ys0 ybottom} {
+    set h [half_width latch.MBUFP 1]
+    set x2 [expr {$x0 + [i 0.5] + $h}]
+    set x1 [expr {$x2 + 2 * $h + [i 0.3]}]
+    set x3 [expr {$x1 + $h + [i 0.5]}]
+    set n_top [expr {$ys0 + [i 2.05]}]
+    set p_bottom [expr {$n_top + [i 2.6]}]
+    set ring_top [expr {$p_bottom + [i 4.9]}]
+    set p_ring [expr {$p_bottom - [i 0.76]}]
+    set n_ring [expr {$p_bottom - [i 1.7]}]
+    foreach pmos {MBUFP MIP} nmos {MBUFN MIN} x [list $x2 $x1] net {STBD STBB} {
+        unit_at strobe $pmos latch.$pmos bottom [list $net VDD] $x \
+            [expr {$p_bottom + [i [lindex [device latch.$pmos] 2]] / 2}]
+        unit_at strobe $nmos latch.$nmos top [list $net VSS] $x \
+            [expr {$n_top - [i [lindex [device latch.$nmos] 2]] / 2}]
+    }
+    ring n $x0 $p_ring $x3 $ring_top {n e w}
+    ring p $x0 $ybottom $x3 $n_ring {s e w}
+
+    # gates across the gap
+    foreach pmos {MBUFP MIP} nmos {MBUFN MIN} {
+        lassign [pad [at strobe $pmos] 0] - gx gy
+        lassign [pad [at strobe $nmos] 0] - - ny
+        vwire m1 $gx $gy $ny 34
+    }
+    set ygap [expr {($p_ring + $n_ring) / 2}]
+
+    # STBB to the second inverter's gates, STBD down to the tail gates' line
+    set yb [expr {$n_top - [i 1.15]}]
+    set x [drop [at strobe MIP] 0 $yb]
+    stub [at strobe MIN] 0 bottom $yb
+    set y [expr {$ygap - [i 0.2]}]
+    set xl [expr {$x2 + [i 0.3]}]
+    hwire m2 $y $x $xl
+    via1 $xl $y
+    hwire m1 $y $x2 $xl 72
+    set ::pin(strobe,STBB) [list [expr {($x + $xl) / 2}] $y]
+    set x [drop [at strobe MBUFP] 0 $ys0]
+    stub [at strobe MBUFN] 0 bottom $ys0
+
+    # supplies
+    foreach key {MBUFP MIP} {stub [at strobe $key] 1 top $ring_top 0}
+    foreach key {MBUFN MIN} {stub [at strobe $key] 1 bottom $ybottom 0}
+
+    set ::pin(strobe,STBD) $x
+    set ::pin(strobe,STB) [list metal1 $x1 [expr {$ygap + [i 0.2]}]]
+    set ::pin(strobe,box) [list $x0 $ybottom $x3 $ring_top]
+    set ::pin(strobe,n) [list $x3 [expr {($p_ring + $ring_top) / 2}]]
+    set ::pin(strobe,p) [list $x0 [expr {($ybottom + $n_ring) / 2}]]
 }
 
 proc band_width {entries} {
@@ -1632,46 +1810,6 @@ proc draw_follower {x0 ytop} {
 }
 
 # ----------------------------------------------------------------------------
-# Latch logic
-# ----------------------------------------------------------------------------
-# Strobe buffer, NOR SR latch and output buffer, PMOS above NMOS.
-
-set logic_p {{MIP latch.MIP {VDD STBB}} {MBUFP latch.MBUFP {VDD STBD}} {MQP1 latch.MQP1 {VDD QA}}
-             {MQP2 latch.MQP2 {QA Q}} {MBP1 latch.MBP1 {VDD QC}} {MBP2 latch.MBP2 {QC QB}} {MOP latch.MOP {VDD DOUT}}}
-set logic_n {{MIN latch.MIN {VSS STBB}} {MBUFN latch.MBUFN {VSS STBD}} {MQN1 latch.MQN1 {VSS Q}}
-             {MQN2 latch.MQN2 {Q VSS}} {MBN1 latch.MBN1 {VSS QB}} {MBN2 latch.MBN2 {QB VSS}} {MON latch.MON {VSS DOUT}}}
-
-proc draw_logic {x0 ytop} {
-    lassign [band_extent $::logic_p {STB STBB R1 QB S2 Q} {VDD STBB STBD QA Q QC QB DOUT}] pa pb
-    lassign [band_extent $::logic_n {STB STBB R1 QB S2 Q} {VSS STBB STBD Q QB DOUT}] na nb
-    set yp [expr {$ytop - $pa}]
-    set yn [expr {$yp - $pb - [i 1.2] - $na}]
-    band lp $x0 $yp $::logic_p {STB STBB R1 QB S2 Q} {VDD STBB STBD QA Q QC QB DOUT}
-    band_ring lp n {n e w}
-    tie lp VDD
-    band ln $x0 $yn $::logic_n {STB STBB R1 QB S2 Q} {VSS STBB STBD Q QB DOUT}
-    band_ring ln p {s e w}
-    tie ln VSS
-    lassign $::band(lp,box) bx0 - bx1 -
-    set left [expr {$bx0 - [i 1.4]}]
-    set right [expr {$bx1 + [i 1.4]}]
-    set k 0
-    foreach net {STB R1 S2} {
-        riser [expr {$left - $k * [i 0.8]}] [list [list lp $net top] [list ln $net top]]
-        set ::pin(logic,$net) [expr {$left - $k * [i 0.8]}]
-        incr k
-    }
-    set k 0
-    foreach net {STBB STBD Q QB DOUT} {
-        set keys [list [list lp $net bottom] [list ln $net bottom]]
-        if {$net in {STBB Q QB}} {lappend keys [list lp $net top] [list ln $net top]}
-        riser [expr {$right + $k * [i 0.8]}] $keys
-        set ::pin(logic,$net,out) [expr {$right + $k * [i 0.8]}]
-        incr k
-    }
-}
-
-# ----------------------------------------------------------------------------
 # Mirror wiring
 # ----------------------------------------------------------------------------
 # Cascode sources drop in m3 onto their channel tracks and the input
@@ -1826,46 +1964,15 @@ proc wire_globals {} {
 # ----------------------------------------------------------------------------
 # Latch links
 # ----------------------------------------------------------------------------
-# STBD: two risers inside the StrongARM, one each side of its axis, join
-# the reset gates' line to the tail's, and the tail's line runs on to the
-# strobe buffer. R1 and S2 leave the inverters on m3 risers and cross to the
-# SR latch in m4 below the StrongARM.
+# STBD runs from the strobe buffer along the tail gates' line to the foot
+# of the StrongARM's riser, and the strobe buffer's p+ ring joins the
+# StrongARM's.
 
 proc wire_latch {} {
-    lassign $::pin(latch,stbd) sx0 ys1 xc ys0
-    set d [i 3.0]
-    foreach side {-1 1} {
-        set x [expr {$xc + $side * $d}]
-        hwire m2 $ys1 $x [expr {$xc + $side * ($xc - $sx0)}]
-        via2 $x $ys1
-        via2 $x $ys0
-        vwire m3 $x $ys1 $ys0
-    }
-    # the line drops below CR's reach before it runs to the buffer
-    set out $::pin(logic,STBD,out)
-    lassign $::pin(fold.CR,box) crx - - -
-    set jog [expr {$crx - [i 3.0]}]
-    set low [expr {$ys0 - [i 1.4]}]
-    hwire m2 $ys0 [expr {$xc - $d}] $jog
-    vwire m2 $jog $ys0 $low
-    hwire m2 $low $jog $out
-    via2 $out $low
-    riser $out {{lp STBD bottom}} $low
-
-    foreach net {R1 S2} side {-1 1} dy {0 0.8} {
-        lassign $::pin(latch,$net) x y
-        set rx [expr {$xc + $side * [i 4.5]}]
-        set ly [expr {[lindex $::pin(latch,box) 1] - [i 4.0] - [i $dy]}]
-        hwire m2 $y $x $rx 76
-        via2 $rx $y
-        vwire m3 $rx $y $ly
-        via3 $rx $ly
-        set lx $::pin(logic,$net)
-        hwire m4 $ly $rx $lx
-        riser $lx [list [list lp $net top]] $ly
-        via3 $lx $ly
-        vwire m3 $lx $ly [lindex [track lp $net top] 2] 84
-    }
+    lassign $::pin(latch,stbd) x y
+    hwire m2 $y $x $::pin(strobe,STBD)
+    lassign $::pin(strobe,p) x y
+    hwire m1 $y [lindex $::pin(latch,ring) 2] $x 46
 }
 
 # ----------------------------------------------------------------------------
@@ -1905,16 +2012,23 @@ proc wire_vs {vs_x offset} {
 # ----------------------------------------------------------------------------
 # A1 and A2
 # ----------------------------------------------------------------------------
-# The preamplifier's drain lines run on side by side to the StrongARM's
-# input trunks.
+# The preamplifier's drain lines leave its channel side by side and part in
+# m3 just past the quad, A1 up and A2 down, so that the long lines to the
+# StrongARM's input trunks run 2.2 um apart.
 
 proc wire_pair {} {
-    foreach net {A1 A2} {
+    foreach net {A1 A2} x_jog {2.8 3.6} shift {0.6 -1.6} {
         lassign $::quad(preamp,$net) x0 x1 y
         lassign $::pin(latch,$net) x
-        hwire m2 $y [expr {min($x0, $x1)}] $x
-        via2 $x $y
-        set ::pin(pair,$net) [list metal2 [expr {($x1 + $x) / 2}] $y]
+        set xj [i $x_jog]
+        set yl [expr {$y + [i $shift]}]
+        hwire m2 $y [expr {min($x0, $x1)}] $xj
+        via2 $xj $y
+        vwire m3 $xj $y $yl 84
+        via2 $xj $yl
+        hwire m2 $yl $xj $x
+        via2 $x $yl
+        set ::pin(pair,$net) [list metal2 [expr {($xj + $x) / 2}] $yl]
     }
 }
 
@@ -1924,9 +2038,10 @@ proc wire_pair {} {
 # The n-well rings below the fold pair and the tops of RA1 and RA2 strap up
 # in m1 to a line along the lower side of the fold pair's ring, which runs
 # on to the rings beyond it. On the right an m3 rail pair (VDD, VSS) takes
-# the logic, the follower's NMOS, CR, CS and, through an m4 line across the
-# deep n-wells, the cascodes' n-well rings. The preamplifier's p+ ring
-# drops to the primaries' ring between the column cascodes.
+# the strobe buffer's n-well, the follower's NMOS, CR, CS and, through an
+# m4 line across the deep n-wells, the cascodes' n-well rings. The
+# preamplifier's p+ ring drops to the primaries' ring between the column
+# cascodes.
 
 proc wire_supplies {} {
     lassign $::pin(fold,box) fx0 fy0 fx1 fy1
@@ -1956,11 +2071,10 @@ proc wire_supplies {} {
     hwire m2 $top $fx1 $vdd
     via1 $fx1 $top
     via2 $vdd $top
-    lassign $::band(lp,ring) - - lpx1 -
-    set yl [expr {[lindex $::band(lp,ring) 3] - [i 5.5]}]
-    hwire m2 $yl $lpx1 $vdd
-    via1 $lpx1 $yl
-    via2 $vdd $yl
+    lassign $::pin(strobe,n) x y
+    hwire m2 $y $x $vdd
+    via1 $x $y
+    via2 $vdd $y
     set yd [expr {[lindex $::pin(column.M4,vdd) 1] - [i 0.3]}]
     via3 $vdd $yd
     vwire m3 $vdd $top $yd
@@ -1979,18 +2093,16 @@ proc wire_supplies {} {
     via3 $x $yd
     vwire m3 $x $y $yd
 
-    # VSS: rail to the primaries' ring, the follower's and logic's rings
+    # VSS: rail to the primaries' ring and the follower's ring
     set yv [expr {$py1 - [i 2.0]}]
     hwire m2 $yv $px1 $vss
     via1 $px1 $yv
     via2 $vss $yv
-    foreach name {fn ln} {
-        lassign $::band($name,ring) - y0 x1 y1
-        set y [expr {($y0 + $y1) / 2}]
-        hwire m2 $y $x1 $vss
-        via1 $x1 $y
-        via2 $vss $y
-    }
+    lassign $::band(fn,ring) - y0 x1 y1
+    set y [expr {($y0 + $y1) / 2}]
+    hwire m2 $y $x1 $vss
+    via1 $x1 $y
+    via2 $vss $y
     lassign $::band(fn,ring) - - - fn1
     vwire m3 $vss $fn1 $yv
     lassign $::pin(fold.CR,bottom) sx sy0 sy1
@@ -2022,7 +2134,7 @@ proc wire_supplies {} {
         set y [expr {($y0 + $y1) / 2}]
         if {$name eq "hzn"} {hwire m1 $y $x1 $lx0 46} else {hwire m1 $y $lx1 $x0 46}
     }
-    hwire m1 $y $x1 $sx0 46
+    hwire m1 $y $x1 [lindex $::pin(latch,ring) 0] 46
     # the clamp's VSS drains land on the NMOS ring below
     lassign [track hzp VSS bottom] a b y
     set x [expr {[lindex $::band(hzn,ring) 0] + [i 0.8]}]
@@ -2111,7 +2223,9 @@ set top cim_core
 set trunk [i 7.3]
 draw_fold 0 0
 draw_preamp 0 [i -17.1] $trunk [i 6.47]
-draw_strongarm [i 22.8] [i -3] [i 5.6]
+draw_strongarm [i 22.8] [i -3] [i 6.4]
+draw_strobe [expr {[lindex $pin(latch,ring) 2] + [i 0.9]}] [lindex $pin(latch,stbd) 1] \
+    [lindex $pin(latch,ring) 1]
 draw_clusters 0 $trunk [i -3.0]
 draw_primaries 0 [i -69]
 draw_island reference.M4 [i -22.2] [i -61] top right
@@ -2120,17 +2234,16 @@ draw_island column.M3 [i 7.4] [i -61] bottom
 draw_island reference.M3 [i 22.2] [i -61] bottom
 wire_mirrors [expr {-$trunk}]
 
-# bias string on the left, follower under CR and the latch logic on the
-# right, CS beside the fold pair with its top just under the top VS line
+# bias string on the left, follower under CR on the right, clear of the
+# SR latch, CS beside the fold pair with its top just under the top VS line
 draw_string [i -59] [i -3.0]
-draw_follower [i 33.5] [i -3.0]
-draw_cap fold.CR [i 33.1] [i -34.6]
+draw_follower [i 35.9] [i -3.0]
+draw_cap fold.CR [i 35.5] [i -34.6]
 lassign $pin(fold,box) - - fx1 -
 lassign $pin(fold,hz) - hy
 foreach row $capacitors {if {[lindex $row 0] eq "latch.CS"} {set cs_height [i [lindex $row 2]]}}
 draw_cap latch.CS [expr {$fx1 + [i 2.0]}] \
     [expr {$hy + [i 8.0] + ([llength $vs_lines] - 1) * [i 3.0] - [i 0.8] - $cs_height}]
-draw_logic [i 37.5] [i -38.5]
 
 wire_globals
 wire_latch
@@ -2158,10 +2271,8 @@ foreach name {column.M3 column.M4 reference.M3 reference.M4} port {VBCI VBCO VBR
 lassign $pin(line,x) x0 x1
 foreach net {EQ EQB VBN} {set at_port($net) [list metal4 0 $pin(line,$net)]}
 set at_port(VR) [list metal4 $x0 $pin(line,VR)]
-lassign [track lp STB top] x0 x1 y
-set at_port(STB) [list metal2 $x0 $y]
-lassign [track lp DOUT bottom] x0 x1 y
-set at_port(DOUT) [list metal2 $x1 $y]
+set at_port(STB) $pin(strobe,STB)
+set at_port(DOUT) $pin(latch,DOUT)
 lassign [track sp VBP top] x0 x1 y
 set at_port(VBP) [list metal2 $x0 $y]
 lassign $pin(fold,hz) xs y
@@ -2182,7 +2293,7 @@ lassign $pin(vs,trunk) x y0 y1
 tag VS metal3 $x [expr {($y0 + $y1) / 2}]
 lassign $pin(fold,vgp) x0 x1 y
 tag VGP metal1 $x0 $y
-foreach net {X1 X2 O1 O2 T} {
+foreach net {X1 X2 O1 O2 T R1 S2 Q QB} {
     lassign $pin(latch,$net) layer x y
     tag $net $layer $x $y
 }
@@ -2192,6 +2303,10 @@ foreach net {A1 A2} {
 }
 lassign $pin(preamp,AT) layer x y
 tag AT $layer $x $y
+lassign $pin(latch,stbd) x y
+tag STBD metal2 [expr {($x + $pin(strobe,STBD)) / 2}] $y
+lassign $pin(strobe,STBB) x y
+tag STBB metal2 $x $y
 
 select top cell
 set size [box values]
