@@ -115,14 +115,18 @@ are xschem schematics, and the levels above them are SPICE netlists.
    * - cim_half_cell
      - the read port at half a unit, no storage
    * - cim_mirror
-     - nfet_01v8 primaries 16/1.8 (four fingers), nfet_01v8_lvt cascodes
-       96/0.35 (eight fingers) with body on gate, res_high_po_0p69 of
-       L = 4 um (about 2.4 kOhm) in series with the input primary's gate
+     - nfet_01v8 primaries 40/1.8 (ten fingers), nfet_01v8_lvt cascodes
+       48/0.35 (four fingers), each in its own p-well tied to its gate,
+       res_high_po_0p69 of L = 1.4 um in series with the primaries' gates
+   * - cim_mirror_reference
+     - the same with primaries 80/3.6 (twenty fingers), the column's W/L
    * - cim_fold
-     - pfet_01v8_lvt mirror 250/4 (ten fingers) each side, VR replica
-       48/4, HZ clamp, equalize switch
+     - pfet_01v8_lvt fold pair 180/4 (six fingers) each side, VR follower
+       of VGP with a 1.8 pF MIM, HZ window clamps and their twins on the
+       sample node, equalize switch
    * - cim_latch
-     - sampling switch and MIM capacitor, PMOS lvt StrongARM, SR latch
+     - sample node VS with its equalize twin and MIM capacitor, lvt NMOS
+       preamplifier (16/1 pair, 20 uA), NMOS StrongARM, NOR SR latch
    * - cim_bias
      - VBP, VBC, VCASC, VCASR and VBN from IBIAS, each cascode bias
        decoupled
@@ -132,8 +136,8 @@ are xschem schematics, and the levels above them are SPICE netlists.
    * - cim_reference
      - 16 cells written by the thermometer code, half cell, pedestals
    * - cim_core
-     - column mirror, reference mirror of four column-sized sections,
-       fold and latch
+     - column mirror, reference mirror, fold and latch, drawn as one
+       layout (section 6)
    * - cim_timing
      - strobe ramp: pfet_01v8 half-unit copy 7/7 on VBP, nfet_01v8 sink
        4/2 (5 uA) from its own diode, reset PMOS on EQB, detector inverter
