@@ -32,3 +32,26 @@ the strobe and a peak of 1.589 V. The clamp now limits HZ far outside the
 VR plus and minus 0.15 V window of the plan, so the window stays an open
 item of the body-diode finding, because HZ must never fall more than 0.3 V
 below VCAS.
+
+Second cut
+==========
+
+The clamps were redrawn as followers of replica devices. A resistor string
+carries a half unit and sets SU and SL one drop (about 0.15 V) above and
+below VR, a replica pfet and nfet at about 0.5 uA make the clamp gates GU
+and GL from SU and SL, and MCU and MCL, four times their replicas, take
+about 2 uA when HZ reaches the window edge. The window is soft: in the
+decision bench at tt, 0 C, a read of sum 0 at code 8 had HZ 0.25 V above VR
+at 4 ns and still rising (a 145 ns cut of the ``decision`` run at
+tt_1v80_27c, schematic), so the clamp bounds far reads without holding the
+plan's 0.15 V. HZ stays 561 mV above VCASC less 0.3 V at ff, 1.98 V, 85 C
+(``body_diode`` run at ff_1v98_85c on the extracted core), which is the
+limit that the body-diode finding needs.
+
+At 85 C the clamps leak several hundred nA at VR, and MCU's sink exceeds
+MCL's source. In the offset_code1 deck at ff, 1.98 V, 85 C on the extracted
+core the nominal offset was -0.320 unit with the clamps and -0.180 unit
+with their gates tied off (scratch reruns of the ``offset_code1`` run). The
+fold now carries twins of both clamps on the sample node VS, on the same
+gates, so their leakage is common mode; the same rerun with the twins gave
+-0.148 unit. The window itself stays on the pending list.
