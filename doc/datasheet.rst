@@ -240,7 +240,7 @@ release.
 The core (cim_core) is drawn by layout/cim_core.tcl in Magic with the kit's
 device generators, and `make layout` writes its GDS and runs Magic's full
 DRC, the kit's KLayout deck, netgen LVS against the schematic and a
-capacitance extraction. The drawn core measures 131.5 um by 123.6 um.
+capacitance extraction. The drawn core measures 136.3 um by 123.6 um.
 
 .. image:: cim_core_layout.png
 
@@ -288,10 +288,11 @@ on the right. The arrays and rows are placed as the table below gives.
        left and lower right, MA2 upper right and lower left, so that each
        device has four 4 um fingers about the quad's centre; a one-finger
        dummy at each row end, between the HZ and VS trunks; MAT under the
-       pair in the same p+ ring
+       pair in the same p+ ring, as one unit of four fingers on the axis
+       with its drains inside
    * - preamplifier loads
      - RA1 and RA2 above the pair, side by side and mirrored about its
-       axis, each as three segments of 9.335 um in series
+       axis, each as three segments of 4.665 um in series
    * - StrongARM
      - mirror-symmetric about its own axis: the PMOS row in an n-well
        ring; the NMOS row, the input pair as a cross quad (M1 upper left
@@ -308,31 +309,43 @@ on the right. The arrays and rows are placed as the table below gives.
      - MIP over MIN and MBUFP over MBUFN right of the StrongARM's tail, in
        an n-well ring and a p+ ring of their own
    * - HZ and VS devices
-     - MCU, MEP and MED above MCL and MEN left of the HZ trunk, their twins
-       TED, TEP and TEN right of the VS trunk at the same heights, each
-       row in its own ring
+     - MCU, MEP and MED above MCL and MEN left of the HZ trunk, and their
+       twins MCUS, TEP and TED above MCLS and TEN right of the VS trunk as
+       their mirror image about the preamplifier's axis, each row in its
+       own ring
    * - other devices
      - the string and the follower in rows with guard rings; CR over the
        follower, CGU and CGL over the string
 
 HZ and VS are drawn as a matched pair. Their m3 trunks run 7.3 um either
-side of the preamplifier's axis, mirror images down to the twin switches,
+side of the preamplifier's axis, mirror images down to the twin devices,
 and HZ goes on to the output cascode M4. Each trunk meets the gate of its
 own preamplifier device in the upper row at that row's outer end and the one
 in the lower row through a line under the pair. The MP2 drains meet an m2
 line across the middle of the fold pair's fingers, and two VS lines of
-60 um run across the fingers above it, so that VS couples to VGP and VDD
+30 um run across the fingers above it, so that VS couples to VGP and VDD
 as HZ does and follows the same metal corners. Their length sets VS within
 3 fF of HZ and is retuned together with CS, which meets the top of the VS
 trunk in m4. VR runs between EQ and EQB below the fold pair's ring, so
 that the opposite edges of the two couple charge of opposite sign into it.
 
+The clamps and their twins carry the same finger pattern (VSS or VDD
+strips outside, the sample node's strips inside), the same strip contacts
+and the same tracks in the same order. The VR, EQ and EQB risers of each
+side stand outside its rings in mirrored order. GU and GL cross the core
+in m4 under EQB, from the bias string's risers over both sets of clamps,
+and drop in m3 onto the gate track of each clamp at its gate stub, which
+the VS side takes from the mirrored finger. The GL drops pass over the
+PMOS rows, so both sample nodes see the same crossings. The HZ clamps'
+tracks also run on in m2 to the string's risers.
+
 A1 and A2 leave the channel between the rows of the preamplifier's pair
 side by side, part in m3 just past the pair (A1 up, A2 down) and run 2.2 um
-apart in m2 to two m3 trunks west of the StrongARM's quad, A1's trunk
-2.5 um outside A2's. Each net takes one gate of its own row directly and
-the far gate of the other row across the quad. The two nets couple 2.1 fF
-to each other, which loads both alike.
+apart in m4 over the VS devices to two m3 trunks west of the StrongARM's
+quad, A1's trunk 2.5 um outside A2's. Each net takes one gate of its own
+row directly and the far gate of the other row across the quad. The two
+nets couple 2.4 fF to each other, which loads both alike. The EQB riser of
+the VS side, which is the shortest, stands nearest to A1's trunk.
 
 Each inverter of the StrongARM drives the inner column of the NOR gate
 beside it through a short m2 line, so R1 and S2 never leave their side of
@@ -372,22 +385,25 @@ current script.
      - Extracted (fF)
      - Budget
    * - RBL
-     - 25.36
+     - 25.37
      - at most 30
    * - HZ
-     - 29.39
+     - 29.54
      - at most 40
    * - VS
-     - 29.23
+     - 29.71
      - within 3 of HZ
    * - A1, A2
-     - 9.18, 9.20
+     - 9.72, 9.69
      - at most 7 each, within 0.5 of each other (not met)
+   * - GU, GL
+     - 49.38, 47.89
+     - none, CGU and CGL hold them
    * - VGP
-     - 88.76
+     - 86.78
      - as low as the fold pair allows
    * - VR
-     - 60.08
+     - 65.58
      - as low as the arrays allow (CR carries 1.8 pF)
    * - X1, X2
      - 4.62, 4.71
@@ -402,10 +418,10 @@ current script.
      - 1.90, 1.89
      - at most 5 each, within 0.5 of each other
    * - Q, QB
-     - 4.52, 4.97
+     - 4.53, 4.97
      - at most 5 each, within 0.5 of each other
    * - STBD
-     - 9.19
+     - 9.18
      - at most 10
    * - STBB
      - 2.33
@@ -415,18 +431,24 @@ current script.
      - short
 
 The extraction that sign-off runs (signoff extract) gives the same figures
-within 0.1 fF, except HZ at 28.46 fF and VGP at 87.64 fF.
+within 0.11 fF, except HZ at 28.61 fF, VS at 29.39 fF, VGP at 85.66 fF and
+GU at 49.05 fF.
 
 A1 and A2 miss their budget. Extractions of variants of the script without
 the long lines and the StrongARM's input wiring put about 3.3 fF of each in
 the preamplifier (its drain strips, channel lines and the drop to its
-loads). The rest is about 45 um of wire to the StrongARM's trunks and gates
+loads). The rest is about 50 um of wire to the StrongARM's trunks and gates
 and the pads of those gates. The VS trunk and the VS devices, which mirror
-the HZ side, keep the StrongARM's quad about 14 um from the preamplifier's,
+the HZ side, keep the StrongARM's quad about 19 um from the preamplifier's,
 and the cross quad needs a trunk over both of its rows. Parting the two
 long lines by 2.2 um cut their mutual capacitance by 0.7 fF but each total
 by only 0.3 fF, because most of it came back as fringe to the substrate.
-The budget needs the StrongARM's quad beside the preamplifier's.
+Both nets rose by about 0.5 fF with the twin clamps on VS, which moved the
+StrongARM's axis from 22.8 um to 27.6 um right of the preamplifier's,
+although the long lines now run in m4. Variants of the script with the axis at 27.6, 28.0
+and 28.4 um gave A1 at 9.72, 9.69 and 9.69 fF and A2 at 9.69, 9.73 and
+9.76 fF, and variants that parted the m4 lines by a further 4 to 8 um gave
+no gain. The budget needs the StrongARM's quad beside the preamplifier's.
 
 Of the VGP figure, 56 fF is to VDD, most of it the fringe of the fold
 pair's source strips to its gates. Of the VR figure, 19 fF is the m4 of
@@ -441,9 +463,10 @@ Magic gives a device whose source and drain lie on one net the whole net's
 diffusion as its source area and perimeter. The equalize dummies MED (on
 HZ) and TED (on VS) are such devices, so the extracted netlist gives MED
 as = 38.9 um2 and ps = 272.6 um, the sum of every pfet diffusion on HZ, and
-TED as = 4.1 um2 and ps = 29.7 um. HZ therefore carries its pfet junction
-about twice, some 53 fF more than drawn at zero bias by the kit's junction
-parameters for pfet_01v8_lvt, and VS about 5 fF more. In a test cell,
+TED as = 12.8 um2 and ps = 90.9 um, the sum of those on VS. HZ therefore
+carries its pfet junction about twice, some 53 fF more than drawn at zero
+bias by the kit's junction parameters for pfet_01v8_lvt, and VS about a
+third of that amount more. In a test cell,
 abutting the dummy to its neighbour's strip or drawing it in two fingers
 left the source area at the net's total.
 

@@ -26,6 +26,8 @@ set devices {
     {fold.MP2       pfet_01v8_lvt    180    4     6   HZ     VGP    VDD    VDD    20     {HZ}}
     {fold.MCU       pfet_01v8_lvt    60     1     4   VSS    GU     HZ     VDD    50     {HZ}}
     {fold.MCL       nfet_01v8_lvt    40     0.35  4   VDD    GL     HZ     VSS    50     {HZ}}
+    {fold.MCUS      pfet_01v8_lvt    60     1     4   VSS    GU     VS     VDD    50     {VS}}
+    {fold.MCLS      nfet_01v8_lvt    40     0.35  4   VDD    GL     VS     VSS    50     {VS}}
     {fold.MEN       nfet_01v8        4      0.15  1   HZ     EQ     VR     VSS    100    {}}
     {fold.MEP       pfet_01v8_lvt    8      0.35  1   VR     EQB    HZ     VDD    100    {}}
     {fold.MED       pfet_01v8_lvt    3      0.35  1   HZ     EQ     HZ     VDD    100    {}}
@@ -47,7 +49,7 @@ set devices {
     {latch.TEN      nfet_01v8        4      0.15  1   VS     EQ     VR     VSS    100    {}}
     {latch.TEP      pfet_01v8_lvt    8      0.35  1   VR     EQB    VS     VDD    100    {}}
     {latch.TED      pfet_01v8_lvt    3      0.35  1   VS     EQ     VS     VDD    100    {}}
-    {latch.MAT      nfet_01v8        8      2     2   AT     VBN    VSS    VSS    100    {}}
+    {latch.MAT      nfet_01v8        16     2     4   AT     VBN    VSS    VSS    100    {}}
     {latch.MA1      nfet_01v8_lvt    16     1     4   A1     HZ     AT     VSS    40     {A1 AT}}
     {latch.MA2      nfet_01v8_lvt    16     1     4   A2     VS     AT     VSS    40     {A2 AT}}
     {latch.MT       nfet_01v8        8      0.15  2   T      STBD   VSS    VSS    100    {}}
@@ -92,8 +94,8 @@ set resistors {
     {reference.R1   res_high_po_0p69     0.69   1.4   g1r    RBLR}
     {fold.RU        res_high_po_0p35     0.35   55    VR     SU}
     {fold.RL        res_high_po_0p35     0.35   55    SL     VR}
-    {latch.RA1      res_high_po_0p35     0.35   28    VDD    A1}
-    {latch.RA2      res_high_po_0p35     0.35   28    VDD    A2}
+    {latch.RA1      res_high_po_0p35     0.35   14    VDD    A1}
+    {latch.RA2      res_high_po_0p35     0.35   14    VDD    A2}
 }
 
 # MIM capacitors, top plate first. Cover is the share of the top plate
@@ -114,9 +116,8 @@ set capacitors {
 set primary_row {D R1 R2 R1 R2 R1 C1 C2 C1 C2 C1 C2 C1 C2 C1 C2 R2 R1 R2 R1 R2 D}
 
 # VS lines across the fold pair, centred on it, lengths in um from the
-# first up: they balance the MP2 drain strips and the clamp strips on HZ,
-# and are retuned with CS
-set vs_lines {60 60}
+# first up: they balance the MP2 drain strips on HZ, and are retuned with CS
+set vs_lines {30 30}
 
 # fold pair: the strips of each group left to right, three groups between
 # n+ tap columns. Three two-finger drain strips of each device cannot share
@@ -794,12 +795,14 @@ proc half_width {device fingers} {
 # ----------------------------------------------------------------------------
 # A band is a row of units with their gate pads on top, placed left to right
 # from x0 with their diffusion centres on y. Gates reach m2 tracks above the
-# band and sources and drains m2 tracks below it, in the order given; strips
-# of the net mid instead drop to an m2 line along the band's centre. Entries
-# are {key device nets ?gap?}. Each track is recorded as band(NAME,NET) =
-# {x0 x1 y} and the band's outline, tracks included, as band(NAME,box).
+# band from their first finger (their last in a band drawn as a mirror
+# image) and sources and drains m2 tracks below it, in the order given;
+# strips of the net mid instead drop to an m2 line along the band's centre.
+# Entries are {key device nets ?gap?}. Each track is recorded as
+# band(NAME,NET) = {x0 x1 y} and the band's outline, tracks included, as
+# band(NAME,box).
 
-proc band {name x0 y entries top_nets bottom_nets {mid ""}} {
+proc band {name x0 y entries top_nets bottom_nets {mid ""} {mirror 0}} {
     set cursor $x0
     set pads -10000000
     set floor 10000000
@@ -832,7 +835,7 @@ proc band {name x0 y entries top_nets bottom_nets {mid ""}} {
         set fingers [expr {[llength $nets] - 1}]
         if {$fingers > 1} {gate_bar $p}
         set gate [lindex [device [lindex $::at($name,$key) 2]] 6]
-        set gx [gate_stub $p 0 $ty($gate)]
+        set gx [gate_stub $p [expr {$mirror ? $fingers - 1 : 0}] $ty($gate)]
         lappend xs(top,$gate) $gx
         for {set k 0} {$k <= $fingers} {incr k} {
             set net [lindex $nets $k]
@@ -992,8 +995,6 @@ proc draw_quad {name xc q1_top first second ring_x} {
 # the right.
 
 proc draw_preamp {xc q1_top trunk rx} {
-    set ht [half_width latch.MAT 1]
-    set ct [expr {[i 0.15] + $ht}]
     set q2_top [expr {$q1_top - [i 7.0]}]
     set t_top [expr {$q2_top - [i 7.0]}]
     set t_line [expr {$t_top - [i 2.0]}]
@@ -1003,8 +1004,7 @@ proc draw_preamp {xc q1_top trunk rx} {
 
     draw_quad preamp $xc $q1_top latch.MA1 latch.MA2 $rx
     lassign $::quad(preamp,lines) ya yc ytc ybd
-    unit_at preamp MTL latch.MAT bottom {VSS AT} [expr {$xc - $ct}] $t_line
-    unit_at preamp MTR latch.MAT bottom {AT VSS} [expr {$xc + $ct}] $t_line
+    unit_at preamp MT latch.MAT bottom {VSS AT VSS AT VSS} $xc $t_line
     ring p [expr {$xc - $rx}] $s_ring [expr {$xc + $rx}] $n_ring
 
     # inputs: HZ (VS) meets the upper unit's pad at its outer end and the
@@ -1052,26 +1052,25 @@ proc draw_preamp {xc q1_top trunk rx} {
         set top [expr {$oy + $by1}]
     }
 
-    # tail: its drains up into the gap under the quad, then an m3 line on
-    # the axis to the source line of the channel; its gate bar below
-    set yt [expr {$t_top + [i 0.75]}]
-    set ta [stub [at preamp MTL] 1 top $yt]
-    set tb [stub [at preamp MTR] 0 top $yt]
-    hwire m2 $yt $ta $tb
-    via2 $xc $yt
+    # tail: its drains join in m2 across the middle of the fingers and rise
+    # on the axis in m3 to the source line of the channel; its sources run
+    # up in m1 to a line over the fingers that ends on the ring's sides,
+    # and its gate bar lies below
+    set tail [at preamp MT]
+    set ta [stub $tail 1 middle $t_line]
+    set tb [stub $tail 3 middle $t_line]
+    hwire m2 $t_line $ta $tb
+    via2 $xc $t_line
     via2 $xc $ytc
-    vwire m3 $xc $yt $ytc
-    foreach key {MTL MTR} k {0 1} side {-1 1} {
-        set x0 [stub [at preamp $key] $k top [expr {$t_top + [i 0.35]}] 0]
-        hwire m1 [expr {$t_top + [i 0.35]}] $x0 [expr {$xc + $side * $rx}] 34
-    }
-    lassign [pad [at preamp MTL] 0] - ax ay
-    lassign [pad [at preamp MTR] 0] - bx by
-    hwire m1 $ay $ax $bx 46
+    vwire m3 $xc $t_line $ytc
+    set ys [expr {$t_top + [i 0.35]}]
+    foreach k {0 2 4} {stub $tail $k top $ys 0}
+    hwire m1 $ys [expr {$xc - $rx}] [expr {$xc + $rx}] 34
+    lassign [gate_bar $tail] - - ay
     stack $xc $ay 1 4
 
     set ::pin(preamp,vbn) [list $xc $ay [expr {$n_ring + [i 0.4]}]]
-    set ::pin(preamp,AT) [list metal2 $xc $yt]
+    set ::pin(preamp,AT) [list metal2 [expr {($xc + $tb) / 2}] $t_line]
     set ::pin(preamp,box) [list [expr {$xc - $rx}] $s_ring [expr {$xc + $rx}] $n_ring]
     set ::pin(preamp,top) $top
 }
@@ -1533,14 +1532,15 @@ proc track {name net where} {return $::band($name,$net,$where)}
 # ----------------------------------------------------------------------------
 # HZ and VS clusters
 # ----------------------------------------------------------------------------
-# The switches and clamps on HZ sit left of the HZ trunk, and the twin
-# switches on VS right of the VS trunk, at the same heights. Each band's HZ
-# (VS) strips drop onto an m2 line along its centre that ends on the trunk.
+# The switches and clamps on HZ sit left of the HZ trunk, and their twins
+# on VS right of the VS trunk as its mirror image, row for row and track
+# for track. Each band's HZ (VS) strips drop onto an m2 line along its
+# centre that ends on the trunk.
 
 set hz_p {{MCU fold.MCU {VSS HZ VSS HZ VSS}} {MEP fold.MEP {VR HZ}} {MED fold.MED {HZ HZ}}}
 set hz_n {{MCL fold.MCL {VDD HZ VDD HZ VDD}} {MEN fold.MEN {VR HZ}}}
-set vs_p {{TED latch.TED {VS VS}} {TEP latch.TEP {VS VR}}}
-set vs_n {{TEN latch.TEN {VS VR}}}
+set vs_p {{TED latch.TED {VS VS}} {TEP latch.TEP {VS VR}} {MCUS fold.MCUS {VSS VS VSS VS VSS}}}
+set vs_n {{TEN latch.TEN {VS VR}} {MCLS fold.MCLS {VDD VS VDD VS VDD}}}
 
 proc draw_clusters {xc trunk ytop} {
     set clear [i 1.8]
@@ -1553,9 +1553,9 @@ proc draw_clusters {xc trunk ytop} {
     band_ring hzp n {n e w}
     band hzn [expr {$hx - [band_width $::hz_n]}] $yn $::hz_n {GL EQ} {VDD VR} HZ
     band_ring hzn p {s e w}
-    band vsp $vx $yp $::vs_p {EQ EQB} {VR} VS
+    band vsp $vx $yp $::vs_p {GU EQB EQ} {VSS VR} VS 1
     band_ring vsp n {n e w}
-    band vsn $vx $yn $::vs_n {EQ} {VR} VS
+    band vsn $vx $yn $::vs_n {GL EQ} {VDD VR} VS 1
     band_ring vsn p {s e w}
 
     foreach name {hzp hzn} {
@@ -1876,7 +1876,8 @@ proc wire_mirrors {hz_x} {
 # release then couple charge of opposite sign into it. VBN runs over the
 # lower end of the fold pair's fingers, away from VR, and drops to the
 # preamplifier's tail on its axis. Each band reaches the lines on an m3
-# riser beside it.
+# riser beside it. GU and GL cross below EQB from the string's risers over
+# both clusters, and drop onto the gate tracks of the clamps on each side.
 
 proc wire_globals {} {
     lassign $::pin(fold,box) - fy0 - -
@@ -1884,11 +1885,13 @@ proc wire_globals {} {
     set y(VR) [expr {$fy0 - [i 1.2]}]
     set y(EQB) [expr {$fy0 - [i 2.0]}]
     set y(VBN) [expr {$fy0 + [i 1.7]}]
+    set y(GU) [expr {$fy0 - [i 2.8]}]
+    set y(GL) [expr {$fy0 - [i 3.6]}]
 
     # HZ side: VR, EQ and EQB risers left of the clusters, GU and GL carried
     # on to the string's risers
     set hx [expr {[lindex $::band(hzp,ring) 0] - [i 1.0]}]
-    foreach net {VR EQB EQ} k {0 1 2} {set rx($net) [expr {$hx - (2 - $k) * [i 0.8]}]}
+    foreach net {VR EQ EQB} k {0 1 2} {set rx($net) [expr {$hx - $k * [i 0.8]}]}
     riser $rx(VR) {{hzp VR bottom} {hzn VR bottom}} "" $y(VR)
     via3 $rx(VR) $y(VR)
     riser $rx(EQ) {{hzp EQ top} {hzn EQ top}} "" $y(EQ)
@@ -1903,15 +1906,46 @@ proc wire_globals {} {
     hwire m2 $ty $::pin(string,GL) $b
     via2 $::pin(string,GL) $ty
 
-    # VS side
+    # VS side, the mirror image. EQB, whose riser is the shortest, stands
+    # nearest to the StrongARM's A1 trunk.
     set vx [expr {[lindex $::band(vsp,ring) 2] + [i 1.0]}]
-    foreach net {VR EQB EQ} k {0 1 2} {set sx($net) [expr {$vx + $k * [i 0.8]}]}
+    foreach net {VR EQ EQB} k {0 1 2} {set sx($net) [expr {$vx + $k * [i 0.8]}]}
     riser $sx(VR) {{vsp VR bottom} {vsn VR bottom}} "" $y(VR)
     via3 $sx(VR) $y(VR)
     riser $sx(EQ) {{vsp EQ top} {vsn EQ top}} "" $y(EQ)
     via3 $sx(EQ) $y(EQ)
     riser $sx(EQB) {{vsp EQB top}} "" $y(EQB)
     via3 $sx(EQB) $y(EQB)
+
+    # GU leaves the string's riser under CGU's landing, GL the top of its
+    # riser, which runs on up in m3
+    set gu $::pin(string,GU)
+    set gl $::pin(string,GL)
+    set landing [expr {[lindex $::band(sp,ring) 3] + [i 0.2]}]
+    via3 $gu $y(GU)
+    vwire m3 $gu $y(GU) $landing 84
+    vwire m4 $gu $y(GU) $landing 100
+    vwire m3 $gl [lindex [track sp GL bottom] 2] $y(GL)
+    via3 $gl $y(GL)
+
+    # each clamp's gate track drops from the line above it in m3 at its own
+    # gate stub, the GL drops passing over the PMOS rows
+    foreach side {hz vs} {
+        lassign [track ${side}p GU top] a - ty
+        via2 $a $ty
+        vwire m3 $a $ty $y(GU)
+        via3 $a $y(GU)
+        lappend ends(GU) $a
+        lassign [track ${side}n GL top] a - ty
+        via2 $a $ty
+        vwire m3 $a $ty $y(GL)
+        via3 $a $y(GL)
+        lappend ends(GL) $a
+    }
+    hwire m4 $y(GU) $gu [lindex $ends(GU) end]
+    hwire m4 $y(GL) $gl [lindex $ends(GL) end]
+    set ::pin(line,GU) [list [lindex $ends(GU) end] $y(GU)]
+    set ::pin(line,GL) [list [lindex $ends(GL) end] $y(GL)]
 
     # string: VR at the tops of the outer segments, joined in m4 over the
     # inner tops, VBN from the NMOS band
@@ -2014,7 +2048,8 @@ proc wire_vs {vs_x offset} {
 # ----------------------------------------------------------------------------
 # The preamplifier's drain lines leave its channel side by side and part in
 # m3 just past the quad, A1 up and A2 down, so that the long lines to the
-# StrongARM's input trunks run 2.2 um apart.
+# StrongARM's input trunks run 2.2 um apart. The long lines are m4, which
+# passes over the VS devices and is lighter than m2.
 
 proc wire_pair {} {
     foreach net {A1 A2} x_jog {2.8 3.6} shift {0.6 -1.6} {
@@ -2025,10 +2060,10 @@ proc wire_pair {} {
         hwire m2 $y [expr {min($x0, $x1)}] $xj
         via2 $xj $y
         vwire m3 $xj $y $yl 84
-        via2 $xj $yl
-        hwire m2 $yl $xj $x
-        via2 $x $yl
-        set ::pin(pair,$net) [list metal2 [expr {($xj + $x) / 2}] $yl]
+        via3 $xj $yl
+        hwire m4 $yl $xj $x
+        via3 $x $yl
+        set ::pin(pair,$net) [list metal4 [expr {($xj + $x) / 2}] $yl]
     }
 }
 
@@ -2085,10 +2120,17 @@ proc wire_supplies {} {
     }
     hwire m4 $yd [lindex $::pin(reference.M4,vdd) 0] $vdd
 
-    # the clamp's VDD drains reach the m4 line left of the output cascode
+    # the clamps' VDD drains reach the m4 line left of the output cascode
+    # and at its mirror image
     lassign [track hzn VDD bottom] a b y
     set x [expr {[lindex $::pin(column.M4,box) 0] - [i 1.0]}]
     hwire m2 $y $x $b
+    via2 $x $y
+    via3 $x $yd
+    vwire m3 $x $y $yd
+    lassign [track vsn VDD bottom] a b y
+    set x [expr {-$x}]
+    hwire m2 $y $a $x
     via2 $x $y
     via3 $x $yd
     vwire m3 $x $y $yd
@@ -2135,11 +2177,17 @@ proc wire_supplies {} {
         if {$name eq "hzn"} {hwire m1 $y $x1 $lx0 46} else {hwire m1 $y $lx1 $x0 46}
     }
     hwire m1 $y $x1 [lindex $::pin(latch,ring) 0] 46
-    # the clamp's VSS drains land on the NMOS ring below
+    # the clamps' VSS drains land on the NMOS rings below
     lassign [track hzp VSS bottom] a b y
     set x [expr {[lindex $::band(hzn,ring) 0] + [i 0.8]}]
     via1 $x $y
     lassign $::band(hzn,ring) - - - ny1
+    vwire m1 $x $y $ny1 34
+    mcon $x $ny1
+    lassign [track vsp VSS bottom] a b y
+    set x [expr {[lindex $::band(vsn,ring) 2] - [i 0.8]}]
+    via1 $x $y
+    lassign $::band(vsn,ring) - - - ny1
     vwire m1 $x $y $ny1 34
     mcon $x $ny1
 
@@ -2216,14 +2264,14 @@ snap internal
 set top cim_core
 
 # fold pair on top, the preamplifier with the HZ and VS clusters under its
-# middle and the StrongARM right of them, the cascodes above the
-# primaries; the trunks run 7.3 um either side of the preamplifier's
-# axis, the output cascode under the HZ trunk. The quads of the
-# preamplifier and the StrongARM share their rows.
+# middle and the StrongARM right of them, clear of the VS side's risers,
+# the cascodes above the primaries; the trunks run 7.3 um either side of
+# the preamplifier's axis, the output cascode under the HZ trunk. The
+# quads of the preamplifier and the StrongARM share their rows.
 set trunk [i 7.3]
 draw_fold 0 0
 draw_preamp 0 [i -17.1] $trunk [i 6.47]
-draw_strongarm [i 22.8] [i -3] [i 6.4]
+draw_strongarm [i 27.6] [i -3] [i 6.4]
 draw_strobe [expr {[lindex $pin(latch,ring) 2] + [i 0.9]}] [lindex $pin(latch,stbd) 1] \
     [lindex $pin(latch,ring) 1]
 draw_clusters 0 $trunk [i -3.0]
@@ -2237,8 +2285,8 @@ wire_mirrors [expr {-$trunk}]
 # bias string on the left, follower under CR on the right, clear of the
 # SR latch, CS beside the fold pair with its top just under the top VS line
 draw_string [i -59] [i -3.0]
-draw_follower [i 35.9] [i -3.0]
-draw_cap fold.CR [i 35.5] [i -34.6]
+draw_follower [i 40.7] [i -3.0]
+draw_cap fold.CR [i 40.3] [i -34.6]
 lassign $pin(fold,box) - - fx1 -
 lassign $pin(fold,hz) - hy
 foreach row $capacitors {if {[lindex $row 0] eq "latch.CS"} {set cs_height [i [lindex $row 2]]}}
@@ -2291,6 +2339,7 @@ foreach net $ports {
 
 lassign $pin(vs,trunk) x y0 y1
 tag VS metal3 $x [expr {($y0 + $y1) / 2}]
+foreach net {GU GL} {tag $net metal4 {*}$pin(line,$net)}
 lassign $pin(fold,vgp) x0 x1 y
 tag VGP metal1 $x0 $y
 foreach net {X1 X2 O1 O2 T R1 S2 Q QB} {

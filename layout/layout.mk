@@ -7,7 +7,7 @@ MAGIC         := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/m
 KLAYOUT_DECK  := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
 NETGEN_SETUP  := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 CORE_LEAVES   := cim_mirror cim_mirror_reference cim_fold cim_latch
-CORE_NETS     := RBL HZ VS A1 A2 VGP VR X1 X2 O1 O2 T R1 S2 Q QB STBD STBB DOUT
+CORE_NETS     := RBL HZ VS A1 A2 GU GL VGP VR X1 X2 O1 O2 T R1 S2 Q QB STBD STBB DOUT
 
 .PHONY: layout layout-gds layout-drc layout-lvs layout-pex layout-png
 
