@@ -1584,14 +1584,9 @@ proc draw_island {name xc ybottom drain_exit {gate_side left}} {
     lassign [device $name] - model w l nf drain gate source body cover
     set finger [format %g [expr {double($w) / $nf}]]
     set full {}
-    # column cascodes take their sources on the inner strips, two strips of
-    # forward-biased junction rather than three; the reference cascodes
-    # keep them outside, where their well current measured lower
-    if {$name in {column.M3 column.M4}} {
-        for {set k 1} {$k < $nf} {incr k 2} {lappend full $k}
-    } else {
-        for {set k 0} {$k <= $nf} {incr k 2} {lappend full $k}
-    }
+    # sources on the inner strips, so the forward-biased source junction
+    # has two strips of area rather than three
+    for {set k 1} {$k < $nf} {incr k 2} {lappend full $k}
     set cell [fet_unit $model $finger $l $nf top $cover $full]
     load cim_core
     set g $::unit($cell)
