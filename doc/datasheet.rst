@@ -149,28 +149,134 @@ are xschem schematics, and the levels above them are SPICE netlists.
 5 Characteristics
 =================
 
-The figures are those of the results table in the README, from runs on the
-schematic. The mirror's response at tt is shown below, beside the
-conventional mirror of the same sizes with each cascode body on its source.
+The figures of every row at every corner are those of the results table in
+the README, from runs with the extracted core. The mirror's response at tt
+is shown below, beside the conventional mirror of the same sizes with each
+cascode body on its source.
 
 .. image:: mirror_ac.png
 
-The technique gives about 3 % less bandwidth than the conventional mirror
-at tt and lowers its peaking (0.33 dB against 0.51 dB at 0 C). The bandwidth
-extension over a plain cascode comes from the series resistor.
+The technique's measured effect at each corner is listed in the table
+below, from the ``mirror_ac`` runs at the five corners with the extracted
+core. The conventional mirror stands on its own column with the same
+sizes. The threshold shift is that of the output cascode with its body on
+its gate against the body on its source, read from a schematic copy of the
+column mirror at 90 uA, and VCAS is the cascode gate level that each
+mirror's own bias makes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 12 12 12 12 12 12
+
+   * - Corner
+     - Temp.
+     - BW, body (MHz)
+     - BW, conv. (MHz)
+     - Peak, body (dB)
+     - Peak, conv. (dB)
+     - Vth shift (mV)
+     - VCAS, body / conv. (mV)
+   * - tt_1v80_27c
+     - 0 C
+     - 358.4
+     - 386.0
+     - 0.12
+     - 0.33
+     - 117
+     - 861 / 865
+   * - tt_1v80_27c
+     - 85 C
+     - 292.2
+     - 305.0
+     - 0.08
+     - 0.00
+     - 110
+     - 817 / 854
+   * - ss_1v62_85c
+     - 0 C
+     - 371.1
+     - 409.3
+     - 0.33
+     - 0.69
+     - 125
+     - 882 / 887
+   * - ss_1v62_85c
+     - 85 C
+     - 287.7
+     - 313.0
+     - 0.11
+     - 0.15
+     - 117
+     - 812 / 877
+   * - sf_1v62_0c
+     - 0 C
+     - 393.3
+     - 427.8
+     - 0.26
+     - 0.52
+     - 109
+     - 830 / 834
+   * - sf_1v62_0c
+     - 85 C
+     - 309.8
+     - 329.0
+     - 0.03
+     - 0.06
+     - 101
+     - 802 / 822
+   * - fs_1v62_0c
+     - 0 C
+     - 337.0
+     - 360.1
+     - 0.02
+     - 0.18
+     - 128
+     - 891 / 896
+   * - fs_1v62_0c
+     - 85 C
+     - 301.1
+     - 298.4
+     - 0.53
+     - 0.00
+     - 120
+     - 804 / 885
+   * - ff_1v98_85c
+     - 0 C
+     - 348.9
+     - 365.9
+     - 0.00
+     - 0.01
+     - 110
+     - 840 / 844
+   * - ff_1v98_85c
+     - 85 C
+     - 302.1
+     - 297.7
+     - 0.24
+     - 0.00
+     - 102
+     - 809 / 831
+
+With the body on the gate the cascode's threshold falls by 101 mV to
+128 mV, and its bias sits up to 81 mV lower at 85 C, which is the
+headroom the technique buys at 1.62 V. The bandwidth is 4 % to 9 % below
+the conventional mirror's at eight of the ten points and 0.9 % and 1.5 %
+above it at fs and ff, 85 C, and the peaking is lower except at those two
+points. No bandwidth extension is claimed for the technique; the series
+resistor sets the damping.
 
 The reads of the decision bench at codes 0 and 8, at tt and 0 C, are shown
 below. Each read follows the opposite decision with the largest swing that
-its code allows, and DOUT settles 3.2 ns to 3.3 ns after the clock edge.
+its code allows.
 
 .. image:: decision.png
 
 Both figures were drawn by scripts/plots.py (make plots) from runs of the
-schematic.
+schematic of an earlier revision and are not redrawn for this one.
 
 The read timing of the control testbench (cim_control with cim_timing and a
 cim_bias, on the fold and latch that it drives) is listed in the table
-below. Times run from the CLK edge at the control's input to half the supply
+below, from the ``control`` runs at the five corners. Times run from the CLK edge at the control's input to half the supply
 on EQ (release) and STB (strobe), and the window is the strobe less the
 release.
 
@@ -185,54 +291,54 @@ release.
      - Window (ns)
    * - tt_1v80_27c
      - 0 C
-     - 0.31
-     - 2.49
-     - 2.18
+     - 0.35
+     - 2.48
+     - 2.13
    * - tt_1v80_27c
      - 85 C
-     - 0.32
-     - 2.41
-     - 2.09
-   * - ss_1v62_85c
-     - 0 C
-     - 0.48
-     - 2.82
-     - 2.34
-   * - ss_1v62_85c
-     - 85 C
-     - 0.47
-     - 2.68
-     - 2.21
-   * - ff_1v98_85c
-     - 0 C
-     - 0.24
-     - 2.36
-     - 2.13
-   * - ff_1v98_85c
-     - 85 C
-     - 0.26
-     - 2.38
-     - 2.12
-   * - sf_1v62_0c
-     - 0 C
-     - 0.39
-     - 2.67
-     - 2.27
-   * - sf_1v62_0c
-     - 85 C
      - 0.37
-     - 2.50
-     - 2.13
+     - 2.41
+     - 2.04
+   * - ss_1v62_85c
+     - 0 C
+     - 0.52
+     - 2.82
+     - 2.30
+   * - ss_1v62_85c
+     - 85 C
+     - 0.53
+     - 2.68
+     - 2.15
+   * - ff_1v98_85c
+     - 0 C
+     - 0.27
+     - 2.36
+     - 2.09
+   * - ff_1v98_85c
+     - 85 C
+     - 0.29
+     - 2.37
+     - 2.08
+   * - sf_1v62_0c
+     - 0 C
+     - 0.42
+     - 2.67
+     - 2.25
+   * - sf_1v62_0c
+     - 85 C
+     - 0.40
+     - 2.49
+     - 2.09
    * - fs_1v62_0c
      - 0 C
-     - 0.39
-     - 2.54
-     - 2.15
+     - 0.45
+     - 2.53
+     - 2.08
    * - fs_1v62_0c
      - 85 C
-     - 0.41
-     - 2.43
-     - 2.02
+     - 0.48
+     - 2.42
+     - 1.94
 
 6 Layout of the core
 ====================
@@ -476,9 +582,15 @@ left the source area at the net's total.
 The following are not met or not built in this release. The pending list
 (signoff/pending) holds each with its figure.
 
-* The body-diode current of the cascodes exceeds 0.5 uA at ff, 1.98 V, 85 C,
-  and it skews decisions there towards 1.
-* The HZ clamp does not hold the window of VR plus and minus 0.15 V.
-* Only the core is drawn, and the figures of section 5 are those of the
-  schematic.
+* The nominal offset on the extracted core is -0.10 to -0.31 unit across
+  the corners, against plus and minus 0.1 unit, and the offset sigma at tt
+  is 0.298 unit against 0.15 unit. The schematic's nominal offset is within
+  0.1 unit. With the offset, the function bench on the extracted core
+  decides 1 of 113 reads wrong at ss and ff and 3 at sf.
+* The body-diode current of the cascodes exceeds 0.5 uA at ff, 1.98 V,
+  85 C (0.54 uA column, 0.83 uA reference).
+* The HZ window clamps are soft and do not hold HZ within VR plus and minus
+  0.15 V on a far read.
+* Only the core is drawn. The column, reference and control are simulated
+  as schematics with estimated wire loads.
 * The model and the production test logic are not built.

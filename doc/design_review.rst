@@ -34,9 +34,8 @@ The findings of the first review are listed in the following table.
        pfet_01v8_lvt. Headroom is budgeted at sf and fs, 1.62 V, 0 C.
      - ``make headroom`` (operating points at sf and fs, 1.62 V, 0 C,
        codes 0 and 16, Vds less Vdsat of every signal-path device), also
-       the project's headroom row. Open: 14 mV at fs, but -157 mV at sf,
-       where MP2 is in triode at the equalize level (VR replica sink
-       failure note).
+       the project's headroom row: 51.6 mV at sf and 124.6 mV at fs
+       (``headroom`` runs, schematic leaves).
    * - R2
      - The body tie cannot double the mirror bandwidth because the cascode
        body is an AC ground. 57 um2 primaries gave 226 MHz at ff, 85 C.
@@ -52,9 +51,9 @@ The findings of the first review are listed in the following table.
      - serious
      - HZ window clamp at VR plus and minus 0.15 V. The latch compares HZ
        with its own sample taken at release. The clamp as first drawn pulled
-       HZ back through the sample at the strobe and was weakened, so it no
-       longer holds the window (HZ window clamp failure note). The window
-       stays open on the pending list.
+       HZ back through the sample at the strobe and was weakened; the
+       second cut follows replica devices and bounds far reads softly (HZ
+       window clamp failure note). The window stays on the pending list.
      - ``decision`` and ``function``, each measured read following the
        largest swing of the opposite decision.
    * - R4
@@ -78,8 +77,9 @@ The findings of the first review are listed in the following table.
      - serious
      - Body-to-source bias at most 0.40 V there, sources on inner fingers,
        real as and ps in the schematic.
-     - ``body_diode``. Open: 3.93 uA (column) and 2.29 uA (reference) at
-       ff, 1.98 V, 85 C on the schematic, both on the pending list.
+     - ``body_diode``. Open: 0.54 uA (column) and 0.83 uA (reference) at
+       ff, 1.98 V, 85 C on the extracted core, both on the pending list
+       (cascode body current failure note).
    * - R7
      - The test mode could not compute PASS, and the sequencer had no
        reset.
@@ -152,15 +152,15 @@ The findings of the first review are listed in the following table.
      - minor
      - Design target 0.124 unit. Systematic terms stay below 0.1 unit
        together.
-     - ``offset`` (30 fixed-seed samples). Open: 0.167 unit sigma and a
-       mean of -0.24 unit at tt in the CI sign-off run.
+     - ``offset`` (30 fixed-seed samples). Open: 0.298 unit sigma and a
+       nominal offset of -0.180 unit at tt on the extracted core.
    * - m12
      - A whole run was estimated at 220 to 300 core-minutes.
      - minor
      - Shared write phase, codes started from their own operating point.
-     - CPU time of each bench recorded in the README. Open: the CI run took
-       298 core-minutes and the function bench 21 to 25 minutes at one
-       corner, because half-unit decisions need reltol 5e-4.
+     - CPU time of each bench recorded in the README. Open: the function
+       bench takes 15.2 to 16.8 core-minutes a corner on the extracted
+       core.
    * - m13
      - ss at 0 C was not the headroom corner.
      - minor
@@ -198,8 +198,10 @@ following table.
        loaded RBL with the 16 cells alone.
      - serious
      - ``mirror_ac`` loads RBL with the complete column (cells, half cell,
-       pedestals, clamp and wire). The extracted core is not drawn yet.
-     - Open: the layout rows stand on the pending list.
+       pedestals, clamp and wire), and every bench simulates the drawn core
+       as sign-off extracts it.
+     - ``mirror_ac`` and ``decision`` at the five corners on the extracted
+       core: at least 287.7 MHz, and at most 4.27 ns.
    * - S3
      - A word line raised with WE low writes the floating bitline's last
        value into another row.
@@ -256,7 +258,7 @@ marked so, and the others are on the schematic.
      - serious
      - The fold pair is pfet_01v8_lvt 180/4, the HZ window clamps bound
        the excess at VR plus and minus the window, and the RBL clamp bounds
-       the column side. HZ stays 561 mV above VCASC less 0.3 V at ff
+       the column side. HZ stays 580 mV above VCASC less 0.3 V at ff
        (``body_diode``, ff_1v98_85c, extracted core).
      - ``decision`` and ``function`` at every corner, each measured read
        after the largest opposite swing; ``headroom`` at sf and fs.
@@ -267,28 +269,29 @@ marked so, and the others are on the schematic.
      - The bench reports the largest forward current of any one cascode
        device, with each p-well on its own probe and VCASC fed by its own
        branch.
-     - ``body_diode`` at ff_1v98_85c: 0.66 uA column and 0.43 uA
-       reference on the extracted core. Open: the column row, on the
-       pending list.
+     - ``body_diode`` at ff_1v98_85c: 0.54 uA column and 0.83 uA
+       reference on the extracted core, with the sources on the inner
+       strips. Open: both rows, on the pending list.
    * - L5
      - A fixed chain of kit delay cells set the strobe, so the window
        shrank at ff and the decision took 5.0 to 5.3 ns at ss, 0 C.
      - serious
      - The strobe is a unit-current ramp started at the release
-       (cim_timing), so the window tracks the corner (2.08 ns to 2.15 ns at
-       tt, ss and ff, 85 C, ``control``); the SR latch and preamplifier
+       (cim_timing), so the window tracks the corner (1.94 ns to 2.30 ns
+       at the five corners and both temperatures, ``control``); the SR
+       latch and preamplifier
        were resized for the extracted wiring (latch speed on the extracted
        core failure note).
-     - ``control`` at tt, ss and ff; ``decision`` at every corner and both
-       temperatures, on the schematic and on the extracted core.
+     - ``control`` at every corner with the integration_window rows;
+       ``decision`` at every corner and both temperatures, at most 4.03 ns
+       on the schematic and 4.27 ns on the extracted core (ss, 0 C).
    * - L6
      - The drawn core would use up the bandwidth margin.
      - serious
      - One reference section and one deep n-well per cascode, each beside
        its own primary; RBL at 25.4 fF of wiring in the core.
      - ``mirror_ac`` at every corner on the extracted core: at least
-       284 MHz (ss and fs, 85 C), 13.6 % over 250 MHz, peaking at most
-       0.54 dB.
+       287.7 MHz (ss, 85 C), 15 % over 250 MHz, peaking at most 0.53 dB.
    * - l1
      - The technique gives slightly less bandwidth than a conventional
        mirror.

@@ -22,31 +22,35 @@ Runs
 ====
 
 The figures below are the largest window average of one device's p-well
-current, from the ``body_diode`` bench at ff_1v98_85c.
+current, from the ``body_diode`` bench at ff_1v98_85c on the extracted core
+(first row: schematic, devices summed).
 
-=====================================================  ==========  ==========
-Design                                                  Column      Reference
-=====================================================  ==========  ==========
-first landing, devices summed                           3.93 uA     2.29 uA
-one reference section, extracted core                   0.66 uA     0.43 uA
-=====================================================  ==========  ==========
+=============================================  ==========  ==========
+Design                                          Column      Reference
+=============================================  ==========  ==========
+first landing, devices summed                   3.93 uA     2.29 uA
+sources on the outer strips of all four         0.66 uA     0.43 uA
+sources on the inner strips of all four         0.54 uA     0.83 uA
+column inner, reference outer                   1.46 uA     1.59 uA
+=============================================  ==========  ==========
 
-The column figure belongs to the input cascode M3 during reads of sum 16.
+The drawn core keeps the sources on the inner strips of all four cascodes,
+two strips of source junction rather than three, as the schematic has it.
+The three layouts differ only in which strips carry the sources, yet the
+figures move both ways and by more than the change of area explains. The
+window average is the residue of a well current that swings by tens of
+microamperes with every edge (bench run time failure note), so at this
+level the figure follows the step sequence as much as the junction. A
+measurement in a held read state, where the well currents are DC, would
+separate the two; it is not built.
+
 Tying all four bodies to VSS in the offset_code1 deck at ff, 85 C left the
 nominal offset unchanged (-0.320 unit either way), so the body current does
-not set the offset; within each mirror the input and output cascodes'
-source currents largely cancel.
-
-In the drawn core each cascode's source takes the three full-contact outer
-strips of its four fingers (10.44 um2) and the drain the two inner ones,
-which keeps the drain off RBL and HZ; the schematic has it the other way
-round (6.96 um2 of source). The schematic's junction figures gave net
-reverse well currents in the same bench, so the extracted source strips
-carry most of the forward current.
+not set the offset.
 
 Status
 ======
 
-The column row stays on the pending list at 0.66 uA against 0.5 uA. Fewer
-than three attempts have been recorded, so the row is not claimed out of
-reach.
+The rows stay on the pending list at 0.54 uA (column) and 0.83 uA
+(reference) against 0.5 uA. The analysis above does not show the limit out
+of reach, so neither row is claimed so.

@@ -38,49 +38,54 @@ body, and a res_high_po resistor between the primary gates sets the damping.
        cim_bias: VBP, VBC, VCASC, VCASR, VBN from IBIAS
 ```
 
-The design is described in the datasheet, and the review of the plan in the
-design review table, both under doc/. Design failures met on the way are
+The design is described in the datasheet, and the reviews of the plan and of
+the first landing in the design review table, both under doc/. Design failures met on the way are
 kept as short notes under doc/failures/.
 
 ## 1 Results
 
-The table below gives each row of the specification at the typical corner
-(tt, 1.8 V), from `signoff sim signoff/cim_readout.toml BENCH --corner
-tt_1v80_27c` runs on the schematic with estimated wire loads, except the
-offset, which comes from the CI sign-off run of the same design. A row with a
-temperature sweep gives the worse of 0 C and 85 C. No layout is drawn yet,
-so no figure is extracted. The status is that of the typical corner; rows
-that fail at other corners stand on the pending list (signoff/pending) with
-their figures.
+The table below gives each row of the specification at its worst corner and
+temperature, from `signoff sim signoff/cim_readout.toml BENCH --corner
+CORNER` runs of the present design at all five corners. In these runs every
+bench simulates the drawn core as sign-off extracts it (capacitance only),
+and the column, reference and control as schematics; the headroom and
+stability benches build their own core from the schematic leaves, because
+they read device names. The source column says which. Rows that are missed
+stand on the pending list (signoff/pending) with their figures.
 
-| Row | Limit | tt figure | Run | Status at tt |
-|---|---|---|---|---|
-| mirror_bw | at least 250 MHz | 298.1 MHz (85 C), 396.8 MHz (0 C) | mirror_ac, tt | met |
-| mirror_peaking | at most 1 dB | 0.33 dB (0 C) | mirror_ac, tt | met |
-| mirror_bw_stretch | at least 400 MHz | 298.1 MHz | mirror_ac, tt | stretch, missed |
-| conventional mirror, for comparison | none | 306.1 MHz (85 C), 408.8 MHz (0 C), 0.51 dB | mirror_ac, tt | printed |
-| decision_code0_sum0 | at most 5 ns | 3.35 ns | decision, tt | met |
-| decision_code0_sum1 | at most 5 ns | 3.28 ns | decision, tt | met |
-| decision_code15_sum15 | at most 5 ns | 3.49 ns | decision, tt | met |
-| decision_code15_sum16 | at most 5 ns | 3.39 ns | decision, tt | met |
-| decision_code16_sum16 | at most 5 ns | 3.44 ns | decision, tt | met |
-| decision_code8_sum8_top (own) | at most 5 ns | 3.34 ns | decision, tt | met |
-| decision_code8_sum9_top (own) | at most 5 ns | 3.33 ns | decision, tt | met |
-| decision_rate_stretch | 0 errors at 200 MHz | 9 of 15 wrong (0 C and 85 C) | fast_rate, tt | stretch, missed |
-| function_typical | 0 errors | 0 wrong of 113 | function, tt | met |
-| function_decisions | at least 100 | 113 | function, tt | met |
-| function_sums | at least 17 | 17 | function, tt | met |
-| offset_sigma | at most 0.15 unit | 0.167 unit (mean -0.24 unit) | offset, tt, 30 samples, in the CI sign-off run | missed |
-| body_diode_column | at most 0.5 uA | 3.93 uA | body_diode, ff_1v98_85c | missed |
-| body_diode_reference | at most 0.5 uA | 2.29 uA | body_diode, ff_1v98_85c | missed |
-| power | at most 0.9 mW | 0.893 mW | power, tt | met |
-| headroom (own) | at least 0 mV | -157 mV (sf), 14 mV (fs) | headroom, sf_1v62_0c and fs_1v62_0c | missed at sf |
-| model_bw | at most 15 % | none | model not built | pending |
-| logic and flow rows | | none | test logic not built | pending |
+| Row | Limit | Worst figure | Where | Source | Run | Status |
+|---|---|---|---|---|---|---|
+| mirror_bw | at least 250 MHz | 287.7 MHz | ss_1v62_85c, 85 C | extracted | mirror_ac, five corners | met, 15 % margin |
+| mirror_peaking | at most 1 dB | 0.53 dB | fs_1v62_0c, 85 C | extracted | mirror_ac, five corners | met |
+| mirror_bw_stretch | at least 400 MHz | 287.7 MHz | ss_1v62_85c, 85 C | extracted | mirror_ac, five corners | stretch, missed |
+| decision_code0_sum0 | at most 5 ns | 3.99 ns | ss_1v62_85c, 0 C | extracted | decision, five corners | met |
+| decision_code0_sum1 | at most 5 ns | 3.82 ns | ss_1v62_85c, 0 C | extracted | decision, five corners | met |
+| decision_code15_sum15 | at most 5 ns | 4.24 ns | ss_1v62_85c, 0 C | extracted | decision, five corners | met |
+| decision_code15_sum16 | at most 5 ns | 4.10 ns | ss_1v62_85c, 0 C | extracted | decision, five corners | met |
+| decision_code16_sum16 | at most 5 ns | 4.20 ns | ss_1v62_85c, 0 C | extracted | decision, five corners | met |
+| decision_code8_sum8_top (own) | at most 5 ns | 4.27 ns | ss_1v62_85c, 0 C | extracted | decision, five corners | met |
+| decision_code8_sum9_top (own) | at most 5 ns | 4.17 ns | ss_1v62_85c, 0 C | extracted | decision, five corners | met |
+| decision rows, schematic | at most 4.5 ns at ss and sf, 0 C | 4.03 ns | ss_1v62_85c, 0 C | schematic | decision, five corners | met |
+| function | 0 errors | 3 of 113 | sf_1v62_0c | extracted | function, five corners | missed at ss (1), sf (3), ff (1) |
+| function | 0 errors | 0 of 113 | every corner | schematic | function, five corners | met |
+| function_decisions, function_sums | at least 100, 17 | 113, 17 | every corner | extracted | function, five corners | met |
+| offset_sigma | at most 0.15 unit | 0.298 unit | tt_1v80_27c, 30 samples | extracted | offset, tt | missed |
+| offset_nominal (own) | within 0.1 unit | -0.305 unit | ff_1v98_85c | extracted | offset, five corners | missed |
+| offset_nominal_code1 (own) | within 0.1 unit | -0.289 unit | ff_1v98_85c | extracted | offset_code1, five corners | missed; +0.008 (tt), +0.070 (ff) on the schematic |
+| body_diode_column | at most 0.5 uA | 0.54 uA | ff_1v98_85c | extracted | body_diode, ff | missed |
+| body_diode_reference | at most 0.5 uA | 0.83 uA | ff_1v98_85c | extracted | body_diode, ff | missed |
+| hz_above_vcas (own) | at least 0 mV | 580 mV | ff_1v98_85c | extracted | body_diode, ff | met |
+| power | at most 0.9 mW | 0.828 mW | tt_1v80_27c | extracted | power, tt | met, 8 % inside |
+| loop_stability | at least 45 deg | 53.7 deg | tt_1v80_27c, 85 C | schematic | stability, five corners | met |
+| headroom (own) | at least 0 mV | 51.6 mV | sf_1v62_0c | schematic | headroom, sf and fs | met |
+| integration_window (own) | at least 1.2 ns | 1.94 ns | fs_1v62_0c, 85 C | schematic | control, five corners | met |
+| integration_window_typical (own) | at least 2.0 ns | 2.04 ns | tt_1v80_27c, 85 C | schematic | control, tt | met |
+| decision_rate_stretch | 0 errors at 200 MHz | not rerun on this design | | | fast_rate | stretch |
+| model_bw, logic and flow rows | | none | | | not built | pending |
 
-The body-diode rows are defined at ff, 1.98 V, 85 C alone, and the headroom
-row at sf and fs, 1.62 V, 0 C alone, so their figures come from those
-corners.
+The body-diode rows are defined at ff, 1.98 V, 85 C alone and the headroom
+row at sf and fs, 1.62 V, 0 C alone. The technique's measured effect at each
+corner is tabled in the datasheet's characteristics section.
 
 ## 2 Commands
 
@@ -117,47 +122,36 @@ the open items are those of signoff/pending, which CI prints.
 
 The headroom run (`make headroom`) takes the operating points at sf and fs,
 1.62 V, 0 C, with a read of sum 16 at codes 0 and 16. The devices on RBL,
-RBLR and VGP are judged 5 ns into the read, and the two devices that drive
-HZ at the equalize level just before the edge. The least Vds less Vdsat is
-14 mV at fs, where every device is saturated, and -157 mV at sf,
-where the fold output MP2 is in triode at the equalize level (see the VR
-replica sink failure note). The row stands on the pending list.
+RBLR and VGP are judged 5 ns into the read, and the devices that hold HZ,
+VR and the latch inputs at the equalize level just before the edge (the
+output cascode, the fold output, the VR follower and the preamplifier's
+pair and tail). The least Vds less Vdsat is 51.6 mV at sf and 124.6 mV at
+fs (`headroom` runs at sf_1v62_0c and fs_1v62_0c, schematic leaves).
 
 ## 4 CPU time
 
 Each bench is one single-threaded ngspice run per corner and temperature, or
 per sample for the offset bench, and almost all of a run is its transient
-(bench run time failure note). The transient decks use the KLU solver,
-except body_diode, whose window averages move with the solver, and the
-headroom bench runs one short transient a code.
+(bench run time failure note). The transient decks of the whole
+column use the KLU solver, and the headroom bench runs one short transient
+a code.
 
-The table below gives the time of one run. The CI column is the wall time of
-each run in the last CI sign-off run, with Sparse 1.3 throughout, where
-eight runs shared the eight cores, at tt (ff for body_diode, sf and fs for
-headroom). The two rerun columns are CPU times of the `signoff sim` decks of
-this design rerun by hand, with the landed settings and with the present
-ones, while two to eleven simulations in all shared the eight cores. The
-reruns are at tt, except decision (tt, ss and sf, at 0 C and 85 C), function
-(tt, ss and sf), body_diode (ff) and headroom (sf and fs).
+The table below gives the CPU time (user and system) of the `signoff sim`
+runs of the present design named in the results table, with the extracted
+core, while five to ten simulations shared the eight cores.
 
-| Bench | Runs | CI sign-off run, Sparse | Rerun, Sparse | Rerun, now | Solver now | Tolerance |
-|---|---|---|---|---|---|---|
-| mirror_ac | 10 | 5 s to 6 s | not rerun | not rerun | Sparse | default |
-| decision | 10 | 277 s to 290 s | 189 s to 280 s | 126 s to 157 s | KLU | reltol 3e-4 |
-| fast_rate | 10 | 200 s to 217 s | 149 s, 159 s | 92 s, 101 s | KLU | reltol 5e-4 |
-| function | 5 | 1435 s | 1063 s to 1124 s | 608 s to 726 s | KLU | reltol 5e-4 |
-| offset | 30 samples | 100 s to 149 s | 80 s, 89 s | 47 s, 49 s | KLU | reltol 5e-4 |
-| body_diode | 1 (ff) | 406 s | 185 s | 182 s | Sparse | default |
-| power | 1 (tt) | 215 s | 142 s | 84 s | KLU | default |
-| headroom | 2 (sf, fs) | 854 s to 887 s | 528 s, 539 s | 22 s, 29 s | KLU | reltol 1e-4 |
+| Bench | Runs a corner | CPU time a corner | Solver | Tolerance |
+|---|---|---|---|---|
+| mirror_ac | 2 temperatures | 52 s to 61 s | Sparse | default |
+| decision | 2 temperatures | 280 s to 306 s | KLU | trtol 1 |
+| function | 1 | 914 s to 1007 s (extracted), 859 s to 933 s (schematic) | KLU | trtol 1 |
+| offset, offset_code1 | 1 nominal, 30 samples at tt | 66 s to 82 s a run | KLU | trtol 1 |
+| body_diode | 1 (ff) | 274 s | KLU | trtol 1 |
+| power | 1 (tt) | 159 s | KLU | trtol 1 |
+| stability | 2 temperatures | 13 s to 16 s | Sparse | default |
+| headroom | 1 (sf, fs) | 29 s to 32 s | KLU | reltol 1e-4 |
+| control | 2 temperatures | 46 s to 67 s | Sparse | reltol 1e-4 |
 
-The plan allows 220 core-minutes for a whole sign-off run and 15 minutes for
-the function bench at one corner. The last CI run (`.ci/run` in a fresh
-clone with an empty HOME) took 47.7 minutes of wall time and 298
-core-minutes, and the function bench 21 to 25 minutes at one corner. A
-function run at tt with KLU took 692 s while seven to eight simulations
-shared the eight cores, about the load of CI. Scaled bench by bench by the
-ratio of the two rerun columns, the CI figures give about 175 core-minutes
-for a whole sign-off run and 13 to 17 minutes for the function bench at one
-corner, so the slowest corners are still over the plan. CI has not been run
-again with these settings.
+The function bench takes 15.2 to 16.8 core-minutes a corner on the extracted
+core, over the 15 minutes that the plan allows, and 14.3 to 15.6 on the
+schematic. The time of the whole CI run is given in section 5.
