@@ -69,7 +69,7 @@ stand on the pending list (signoff/pending) with their figures.
 | function | 0 errors | 3 of 113 | sf_1v62_0c | extracted | function, five corners | missed at ss (1), sf (3), ff (1) |
 | function | 0 errors | 0 of 113 | every corner | schematic | function, five corners | met |
 | function_decisions, function_sums | at least 100, 17 | 113, 17 | every corner | extracted | function, five corners | met |
-| offset_sigma | at most 0.15 unit | 0.298 unit | tt_1v80_27c, 30 samples | extracted | offset, tt | missed |
+| offset_sigma | at most 0.15 unit | 0.298 unit (0.220 on the schematic) | tt_1v80_27c, 30 samples | extracted | offset, tt | missed |
 | offset_nominal (own) | within 0.1 unit | -0.305 unit | ff_1v98_85c | extracted | offset, five corners | missed |
 | offset_nominal_code1 (own) | within 0.1 unit | -0.289 unit | ff_1v98_85c | extracted | offset_code1, five corners | missed; +0.008 (tt), +0.070 (ff) on the schematic |
 | body_diode_column | at most 0.5 uA | 0.54 uA | ff_1v98_85c | extracted | body_diode, ff | missed |
