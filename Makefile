@@ -52,13 +52,13 @@ check-generated: venv
 # Main job: the whole column at the typical corner
 # ----------------------------------------------------------------------------
 
-run: venv netlists
+run: venv netlists layout-gds
 	rm -rf build/run
 	signoff sim $(CONFIG) function --corner tt_1v80_27c --out build/run
 	$(PYTHON) scripts/measure.py errors --list --vdd 1.8 \
 	  build/run/spec/function/tt_1v80_27c/function.txt benches/stimulus/function.csv
 
-signoff: netlists
+signoff: netlists layout-gds
 	signoff run $(CONFIG)
 
 # ----------------------------------------------------------------------------
@@ -68,7 +68,7 @@ signoff: netlists
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-headroom: netlists
+headroom: netlists layout-gds
 	signoff sim $(CONFIG) headroom --corner sf_1v62_0c --out build/headroom_sf
 	signoff sim $(CONFIG) headroom --corner fs_1v62_0c --out build/headroom_fs
 
@@ -88,7 +88,7 @@ crossings: netlists layout-gds
 	@if [ -s build/crossings/failed.txt ]; then cat build/crossings/failed.txt; exit 1; fi
 
 # datasheet curves from the typical runs of mirror_ac and decision
-plots: venv netlists
+plots: venv netlists layout-gds
 	signoff sim $(CONFIG) mirror_ac --corner tt_1v80_27c --out build/plots/mirror_ac
 	signoff sim $(CONFIG) decision --corner tt_1v80_27c --out build/plots/decision
 	$(PYTHON) scripts/plots.py

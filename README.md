@@ -110,7 +110,10 @@ DRC, netgen LVS and a capacitance extraction, and prints each result.
 CI is `.ci/run`. It builds the netlists, the bench stimuli and the core
 layout from source, prints the pending list, runs `signoff run` on every
 configuration in signoff/ and then `make test`. `make headroom` runs the
-headroom bench at sf and fs, and `make plots` redraws the datasheet curves.
+headroom bench at sf and fs, `make plots` redraws the datasheet curves, and
+`make crossings` runs each block's shortest bench at the corners beyond the
+sign-off set (section 5), outside CI. Every bench simulates the drawn core,
+so these targets draw it first.
 
 The project needs `signoff`, the sign-off command installed on this kind of
 machine (`signoff help`), beside ngspice 45, xschem and the SKY130 kit under
