@@ -113,3 +113,13 @@ A function run at tt with KLU took 692 s while seven to eight simulations
 shared the eight cores. KLU took 61 % to 68 % of the CPU time of Sparse on
 the function decks, which scales the CI sign-off run to 13 to 17 minutes a
 corner, still over the plan's 15 minutes at the slowest corners.
+
+Extracted core
+==============
+
+With the drawn core in every bench the function bench took 914 s to
+1007 s of CPU time a corner (``function`` runs at the five corners), 15.2 to
+16.8 core-minutes, against 859 s to 933 s on the schematic. The extraction
+adds some 360 capacitors to the core. No tolerance was loosened to recover
+it, and the pattern keeps its 113 decisions, so the function bench stays
+above the plan's 15 minutes a corner.

@@ -80,7 +80,7 @@ stand on the pending list (signoff/pending) with their figures.
 | headroom (own) | at least 0 mV | 51.6 mV | sf_1v62_0c | schematic | headroom, sf and fs | met |
 | integration_window (own) | at least 1.2 ns | 1.94 ns | fs_1v62_0c, 85 C | schematic | control, five corners | met |
 | integration_window_typical (own) | at least 2.0 ns | 2.04 ns | tt_1v80_27c, 85 C | schematic | control, tt | met |
-| decision_rate_stretch | 0 errors at 200 MHz | not rerun on this design | | | fast_rate | stretch |
+| decision_rate_stretch | 0 errors at 200 MHz | 9 of 15 wrong | tt_1v80_27c, 85 C | extracted | fast_rate in the CI sign-off run (section 5) | stretch, missed |
 | model_bw, logic and flow rows | | none | | | not built | pending |
 
 The body-diode rows are defined at ff, 1.98 V, 85 C alone and the headroom
@@ -158,3 +158,44 @@ core, while five to ten simulations shared the eight cores.
 The function bench takes 15.2 to 16.8 core-minutes a corner on the extracted
 core, over the 15 minutes that the plan allows, and 14.3 to 15.6 on the
 schematic. The time of the whole CI run is given in section 5.
+
+## 5 CI run and corner crossings
+
+The whole `.ci/run` in a fresh clone with an empty HOME, with the extracted
+core in every bench, took 24.4 minutes of wall time on the eight cores
+(1463 s; `.ci/run` of the commit that planted the series-resistor fault in
+the layout script), within the 45 minutes of the plan. Its cim_core
+configuration ended SIGNOFF PASS and cim_readout SIGNOFF OPEN, with every
+open item on the pending list.
+
+The crossings that the plan names are run once, outside CI, by `make
+crossings`: each block's shortest bench (mirror_ac, control, stability,
+headroom and decision) at slow and cold (ss, 1.62 V, 0 C), fast and hot at
+low supply (ff, 1.62 V, 85 C) and the passives against the transistors (ss
+with low resistance and capacitance, ff with high). The results are listed
+in the table below.
+
+| Row | Limit | ss, 1.62 V, 0 C | ff, 1.62 V, 85 C | ss, low R and C | ff, high R and C |
+|---|---|---|---|---|---|
+| mirror_bw | at least 250 MHz | 287.4 | 291.4 | 261.2 | 328.1 |
+| mirror_peaking | at most 1 dB | 0.3303 | 0.2495 | 0.008023 | 0.6925 |
+| loop_stability | at least 45 deg | 55 | 65.69 | 61.78 | 45.52 |
+| headroom | at least 0 mV | 42.84 | 104.7 | 85.85 | 142.5 |
+| integration_window | at least 1.2 ns | 2.149 | 1.935 | 2.149 | 2.081 |
+| integration_window_typical | at least 2 ns | 2.149 | 1.935, missed | 2.149 | 2.081 |
+| decision_code0_sum0 | at most 5 ns | 3.992 | 3.287 | 4.084 | 3.003 |
+| decision_code0_sum1 | at most 5 ns | 3.822 | 3.187 | 3.842 | 2.968 |
+| decision_code15_sum15 | at most 5 ns | 4.245 | 3.705 | 4.276 | 3.347 |
+| decision_code15_sum16 | at most 5 ns | 4.104 | 3.457 | 4.126 | 3.268 |
+| decision_code16_sum16 | at most 5 ns | 4.201 | 3.543 | 4.214 | 3.304 |
+| decision_code8_sum8_top | at most 5 ns | 4.274 | 3.532 | 4.316 | 3.277 |
+| decision_code8_sum9_top | at most 5 ns | 4.17 | 3.473 | 4.24 | 3.273 |
+
+Each figure is the worse of 0 C and 85 C where the bench runs both, from the
+`make crossings` run of the present design (mirror_ac and decision with the
+extracted core, the others with schematic leaves). Every block works at
+every crossing and meets its rows. The one miss is the typical-corner window
+row, whose limit of 2.0 ns the plan sets at tt alone; at ff, 1.62 V, 85 C
+the window is 1.94 ns against the 1.2 ns that every corner needs, and `make
+crossings` reports that run as failed because `signoff sim` judges every row
+at the corner it is given.
