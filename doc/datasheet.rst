@@ -178,7 +178,7 @@ mirror's own bias makes.
      - VCAS, body / conv. (mV)
    * - tt_1v80_27c
      - 0 C
-     - 358.4
+     - 358.5
      - 386.0
      - 0.12
      - 0.33
@@ -186,9 +186,9 @@ mirror's own bias makes.
      - 861 / 865
    * - tt_1v80_27c
      - 85 C
-     - 292.2
+     - 291.7
      - 305.0
-     - 0.08
+     - 0.07
      - 0.00
      - 110
      - 817 / 854
@@ -202,9 +202,9 @@ mirror's own bias makes.
      - 882 / 887
    * - ss_1v62_85c
      - 85 C
-     - 287.7
+     - 287.4
      - 313.0
-     - 0.11
+     - 0.10
      - 0.15
      - 117
      - 812 / 877
@@ -218,7 +218,7 @@ mirror's own bias makes.
      - 830 / 834
    * - sf_1v62_0c
      - 85 C
-     - 309.8
+     - 309.7
      - 329.0
      - 0.03
      - 0.06
@@ -226,7 +226,7 @@ mirror's own bias makes.
      - 802 / 822
    * - fs_1v62_0c
      - 0 C
-     - 337.0
+     - 337.1
      - 360.1
      - 0.02
      - 0.18
@@ -234,9 +234,9 @@ mirror's own bias makes.
      - 891 / 896
    * - fs_1v62_0c
      - 85 C
-     - 301.1
+     - 298.8
      - 298.4
-     - 0.53
+     - 0.48
      - 0.00
      - 120
      - 804 / 885
@@ -250,9 +250,9 @@ mirror's own bias makes.
      - 840 / 844
    * - ff_1v98_85c
      - 85 C
-     - 302.1
+     - 301.5
      - 297.7
-     - 0.24
+     - 0.23
      - 0.00
      - 102
      - 809 / 831
@@ -260,7 +260,7 @@ mirror's own bias makes.
 With the body on the gate the cascode's threshold falls by 101 mV to
 128 mV, and its bias sits up to 81 mV lower at 85 C, which is the
 headroom the technique buys at 1.62 V. The bandwidth is 4 % to 9 % below
-the conventional mirror's at eight of the ten points and 0.9 % and 1.5 %
+the conventional mirror's at eight of the ten points and 0.1 % and 1.3 %
 above it at fs and ff, 85 C, and the peaking is lower except at those two
 points. No bandwidth extension is claimed for the technique; the series
 resistor sets the damping.

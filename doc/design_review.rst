@@ -201,7 +201,7 @@ following table.
        pedestals, clamp and wire), and every bench simulates the drawn core
        as sign-off extracts it.
      - ``mirror_ac`` and ``decision`` at the five corners on the extracted
-       core: at least 287.7 MHz, and at most 4.27 ns.
+       core: at least 287.4 MHz, and at most 4.27 ns.
    * - S3
      - A word line raised with WE low writes the floating bitline's last
        value into another row.
@@ -291,7 +291,7 @@ marked so, and the others are on the schematic.
      - One reference section and one deep n-well per cascode, each beside
        its own primary; RBL at 25.4 fF of wiring in the core.
      - ``mirror_ac`` at every corner on the extracted core: at least
-       287.7 MHz (ss, 85 C), 15 % over 250 MHz, peaking at most 0.53 dB.
+       287.4 MHz (ss, 85 C), 15 % over 250 MHz, peaking at most 0.48 dB.
    * - l1
      - The technique gives slightly less bandwidth than a conventional
        mirror.

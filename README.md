@@ -55,9 +55,9 @@ stand on the pending list (signoff/pending) with their figures.
 
 | Row | Limit | Worst figure | Where | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| mirror_bw | at least 250 MHz | 287.7 MHz | ss_1v62_85c, 85 C | extracted | mirror_ac, five corners | met, 15 % margin |
-| mirror_peaking | at most 1 dB | 0.53 dB | fs_1v62_0c, 85 C | extracted | mirror_ac, five corners | met |
-| mirror_bw_stretch | at least 400 MHz | 287.7 MHz | ss_1v62_85c, 85 C | extracted | mirror_ac, five corners | stretch, missed |
+| mirror_bw | at least 250 MHz | 287.4 MHz | ss_1v62_85c, 85 C | extracted | mirror_ac, five corners | met, 15 % margin |
+| mirror_peaking | at most 1 dB | 0.48 dB | fs_1v62_0c, 85 C | extracted | mirror_ac, five corners | met |
+| mirror_bw_stretch | at least 400 MHz | 287.4 MHz | ss_1v62_85c, 85 C | extracted | mirror_ac, five corners | stretch, missed |
 | decision_code0_sum0 | at most 5 ns | 3.99 ns | ss_1v62_85c, 0 C | extracted | decision, five corners | met |
 | decision_code0_sum1 | at most 5 ns | 3.82 ns | ss_1v62_85c, 0 C | extracted | decision, five corners | met |
 | decision_code15_sum15 | at most 5 ns | 4.24 ns | ss_1v62_85c, 0 C | extracted | decision, five corners | met |
