@@ -47,7 +47,8 @@ sky130_fd_sc_hd levels.
      - 10 uA drawn out of the pin, sets the unit
    * - CLK
      - input
-     - 100 MHz, its rising edge starts a read
+     - 100 MHz, its rising edge starts a read; reads are valid only once
+       the bias has settled after power-up (section 3)
    * - X[15:0]
      - input
      - row inputs, stable from 0.5 ns before the rising CLK edge to its
@@ -85,6 +86,10 @@ current discharges from the release, so the integration window depends on
 IBIAS and a capacitance rather than on logic speed. The strobe fires about
 2.45 ns after the edge at tt. The falling CLK edge drops the strobe and
 returns the column to idle, and the ramp is reset during the low phase.
+
+After power-up, and after any drop of the supply, the bias settles from
+IBIAS alone, which takes microseconds. Reads made before it has settled
+decide wrongly.
 
 A pedestal of 2 units flows in both bitlines, and below code 8 a top-up
 pedestal of 8 - CODE units joins it, so that the idle current of the column

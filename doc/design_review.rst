@@ -333,3 +333,25 @@ marked so, and the others are on the schematic.
      - KLU in the transient decks, one short transient a code in the
        headroom bench (bench run time failure note).
      - The README's CPU table, from the last CI run.
+
+5 Later findings
+================
+
+Faults found later in the built design are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - Reads within microseconds of power-up decide wrongly while the bias
+       settles.
+     - minor
+     - The datasheet states that reads wait for the bias after power-up
+       or a supply drop.
+     - None, a change to the datasheet alone.
