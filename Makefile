@@ -73,8 +73,13 @@ headroom: netlists layout-gds
 	signoff sim $(CONFIG) headroom --corner fs_1v62_0c --out build/headroom_fs
 
 # each block's shortest bench beyond the sign-off corners, outside CI
-CROSS_BENCHES := mirror_ac control stability headroom decision
+CROSS_BENCHES := control stability headroom decision
 CROSS_CORNERS := ss_1v62_0c ff_1v62_85c ss_lowrc_1v62_85c ff_highrc_1v98_85c
+
+# the mirror at both ends of the supply range, at every process and both
+# pairings of the passives; each run holds four ngspice jobs of 1.7 GB
+MIRROR_CORNERS  := tt_1v80_27c ss_1v62_85c ff_1v98_85c sf_1v62_0c fs_1v62_0c ss_lowrc_1v62_85c ff_highrc_1v98_85c
+MIRROR_SUPPLIES := 1.62,1.98
 
 crossings: netlists layout-gds
 	rm -rf build/crossings
@@ -83,6 +88,10 @@ crossings: netlists layout-gds
 	  | xargs -P 4 -L 1 sh -c 'signoff sim crossings/crossings.toml $$0 --corner $$1 \
 	      --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1 \
 	      || echo "run failed: $$0 at $$1" >> build/crossings/failed.txt'
+	for corner in $(MIRROR_CORNERS); do echo $$corner; done \
+	  | xargs -P 2 -L 1 sh -c 'signoff sim crossings/crossings.toml mirror_ac --corner $$0 \
+	      --at vdd=$(MIRROR_SUPPLIES) --out build/crossings/mirror_ac_$$0 > build/crossings/mirror_ac_$$0.log 2>&1 \
+	      || echo "run failed: mirror_ac at $$0" >> build/crossings/failed.txt'
 	grep -h '^row \|^[a-z_0-9]* [a-z_0-9]*: ' build/crossings/*.log | sort > build/crossings/summary.txt
 	cat build/crossings/summary.txt
 	@if [ -s build/crossings/failed.txt ]; then cat build/crossings/failed.txt; exit 1; fi

@@ -162,19 +162,24 @@ cascode body on its source.
 .. image:: mirror_ac.png
 
 The technique's measured effect at each corner is listed in the table
-below, from the ``mirror_ac`` runs at the five corners with the extracted
-core. The conventional mirror stands on its own column with the same
-sizes. The threshold shift is that of the output cascode with its body on
-its gate against the body on its source, read from a schematic copy of the
-column mirror at 90 uA, and VCAS is the cascode gate level that each
-mirror's own bias makes.
+below, from ``signoff sim`` runs of ``mirror_ac`` with the extracted core
+(tt at 1.8 V, and the others in the ``make crossings`` run). Both mirrors
+are measured in a read of sixteen stored ones at code 16, with each output
+held by an ideal source at the idle equalize level VR, so that both see an
+AC ground, and the gain is normalised at 1 kHz. The column mirror carries
+the 16 units and the 2-unit pedestal. The conventional mirror stands on
+its own column with the same sizes. The threshold shift is that of the
+output cascode with its body on its gate against the body on its source,
+read from a schematic copy of the column mirror at 90 uA, and VCAS is the
+cascode gate level that each mirror's own bias makes. The row at ss,
+1.98 V, 0 C is the least damped point of the supply and temperature range.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 8 12 12 12 12 12 12
+   :widths: 16 14 12 12 12 12 10 12
 
    * - Corner
-     - Temp.
+     - Supply, temp.
      - BW, body (MHz)
      - BW, conv. (MHz)
      - Peak, body (dB)
@@ -182,93 +187,107 @@ mirror's own bias makes.
      - Vth shift (mV)
      - VCAS, body / conv. (mV)
    * - tt_1v80_27c
-     - 0 C
-     - 358.5
-     - 386.0
-     - 0.12
-     - 0.33
-     - 117
+     - 1.80 V, 0 C
+     - 388.2
+     - 403.7
+     - 0.45
+     - 0.46
+     - 118
      - 861 / 865
    * - tt_1v80_27c
-     - 85 C
-     - 291.7
-     - 305.0
-     - 0.07
-     - 0.00
+     - 1.80 V, 85 C
+     - 303.9
+     - 319.6
+     - 0.08
+     - 0.08
      - 110
      - 817 / 854
    * - ss_1v62_85c
-     - 0 C
-     - 371.1
-     - 409.3
-     - 0.33
-     - 0.69
+     - 1.62 V, 0 C
+     - 400.7
+     - 418.1
+     - 0.85
+     - 0.86
      - 125
      - 882 / 887
    * - ss_1v62_85c
-     - 85 C
-     - 287.4
-     - 313.0
-     - 0.10
-     - 0.15
+     - 1.62 V, 85 C
+     - 304.9
+     - 326.3
+     - 0.24
+     - 0.25
      - 117
-     - 812 / 877
+     - 811 / 877
+   * - ss_1v62_85c
+     - 1.98 V, 0 C
+     - 418.2
+     - 439.1
+     - 1.02
+     - 1.05
+     - 124
+     - 883 / 888
    * - sf_1v62_0c
-     - 0 C
-     - 393.3
-     - 427.8
-     - 0.26
-     - 0.52
+     - 1.62 V, 0 C
+     - 428.7
+     - 445.4
+     - 0.63
+     - 0.64
      - 109
      - 830 / 834
    * - sf_1v62_0c
-     - 85 C
-     - 309.7
-     - 329.0
-     - 0.03
-     - 0.06
-     - 101
+     - 1.62 V, 85 C
+     - 329.8
+     - 343.9
+     - 0.13
+     - 0.13
+     - 102
      - 802 / 822
    * - fs_1v62_0c
-     - 0 C
-     - 337.1
-     - 360.1
-     - 0.02
-     - 0.18
+     - 1.62 V, 0 C
+     - 361.9
+     - 375.7
+     - 0.32
+     - 0.32
      - 128
      - 891 / 896
    * - fs_1v62_0c
-     - 85 C
-     - 298.8
-     - 298.4
-     - 0.48
-     - 0.00
+     - 1.62 V, 85 C
+     - 291.5
+     - 313.3
+     - 0.05
+     - 0.06
      - 120
      - 804 / 885
    * - ff_1v98_85c
-     - 0 C
-     - 348.9
-     - 365.9
-     - 0.00
-     - 0.01
+     - 1.98 V, 0 C
+     - 370.8
+     - 384.3
+     - 0.10
+     - 0.11
      - 110
      - 840 / 844
    * - ff_1v98_85c
-     - 85 C
+     - 1.98 V, 85 C
      - 301.5
-     - 297.7
-     - 0.23
+     - 313.3
      - 0.00
-     - 102
+     - 0.00
+     - 103
      - 809 / 831
 
-With the body on the gate the cascode's threshold falls by 101 mV to
-128 mV, and its bias sits up to 81 mV lower at 85 C, which is the
-headroom the technique buys at 1.62 V. The bandwidth is 4 % to 9 % below
-the conventional mirror's at eight of the ten points and 0.1 % and 1.3 %
-above it at fs and ff, 85 C, and the peaking is lower except at those two
-points. No bandwidth extension is claimed for the technique; the series
+With the body on the gate the cascode's threshold falls by 102 mV to
+128 mV, and its bias sits up to 81 mV lower at 85 C, which is the headroom
+the technique buys at 1.62 V. The bandwidth is 3 % to 7 % below the
+conventional mirror's at every point, and the peaking is within 0.04 dB of
+it. No bandwidth extension is claimed for the technique; the series
 resistor sets the damping.
+
+Over the whole supply and temperature range, with ss, tt and ff and both
+pairings of the passives, the bandwidth is at least 274.2 MHz (ss with low
+resistance and capacitance, 1.62 V, 85 C). The peaking is at most 1.02 dB,
+at ss, 1.98 V, 0 C, which misses the 1 dB limit (section 7), and at most
+0.99 dB elsewhere. Both figures come from the ``mirror_ac`` runs of ``make
+crossings`` (README, section 5).
 
 The reads of the decision bench at codes 0 and 8, at tt and 0 C, are shown
 below. Each read follows the opposite decision with the largest swing that
@@ -592,6 +611,8 @@ The following are not met or not built in this release. The pending list
   is 0.298 unit against 0.15 unit. The schematic's nominal offset is within
   0.1 unit. With the offset, the function bench on the extracted core
   decides 1 of 113 reads wrong at ss and ff and 3 at sf.
+* The column mirror peaks 1.02 dB in a read at ss, 1.98 V, 0 C, against
+  1 dB.
 * The body-diode current of the cascodes exceeds 0.5 uA at ff, 1.98 V,
   85 C (0.54 uA column, 0.83 uA reference).
 * The HZ window clamps are soft and do not hold HZ within VR plus and minus

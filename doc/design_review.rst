@@ -123,7 +123,7 @@ The findings of the first review are listed in the following table.
      - The column mirror's replica output had no load.
      - minor
      - The VR replica is a separate diode in the fold.
-     - ``mirror_ac`` loads the column mirror output at VR.
+     - ``mirror_ac`` holds the column mirror output at the idle VR level.
    * - m7
      - The reference settles in up to 80 ns after a code change.
      - minor
@@ -201,7 +201,7 @@ following table.
        pedestals, clamp and wire), and every bench simulates the drawn core
        as sign-off extracts it.
      - ``mirror_ac`` and ``decision`` at the five corners on the extracted
-       core: at least 287.4 MHz, and at most 4.27 ns.
+       core: at least 291.5 MHz, and at most 4.27 ns.
    * - S3
      - A word line raised with WE low writes the floating bitline's last
        value into another row.
@@ -291,7 +291,7 @@ marked so, and the others are on the schematic.
      - One reference section and one deep n-well per cascode, each beside
        its own primary; RBL at 25.4 fF of wiring in the core.
      - ``mirror_ac`` at every corner on the extracted core: at least
-       287.4 MHz (ss, 85 C), 15 % over 250 MHz, peaking at most 0.48 dB.
+       291.5 MHz (fs, 85 C), 17 % over 250 MHz, peaking at most 0.85 dB.
    * - l1
      - The technique gives slightly less bandwidth than a conventional
        mirror.
@@ -355,3 +355,10 @@ Faults found later in the built design are listed in the following table.
      - The datasheet states that reads wait for the bias after power-up
        or a supply drop.
      - None, a change to the datasheet alone.
+   * - F2
+     - A read peaked 1.02 dB at ss, 1.98 V, 0 C, unseen by the idle
+       bench.
+     - minor
+     - The bench measures a read with HZ held at VR. Shorter resistors
+       met the row but raised the body-diode figure.
+     - mirror_peaking_high_supply, open at 1.016 dB.

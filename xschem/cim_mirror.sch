@@ -70,8 +70,8 @@ mult=1}
 C {devices/lab_pin.sym} 560 -50 0 1 {name=l9 lab=g1}
 C {devices/lab_pin.sym} 560 -110 0 1 {name=l10 lab=IN}
 C {devices/lab_pin.sym} 540 -80 0 0 {name=l11 lab=VSS}
-T {sized with the primaries for under 0.8 dB
-of peaking at ss and sf, 0 C} 710 -110 0 0 0.18 0.18 {}
+T {damps the input loop, whose peaking in a read
+is largest at ss, 1.98 V, 0 C} 710 -110 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 -280 0 0 {name=M4
 L=0.35
 W=48

@@ -55,9 +55,10 @@ stand on the pending list (signoff/pending) with their figures.
 
 | Row | Limit | Worst figure | Where | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| mirror_bw | at least 250 MHz | 287.4 MHz | ss_1v62_85c, 85 C | extracted | mirror_ac, five corners | met, 15 % margin |
-| mirror_peaking | at most 1 dB | 0.48 dB | fs_1v62_0c, 85 C | extracted | mirror_ac, five corners | met |
-| mirror_bw_stretch | at least 400 MHz | 287.4 MHz | ss_1v62_85c, 85 C | extracted | mirror_ac, five corners | stretch, missed |
+| mirror_bw | at least 250 MHz | 291.5 MHz | fs_1v62_0c, 85 C | extracted | mirror_ac, five corners | met, 17 % margin |
+| mirror_peaking | at most 1 dB | 0.848 dB | ss_1v62_85c, 0 C | extracted | mirror_ac, five corners | met |
+| mirror_peaking_high_supply (own) | at most 1 dB | 1.016 dB | ss_1v62_85c, 1.98 V, 0 C | extracted | mirror_ac, ss at 1.98 V | missed |
+| mirror_bw_stretch | at least 400 MHz | 291.5 MHz | fs_1v62_0c, 85 C | extracted | mirror_ac, five corners | stretch, missed |
 | decision_code0_sum0 | at most 5 ns | 3.99 ns | ss_1v62_85c, 0 C | extracted | decision, five corners | met |
 | decision_code0_sum1 | at most 5 ns | 3.82 ns | ss_1v62_85c, 0 C | extracted | decision, five corners | met |
 | decision_code15_sum15 | at most 5 ns | 4.24 ns | ss_1v62_85c, 0 C | extracted | decision, five corners | met |
@@ -83,8 +84,10 @@ stand on the pending list (signoff/pending) with their figures.
 | decision_rate_stretch | 0 errors at 200 MHz | 9 of 15 wrong | tt_1v80_27c, 85 C | extracted | fast_rate in the CI sign-off run (section 5) | stretch, missed |
 | model_bw, logic and flow rows | | none | | | not built | pending |
 
-The body-diode rows are defined at ff, 1.98 V, 85 C alone and the headroom
-row at sf and fs, 1.62 V, 0 C alone. The technique's measured effect at each
+The mirror rows are measured in a read of sixteen stored ones at code 16,
+with the mirror's output held at the idle equalize level. The body-diode
+rows are defined at ff, 1.98 V, 85 C alone and the headroom row at sf and
+fs, 1.62 V, 0 C alone. The technique's measured effect at each
 corner is tabled in the datasheet's characteristics section.
 
 ## 2 Commands
@@ -145,7 +148,7 @@ core, while five to ten simulations shared the eight cores.
 
 | Bench | Runs a corner | CPU time a corner | Solver | Tolerance |
 |---|---|---|---|---|
-| mirror_ac | 2 temperatures | 52 s to 61 s | Sparse | default |
+| mirror_ac | 2 temperatures, 3 runs at ss | 43 s to 48 s a run (three runs timed alone) | Sparse | default |
 | decision | 2 temperatures | 280 s to 306 s | KLU | trtol 1 |
 | function | 1 | 914 s to 1007 s (extracted), 859 s to 933 s (schematic) | KLU | trtol 1 |
 | offset, offset_code1 | 1 nominal, 30 samples at tt | 66 s to 82 s a run | KLU | trtol 1 |
@@ -169,16 +172,14 @@ configuration ended SIGNOFF PASS and cim_readout SIGNOFF OPEN, with every
 open item on the pending list.
 
 The crossings that the plan names are run once, outside CI, by `make
-crossings`: each block's shortest bench (mirror_ac, control, stability,
-headroom and decision) at slow and cold (ss, 1.62 V, 0 C), fast and hot at
-low supply (ff, 1.62 V, 85 C) and the passives against the transistors (ss
-with low resistance and capacitance, ff with high). The results are listed
-in the table below.
+crossings`: each block's shortest bench (control, stability, headroom and
+decision) at slow and cold (ss, 1.62 V, 0 C), fast and hot at low supply
+(ff, 1.62 V, 85 C) and the passives against the transistors (ss with low
+resistance and capacitance, ff with high). The results are listed in the
+table below.
 
 | Row | Limit | ss, 1.62 V, 0 C | ff, 1.62 V, 85 C | ss, low R and C | ff, high R and C |
 |---|---|---|---|---|---|
-| mirror_bw | at least 250 MHz | 287.4 | 291.4 | 261.2 | 328.1 |
-| mirror_peaking | at most 1 dB | 0.3303 | 0.2495 | 0.008023 | 0.6925 |
 | loop_stability | at least 45 deg | 55 | 65.69 | 61.78 | 45.52 |
 | headroom | at least 0 mV | 42.84 | 104.7 | 85.85 | 142.5 |
 | integration_window | at least 1.2 ns | 2.149 | 1.935 | 2.149 | 2.081 |
@@ -192,10 +193,30 @@ in the table below.
 | decision_code8_sum9_top | at most 5 ns | 4.17 | 3.473 | 4.24 | 3.273 |
 
 Each figure is the worse of 0 C and 85 C where the bench runs both, from the
-`make crossings` run of the present design (mirror_ac and decision with the
-extracted core, the others with schematic leaves). Every block works at
+`make crossings` run of the present design (decision with the extracted
+core, the others with schematic leaves). Every block in the table works at
 every crossing and meets its rows. The one miss is the typical-corner window
 row, whose limit of 2.0 ns the plan sets at tt alone; at ff, 1.62 V, 85 C
 the window is 1.94 ns against the 1.2 ns that every corner needs, and `make
 crossings` reports that run as failed because `signoff sim` judges every row
 at the corner it is given.
+
+The same target runs mirror_ac at every process corner and both pairings of
+the passives, each at 1.62 V and 1.98 V and at 0 C and 85 C. The worst
+figures of each corner are listed in the table below, from that `make
+crossings` run on the extracted core.
+
+| Corner | Least bandwidth (MHz) | Where | Most peaking (dB) | Where |
+|---|---|---|---|---|
+| tt | 297.4 | 1.62 V, 85 C | 0.496 | 1.98 V, 0 C |
+| ss, high R and C | 304.9 | 1.62 V, 85 C | 1.016, missed | 1.98 V, 0 C |
+| ff, low R and C | 291.3 | 1.62 V, 85 C | 0.105 | 1.98 V, 0 C |
+| sf | 329.8 | 1.62 V, 85 C | 0.722 | 1.98 V, 0 C |
+| fs | 291.5 | 1.62 V, 85 C | 0.398 | 1.98 V, 0 C |
+| ss, low R and C | 274.2 | 1.62 V, 85 C | 0.118 | 1.98 V, 0 C |
+| ff, high R and C | 321.5 | 1.62 V, 85 C | 0.988 | 1.98 V, 0 C |
+
+The bandwidth holds at every point. The peaking is largest cold at the
+highest supply and misses 1 dB at ss there, which is the row
+mirror_peaking_high_supply on the pending list (mirror peaking in a read
+failure note). `make crossings` reports that run as failed as well.
