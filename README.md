@@ -148,7 +148,7 @@ core, while five to ten simulations shared the eight cores.
 
 | Bench | Runs a corner | CPU time a corner | Solver | Tolerance |
 |---|---|---|---|---|
-| mirror_ac | 2 temperatures, 3 runs at ss | 43 s to 48 s a run (three runs timed alone) | Sparse | default |
+| mirror_ac | 2 temperatures, 3 runs at ss | 43 s to 48 s a run (three runs timed together on an otherwise idle machine) | Sparse | default |
 | decision | 2 temperatures | 280 s to 306 s | KLU | trtol 1 |
 | function | 1 | 914 s to 1007 s (extracted), 859 s to 933 s (schematic) | KLU | trtol 1 |
 | offset, offset_code1 | 1 nominal, 30 samples at tt | 66 s to 82 s a run | KLU | trtol 1 |
