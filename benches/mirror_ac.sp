@@ -38,7 +38,7 @@ XM4 OUT VCAS d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=48 nf=4
 + ad='int((nf+2)/2) * W/nf * 0.29' as='int((nf+1)/2) * W/nf * 0.29'
 + pd='2*int((nf+2)/2) * (W/nf + 0.29)' ps='2*int((nf+1)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
-XR1 g1 IN VSS sky130_fd_pr__res_high_po_0p69 L=1.4 mult=1
+XR1 g1 IN VSS sky130_fd_pr__res_high_po_0p69 L=1.25 mult=1
 .ends cim_mirror_conventional
 
 .subckt vcas_conventional VBP VCAS VDD VSS

@@ -122,7 +122,7 @@ are xschem schematics, and the levels above them are SPICE netlists.
    * - cim_mirror
      - nfet_01v8 primaries 40/1.8 (ten fingers), nfet_01v8_lvt cascodes
        48/0.35 (four fingers), each in its own p-well tied to its gate,
-       res_high_po_0p69 of L = 1.4 um in series with the primaries' gates
+       res_high_po_0p69 of L = 1.25 um in series with the primaries' gates
    * - cim_mirror_reference
      - the same with primaries 80/3.6 (twenty fingers), the column's W/L
    * - cim_fold
@@ -162,8 +162,8 @@ cascode body on its source.
 .. image:: mirror_ac.png
 
 The technique's measured effect at each corner is listed in the table
-below, from ``signoff sim`` runs of ``mirror_ac`` with the extracted core
-(tt at 1.8 V, and the others in the ``make crossings`` run). Both mirrors
+below, from the ``mirror_ac`` runs of a ``signoff run`` of the present
+design with the extracted core. Both mirrors
 are measured in a read of sixteen stored ones at code 16, with each output
 held by an ideal source at the idle equalize level VR, so that both see an
 AC ground, and the gain is normalised at 1 kHz. The column mirror carries
@@ -188,88 +188,88 @@ cascode gate level that each mirror's own bias makes. The row at ss,
      - VCAS, body / conv. (mV)
    * - tt_1v80_27c
      - 1.80 V, 0 C
-     - 388.2
-     - 403.7
-     - 0.45
-     - 0.46
+     - 381.5
+     - 396.5
+     - 0.27
+     - 0.28
      - 118
      - 861 / 865
    * - tt_1v80_27c
      - 1.80 V, 85 C
-     - 303.9
-     - 319.6
-     - 0.08
-     - 0.08
+     - 296.6
+     - 311.5
+     - 0.01
+     - 0.01
      - 110
      - 817 / 854
    * - ss_1v62_85c
      - 1.62 V, 0 C
-     - 400.7
-     - 418.1
-     - 0.85
-     - 0.86
+     - 395.5
+     - 412.4
+     - 0.61
+     - 0.62
      - 125
      - 882 / 887
    * - ss_1v62_85c
      - 1.62 V, 85 C
-     - 304.9
-     - 326.3
-     - 0.24
-     - 0.25
+     - 298.7
+     - 319.3
+     - 0.11
+     - 0.11
      - 117
      - 811 / 877
    * - ss_1v62_85c
      - 1.98 V, 0 C
-     - 418.2
-     - 439.1
-     - 1.02
-     - 1.05
+     - 413.3
+     - 433.7
+     - 0.77
+     - 0.79
      - 124
      - 883 / 888
    * - sf_1v62_0c
      - 1.62 V, 0 C
-     - 428.7
-     - 445.4
-     - 0.63
-     - 0.64
+     - 422.0
+     - 438.1
+     - 0.42
+     - 0.43
      - 109
      - 830 / 834
    * - sf_1v62_0c
      - 1.62 V, 85 C
-     - 329.8
-     - 343.9
-     - 0.13
-     - 0.13
+     - 322.0
+     - 335.4
+     - 0.04
+     - 0.04
      - 102
      - 802 / 822
    * - fs_1v62_0c
      - 1.62 V, 0 C
-     - 361.9
-     - 375.7
-     - 0.32
-     - 0.32
+     - 355.2
+     - 368.4
+     - 0.17
+     - 0.17
      - 128
      - 891 / 896
    * - fs_1v62_0c
      - 1.62 V, 85 C
-     - 291.5
-     - 313.3
-     - 0.05
-     - 0.06
+     - 284.4
+     - 305.4
+     - 0.00
+     - 0.00
      - 120
      - 804 / 885
    * - ff_1v98_85c
      - 1.98 V, 0 C
-     - 370.8
-     - 384.3
-     - 0.10
-     - 0.11
+     - 362.2
+     - 375.0
+     - 0.02
+     - 0.03
      - 110
-     - 840 / 844
+     - 841 / 844
    * - ff_1v98_85c
      - 1.98 V, 85 C
-     - 301.5
-     - 313.3
+     - 292.8
+     - 304.0
      - 0.00
      - 0.00
      - 103
@@ -278,16 +278,15 @@ cascode gate level that each mirror's own bias makes. The row at ss,
 With the body on the gate the cascode's threshold falls by 102 mV to
 128 mV, and its bias sits up to 81 mV lower at 85 C, which is the headroom
 the technique buys at 1.62 V. The bandwidth is 3 % to 7 % below the
-conventional mirror's at every point, and the peaking is within 0.04 dB of
+conventional mirror's at every point, and the peaking is within 0.03 dB of
 it. No bandwidth extension is claimed for the technique; the series
 resistor sets the damping.
 
-Over the whole supply and temperature range, with ss, tt and ff and both
-pairings of the passives, the bandwidth is at least 274.2 MHz (ss with low
-resistance and capacitance, 1.62 V, 85 C). The peaking is at most 1.02 dB,
-at ss, 1.98 V, 0 C, which misses the 1 dB limit (section 7), and at most
-0.99 dB elsewhere. Both figures come from the ``mirror_ac`` runs of ``make
-crossings`` (README, section 5).
+Over the whole supply and temperature range, at every process corner and
+both pairings of the passives, the bandwidth is at least 265.7 MHz (ss with
+low resistance and capacitance, 1.62 V, 85 C) and the peaking at most
+0.77 dB (ss, 1.98 V, 0 C). Both figures come from the ``mirror_ac`` runs of
+``make crossings`` (README, section 5).
 
 The reads of the decision bench at codes 0 and 8, at tt and 0 C, are shown
 below. Each read follows the opposite decision with the largest swing that
@@ -370,7 +369,7 @@ release.
 The core (cim_core) is drawn by layout/cim_core.tcl in Magic with the kit's
 device generators, and `make layout` writes its GDS and runs Magic's full
 DRC, the kit's KLayout deck, netgen LVS against the schematic and a
-capacitance extraction. The drawn core measures 136.3 um by 123.6 um.
+capacitance extraction. The drawn core measures 136.3 um by 123.4 um.
 
 .. image:: cim_core_layout.png
 
@@ -515,10 +514,10 @@ current script.
      - Extracted (fF)
      - Budget
    * - RBL
-     - 25.37
+     - 26.50
      - at most 30
    * - HZ
-     - 29.54
+     - 30.29
      - at most 40
    * - VS
      - 29.71
@@ -530,7 +529,7 @@ current script.
      - 49.38, 47.89
      - none, CGU and CGL hold them
    * - VGP
-     - 86.78
+     - 87.53
      - as low as the fold pair allows
    * - VR
      - 65.58
@@ -560,9 +559,9 @@ current script.
      - 1.46
      - short
 
-The extraction that sign-off runs (signoff extract) gives the same figures
-within 0.11 fF, except HZ at 28.61 fF, VS at 29.39 fF, VGP at 85.66 fF and
-GU at 49.05 fF.
+The extraction that sign-off runs gives the same figures within 0.11 fF,
+except HZ at 29.36 fF, VS at 29.39 fF, VGP at 86.41 fF and GU at 49.05 fF
+(the extracted netlist of the ``body_diode`` run at ff_1v98_85c).
 
 A1 and A2 miss their budget. Extractions of variants of the script without
 the long lines and the StrongARM's input wiring put about 3.3 fF of each in
@@ -608,13 +607,9 @@ The following are not met or not built in this release. The pending list
 
 * The nominal offset on the extracted core is -0.10 to -0.31 unit across
   the corners, against plus and minus 0.1 unit, and the offset sigma at tt
-  is 0.298 unit against 0.15 unit. The schematic's nominal offset is within
+  is 0.274 unit against 0.15 unit. The schematic's nominal offset is within
   0.1 unit. With the offset, the function bench on the extracted core
-  decides 1 of 113 reads wrong at ss and ff and 3 at sf.
-* The column mirror peaks 1.02 dB in a read at ss, 1.98 V, 0 C, against
-  1 dB.
-* The body-diode current of the cascodes exceeds 0.5 uA at ff, 1.98 V,
-  85 C (0.54 uA column, 0.83 uA reference).
+  decides 1 of 113 reads wrong at ss and ff and 2 at sf.
 * The HZ window clamps are soft and do not hold HZ within VR plus and minus
   0.15 V on a far read.
 * Only the core is drawn. The column, reference and control are simulated

@@ -62,8 +62,8 @@ The findings of the first review are listed in the following table.
      - serious
      - The HZ window never goes below VCAS less 0.3 V. Each mirror has its
        own decoupled VCAS.
-     - ``body_diode`` (reads of sum 16 at codes 0 and 16, every junction
-       of each cascode's p-well).
+     - ``hz_swing`` (reads of sum 16 at codes 0 and 16, the lowest HZ
+       against VCASC).
    * - R5
      - At code 0 a read of sum 8 or 16 leaves the column mirror about one
        unit high at the next edge, so a read of sum 0 decides 1.
@@ -77,9 +77,9 @@ The findings of the first review are listed in the following table.
      - serious
      - Body-to-source bias at most 0.40 V there, sources on inner fingers,
        real as and ps in the schematic.
-     - ``body_diode``. Open: 0.54 uA (column) and 0.83 uA (reference) at
-       ff, 1.98 V, 85 C on the extracted core, both on the pending list
-       (cascode body current failure note).
+     - ``body_diode``, a held read of a full column at codes 16 and 0:
+       0.287 uA (column) and 0.296 uA (reference) at ff, 1.98 V, 85 C on
+       the extracted core (cascode body current failure note).
    * - R7
      - The test mode could not compute PASS, and the sequencer had no
        reset.
@@ -201,7 +201,7 @@ following table.
        pedestals, clamp and wire), and every bench simulates the drawn core
        as sign-off extracts it.
      - ``mirror_ac`` and ``decision`` at the five corners on the extracted
-       core: at least 291.5 MHz, and at most 4.27 ns.
+       core: at least 284.4 MHz, and at most 4.28 ns.
    * - S3
      - A word line raised with WE low writes the floating bitline's last
        value into another row.
@@ -258,8 +258,8 @@ marked so, and the others are on the schematic.
      - serious
      - The fold pair is pfet_01v8_lvt 180/4, the HZ window clamps bound
        the excess at VR plus and minus the window, and the RBL clamp bounds
-       the column side. HZ stays 580 mV above VCASC less 0.3 V at ff
-       (``body_diode``, ff_1v98_85c, extracted core).
+       the column side. HZ stays 577 mV above VCASC less 0.3 V at ff
+       (``hz_swing``, ff_1v98_85c, extracted core).
      - ``decision`` and ``function`` at every corner, each measured read
        after the largest opposite swing; ``headroom`` at sf and fs.
    * - L4
@@ -269,9 +269,9 @@ marked so, and the others are on the schematic.
      - The bench reports the largest forward current of any one cascode
        device, with each p-well on its own probe and VCASC fed by its own
        branch.
-     - ``body_diode`` at ff_1v98_85c: 0.54 uA column and 0.83 uA
+     - ``body_diode`` at ff_1v98_85c: 0.287 uA column and 0.296 uA
        reference on the extracted core, with the sources on the inner
-       strips. Open: both rows, on the pending list.
+       strips.
    * - L5
      - A fixed chain of kit delay cells set the strobe, so the window
        shrank at ff and the decision took 5.0 to 5.3 ns at ss, 0 C.
@@ -283,15 +283,15 @@ marked so, and the others are on the schematic.
        were resized for the extracted wiring (latch speed on the extracted
        core failure note).
      - ``control`` at every corner with the integration_window rows;
-       ``decision`` at every corner and both temperatures, at most 4.03 ns
-       on the schematic and 4.27 ns on the extracted core (ss, 0 C).
+       ``decision`` at every corner and both temperatures, at most 4.04 ns
+       on the schematic and 4.28 ns on the extracted core (ss, 0 C).
    * - L6
      - The drawn core would use up the bandwidth margin.
      - serious
      - One reference section and one deep n-well per cascode, each beside
-       its own primary; RBL at 25.4 fF of wiring in the core.
+       its own primary; RBL at 26.5 fF of wiring in the core.
      - ``mirror_ac`` at every corner on the extracted core: at least
-       291.5 MHz (fs, 85 C), 17 % over 250 MHz, peaking at most 0.85 dB.
+       284.4 MHz (fs, 85 C), 14 % over 250 MHz, peaking at most 0.61 dB.
    * - l1
      - The technique gives slightly less bandwidth than a conventional
        mirror.
@@ -359,6 +359,6 @@ Faults found later in the built design are listed in the following table.
      - A read peaked 1.02 dB at ss, 1.98 V, 0 C, unseen by the idle
        bench.
      - minor
-     - The bench measures a read with HZ held at VR. Shorter resistors
-       met the row but raised the body-diode figure.
-     - mirror_peaking_high_supply, open at 1.016 dB.
+     - Both resistors at L = 1.25 um, judged on a held-read body-diode
+       bench free of false well-diode current.
+     - mirror_peaking_high_supply, 0.766 dB; ``make crossings``.

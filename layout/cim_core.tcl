@@ -90,8 +90,8 @@ set devices {
 # of the outer one and the second on the bottom of the inner one
 #   name            model                W      L     first  second
 set resistors {
-    {column.R1      res_high_po_0p69     0.69   1.4   g1c    RBL}
-    {reference.R1   res_high_po_0p69     0.69   1.4   g1r    RBLR}
+    {column.R1      res_high_po_0p69     0.69   1.25  g1c    RBL}
+    {reference.R1   res_high_po_0p69     0.69   1.25  g1r    RBLR}
     {fold.RU        res_high_po_0p35     0.35   55    VR     SU}
     {fold.RL        res_high_po_0p35     0.35   55    SL     VR}
     {latch.RA1      res_high_po_0p35     0.35   14    VDD    A1}

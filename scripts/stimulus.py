@@ -287,9 +287,8 @@ def steady(code, total, cycles):
     return schedule
 
 
-def body_diode():
-    # the post script averages 40 to 70 ns and 290 to 320 ns; the last read
-    # is the one whose edge closes the second window
+def hz_swing():
+    # five reads at code 16 after six at code 0 and a pause
     schedule = steady(0, 16, 6)
     schedule.hold(SETTLE)
     for _ in range(5):
@@ -304,7 +303,7 @@ PATTERNS = {
     "power": (lambda: steady(8, 8, 22), "half-full column against code 8"),
     "offset": (lambda: steady(16, 16, 8), "code 16, sum 16, one warm-up and seven search reads"),
     "offset_code1": (lambda: steady(1, 1, 8), "code 1, sum 1, one warm-up and seven search reads"),
-    "body_diode": (body_diode, "reads of sum 16 at codes 0 and 16"),
+    "hz_swing": (hz_swing, "reads of sum 16 at codes 0 and 16"),
 }
 
 

@@ -12,7 +12,7 @@ gate-to-body cascodes of Fig. 5, after "Bandwidth enhancement of a low-voltage
 CMOS current mirror by the dynamic body bias technique", Radioengineering 2014.
 R1 feeds the gate of M1, so its zero (Section 3.3) cancels the input pole.} -420 -520 0 0 0.2 0.2 {}
 T {M3 and M4 each sit in their own deep n-well, with the p-wells on VBI and VBO. Well diodes
-are not drawn because LVS extraction has none, so testbenches add them.} -420 120 0 0 0.2 0.2 {}
+are not drawn because LVS extraction has none. They are reverse biased by over 1 V and pass a few pA.} -420 120 0 0 0.2 0.2 {}
 T {Ports} -420 -380 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -340 0 0 {name=p1 lab=IN}
 C {devices/iopin.sym} -400 -310 0 0 {name=p2 lab=OUT}
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 120 -80 0 1 {name=l8 lab=VSS}
 T {primary, 72 um2 at L = 1.8 um; wider than the first cut
 because the extra gm more than pays for its gate charge} 250 -110 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 560 -80 0 0 {name=R1
-L=1.4
+L=1.25
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}

@@ -10,7 +10,7 @@ cim_mirror_reference.sch  static reference cascode mirror
 T {The column mirror's topology with four times its primary area. The reference
 current changes only with CODE, so the larger, slower primaries cost no read time.} -420 -520 0 0 0.2 0.2 {}
 T {M3 and M4 each sit in their own deep n-well, with the p-wells on VBI and VBO. Well diodes
-are not drawn because LVS extraction has none, so testbenches add them.} -420 120 0 0 0.2 0.2 {}
+are not drawn because LVS extraction has none. They are reverse biased by over 1 V and pass a few pA.} -420 120 0 0 0.2 0.2 {}
 T {Ports} -420 -380 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -340 0 0 {name=p1 lab=IN}
 C {devices/iopin.sym} -400 -310 0 0 {name=p2 lab=OUT}
@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 120 -80 0 1 {name=l8 lab=VSS}
 T {primary, four times the column primary's area at its W/L,
 so its Vov and gm/Id match and its mismatch is half} 250 -110 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 560 -80 0 0 {name=R1
-L=1.4
+L=1.25
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}

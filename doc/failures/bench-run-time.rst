@@ -107,7 +107,8 @@ The following were run and not kept:
 - KLU in the body-diode bench moved the column figure at ff from 4.76 uA to
   4.08 uA. Its window average is the residue of a current that changes sign
   at about every other time point with peaks near 35 uA, so the figure
-  depends on the step sequence. That bench stays on Sparse.
+  depends on the step sequence. The bench is now a held read, whose
+  currents are DC (cascode body current failure note).
 
 A function run at tt with KLU took 692 s while seven to eight simulations
 shared the eight cores. KLU took 61 % to 68 % of the CPU time of Sparse on

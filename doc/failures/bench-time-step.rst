@@ -42,6 +42,6 @@ regeneration of the latch, so the decision depended on where that step
 fell.
 
 The benches that judge decisions (decision, function, fast_rate, offset,
-offset_code1) and the transient averages of power and body_diode now run
+offset_code1), the transient average of power and hz_swing now run
 with ``.option klu trtol=1`` at the default reltol. On the reads that had
 flipped, the decisions and delays then matched a run at a 10 ps fixed step.

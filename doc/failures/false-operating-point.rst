@@ -15,4 +15,6 @@ Fix
 
 The whole-column benches set VCASC and VCASR to 0.85 V as node sets, which
 only guide the first Newton iterations. The same bench then found VCASC at
-1.09 V with the mirror carrying the idle current.
+1.09 V with the mirror carrying the idle current. The well diodes were
+later found to put false current into the wells, and no bench adds them
+now (cascode body current failure note).

@@ -44,8 +44,8 @@ about 2 uA when HZ reaches the window edge. The window is soft: in the
 decision bench at tt, 0 C, a read of sum 0 at code 8 had HZ 0.25 V above VR
 at 4 ns and still rising (a 145 ns cut of the ``decision`` run at
 tt_1v80_27c, schematic), so the clamp bounds far reads without holding the
-plan's 0.15 V. HZ stays 580 mV above VCASC less 0.3 V at ff, 1.98 V, 85 C
-(``body_diode`` run at ff_1v98_85c on the extracted core), which is the
+plan's 0.15 V. HZ stays 577 mV above VCASC less 0.3 V at ff, 1.98 V, 85 C
+(``hz_swing`` run at ff_1v98_85c on the extracted core), which is the
 limit that the body-diode finding needs.
 
 At 85 C the clamps leak several hundred nA at VR, and MCU's sink exceeds

@@ -60,9 +60,10 @@ Attempts
 
 Each attempt was drawn, found DRC-clean and LVS-matched, and run through
 ``body_diode`` at ff_1v98_85c on its extracted core. A change that worsens a
-listed miss's figure by more than a tenth is not kept, and each raised the
-column's body-diode figure, listed at 0.54 uA (column) and 0.83 uA
-(reference), by more.
+listed miss's figure by more than a tenth is not kept. On the clocked
+body-diode bench of the time, each raised the column's figure, then listed
+at 0.54 uA (column) and 0.83 uA (reference), by more, so all three were
+first left out.
 
 .. list-table::
    :header-rows: 1
@@ -81,29 +82,35 @@ column's body-diode figure, listed at 0.54 uA (column) and 0.83 uA
      - 1.01
      - 0.70
 
-Attempt 1 met every mirror row at every point above (at most 0.766 dB and
-at least 265.7 MHz, ``mirror_ac`` runs on its extracted core). Its ``signoff
-sim`` runs of function, decision, offset, offset_code1, power, headroom and
-stability at their corners met every row that the present design meets and
-moved no listed miss but the body-diode figures: function misses 1 (ss), 2
-(sf) and 1 (ff), offset sigma 0.274 unit, the nominal offsets unchanged,
-decision time at most 4.28 ns, loop stability at least 55.6 deg, headroom
-51.6 mV and power 0.828 mW.
+That bench could not resolve a tenth. The deck that ``signoff sim`` wrote
+for the unchanged L = 1.4 um core, run again in ngspice with the
+transient's print step set to 1.001 ns and 0.999 ns in place of 1 ns, gave
+0.94 and 1.40 uA (column) and 0.98 and 0.92 uA (reference). The cause was
+the well diodes that the bench added (cascode body current failure note).
+The resistors carry no DC current, so they cannot move the settled body
+currents.
 
-The resistors carry no DC current, so none of the attempts moves the
-cascodes' bias or their junctions' DC current. The body-diode figure is the
-window average of a p-well current that swings by up to 27 uA at every
-edge. The deck that ``signoff sim`` wrote for the unchanged L = 1.4 um
-core, run again in ngspice with the transient's print step set to 1.001 ns
-and 0.999 ns in place of 1 ns, which changes nothing in the circuit, gave
-0.94 and 1.40 uA (column) and 0.98 and 0.92 uA (reference).
-The bench therefore cannot show whether a change to the core moves the
-body-diode current by a tenth, and every change to the column mirror is
-judged against a figure that it cannot resolve.
+``body_diode`` now holds a read of a full column as a DC state. On it the
+L = 1.4 um core and attempt 1 both give 0.287 uA (column) and 0.296 uA
+(reference) at ff_1v98_85c, the same to six digits, so attempt 1 worsens
+no listed miss.
+
+Fix
+===
+
+Both series resistors are drawn at L = 1.25 um (attempt 1). The
+``signoff run`` of the mended core met every mirror row at the five
+corners (at least 284.4 MHz at fs, 1.62 V, 85 C, at most 0.613 dB at ss,
+1.62 V, 0 C) and the own row at ss, 1.98 V, 0 C at 0.766 dB. It moved the
+listed misses only downwards: function misses 1 (ss), 2 (sf) and 1 (ff)
+against 1, 3 and 1, offset sigma 0.274 unit against 0.298, and the nominal
+offsets unchanged. The ``mirror_ac`` runs of ``make crossings`` at every
+process corner and both pairings of the passives, at 1.62 V and 1.98 V and
+at 0 C and 85 C, gave at least 265.7 MHz (ss with low resistance and
+capacitance, 1.62 V, 85 C) and at most 0.766 dB (ss, 1.98 V, 0 C), with
+0.740 dB at ff with high resistance and capacitance, 1.98 V, 0 C.
 
 Status
 ======
 
-The circuit keeps L = 1.4 um. The peaking row at ss, 1.98 V, 0 C stands on
-the pending list at 1.016 dB. A body-diode measurement in a held read state,
-where the well currents are DC, would let L = 1.25 um be judged.
+Mended. mirror_peaking_high_supply has left the pending list.

@@ -45,8 +45,9 @@ kept as short notes under doc/failures/.
 ## 1 Results
 
 The table below gives each row of the specification at its worst corner and
-temperature, from `signoff sim signoff/cim_readout.toml BENCH --corner
-CORNER` runs of the present design at all five corners. In these runs every
+temperature, from a `signoff run signoff/cim_readout.toml` of the present
+design, whose benches run at all five corners, and from the `signoff sim`
+runs named in the run column. In these runs every
 bench simulates the drawn core as sign-off extracts it (capacitance only),
 and the column, reference and control as schematics; the headroom and
 stability benches build their own core from the schematic leaves, because
@@ -55,39 +56,41 @@ stand on the pending list (signoff/pending) with their figures.
 
 | Row | Limit | Worst figure | Where | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| mirror_bw | at least 250 MHz | 291.5 MHz | fs_1v62_0c, 85 C | extracted | mirror_ac, five corners | met, 17 % margin |
-| mirror_peaking | at most 1 dB | 0.848 dB | ss_1v62_85c, 0 C | extracted | mirror_ac, five corners | met |
-| mirror_peaking_high_supply (own) | at most 1 dB | 1.016 dB | ss_1v62_85c, 1.98 V, 0 C | extracted | mirror_ac, ss at 1.98 V | missed |
-| mirror_bw_stretch | at least 400 MHz | 291.5 MHz | fs_1v62_0c, 85 C | extracted | mirror_ac, five corners | stretch, missed |
-| decision_code0_sum0 | at most 5 ns | 3.99 ns | ss_1v62_85c, 0 C | extracted | decision, five corners | met |
+| mirror_bw | at least 250 MHz | 284.4 MHz | fs_1v62_0c, 85 C | extracted | mirror_ac, five corners | met, 14 % margin |
+| mirror_peaking | at most 1 dB | 0.613 dB | ss_1v62_85c, 0 C | extracted | mirror_ac, five corners | met |
+| mirror_peaking_high_supply (own) | at most 1 dB | 0.766 dB | ss_1v62_85c, 1.98 V, 0 C | extracted | mirror_ac, ss at 1.98 V | met |
+| mirror_bw_stretch | at least 400 MHz | 284.4 MHz | fs_1v62_0c, 85 C | extracted | mirror_ac, five corners | stretch, missed |
+| decision_code0_sum0 | at most 5 ns | 4.01 ns | ss_1v62_85c, 0 C | extracted | decision, five corners | met |
 | decision_code0_sum1 | at most 5 ns | 3.82 ns | ss_1v62_85c, 0 C | extracted | decision, five corners | met |
-| decision_code15_sum15 | at most 5 ns | 4.24 ns | ss_1v62_85c, 0 C | extracted | decision, five corners | met |
-| decision_code15_sum16 | at most 5 ns | 4.10 ns | ss_1v62_85c, 0 C | extracted | decision, five corners | met |
+| decision_code15_sum15 | at most 5 ns | 4.27 ns | ss_1v62_85c, 0 C | extracted | decision, five corners | met |
+| decision_code15_sum16 | at most 5 ns | 4.11 ns | ss_1v62_85c, 0 C | extracted | decision, five corners | met |
 | decision_code16_sum16 | at most 5 ns | 4.20 ns | ss_1v62_85c, 0 C | extracted | decision, five corners | met |
-| decision_code8_sum8_top (own) | at most 5 ns | 4.27 ns | ss_1v62_85c, 0 C | extracted | decision, five corners | met |
-| decision_code8_sum9_top (own) | at most 5 ns | 4.17 ns | ss_1v62_85c, 0 C | extracted | decision, five corners | met |
-| decision rows, schematic | at most 4.5 ns at ss and sf, 0 C | 4.03 ns | ss_1v62_85c, 0 C | schematic | decision, five corners | met |
-| function | 0 errors | 3 of 113 | sf_1v62_0c | extracted | function, five corners | missed at ss (1), sf (3), ff (1) |
+| decision_code8_sum8_top (own) | at most 5 ns | 4.28 ns | ss_1v62_85c, 0 C | extracted | decision, five corners | met |
+| decision_code8_sum9_top (own) | at most 5 ns | 4.18 ns | ss_1v62_85c, 0 C | extracted | decision, five corners | met |
+| decision rows, schematic | at most 4.5 ns at ss and sf, 0 C | 4.04 ns | ss_1v62_85c, 0 C | schematic | decision, five corners | met |
+| function | 0 errors | 2 of 113 | sf_1v62_0c | extracted | function, five corners (tt in a run of its own) | missed at ss (1), sf (2), ff (1) |
 | function | 0 errors | 0 of 113 | every corner | schematic | function, five corners | met |
-| function_decisions, function_sums | at least 100, 17 | 113, 17 | every corner | extracted | function, five corners | met |
-| offset_sigma | at most 0.15 unit | 0.298 unit (0.220 on the schematic) | tt_1v80_27c, 30 samples | extracted | offset, tt | missed |
+| function_decisions, function_sums | at least 100, 17 | 113, 17 | every corner | extracted | function, five corners (tt in a run of its own) | met |
+| offset_sigma | at most 0.15 unit | 0.274 unit (0.224 on the schematic) | tt_1v80_27c, 30 samples | extracted | offset, tt | missed |
 | offset_nominal (own) | within 0.1 unit | -0.305 unit | ff_1v98_85c | extracted | offset, five corners | missed |
 | offset_nominal_code1 (own) | within 0.1 unit | -0.289 unit | ff_1v98_85c | extracted | offset_code1, five corners | missed; +0.008 (tt), +0.070 (ff) on the schematic |
-| body_diode_column | at most 0.5 uA | 0.54 uA | ff_1v98_85c | extracted | body_diode, ff | missed |
-| body_diode_reference | at most 0.5 uA | 0.83 uA | ff_1v98_85c | extracted | body_diode, ff | missed |
-| hz_above_vcas (own) | at least 0 mV | 580 mV | ff_1v98_85c | extracted | body_diode, ff | met |
+| body_diode_column | at most 0.5 uA | 0.287 uA | ff_1v98_85c | extracted | body_diode, ff | met |
+| body_diode_reference | at most 0.5 uA | 0.296 uA | ff_1v98_85c | extracted | body_diode, ff | met |
+| hz_above_vcas (own) | at least 0 mV | 577 mV | ff_1v98_85c | extracted | hz_swing, ff | met |
 | power | at most 0.9 mW | 0.828 mW | tt_1v80_27c | extracted | power, tt | met, 8 % inside |
-| loop_stability | at least 45 deg | 53.7 deg | tt_1v80_27c, 85 C | schematic | stability, five corners | met |
+| loop_stability | at least 45 deg | 55.6 deg | tt_1v80_27c, 85 C | schematic | stability, five corners | met |
 | headroom (own) | at least 0 mV | 51.6 mV | sf_1v62_0c | schematic | headroom, sf and fs | met |
 | integration_window (own) | at least 1.2 ns | 1.94 ns | fs_1v62_0c, 85 C | schematic | control, five corners | met |
 | integration_window_typical (own) | at least 2.0 ns | 2.04 ns | tt_1v80_27c, 85 C | schematic | control, tt | met |
-| decision_rate_stretch | 0 errors at 200 MHz | 9 of 15 wrong | tt_1v80_27c, 85 C | extracted | fast_rate in the CI sign-off run (section 5) | stretch, missed |
+| decision_rate_stretch | 0 errors at 200 MHz | 9 of 15 wrong | tt_1v80_27c, 85 C | extracted | fast_rate, five corners | stretch, missed |
 | model_bw, logic and flow rows | | none | | | not built | pending |
 
 The mirror rows are measured in a read of sixteen stored ones at code 16,
 with the mirror's output held at the idle equalize level. The body-diode
-rows are defined at ff, 1.98 V, 85 C alone and the headroom row at sf and
-fs, 1.62 V, 0 C alone. The technique's measured effect at each
+rows are defined at ff, 1.98 V, 85 C alone, and are measured in a held
+read of sixteen stored ones at codes 16 and 0, where the well currents are
+DC (cascode body current failure note). The headroom row is defined at sf
+and fs, 1.62 V, 0 C alone. The technique's measured effect at each
 corner is tabled in the datasheet's characteristics section.
 
 ## 2 Commands
@@ -142,25 +145,33 @@ per sample for the offset bench, and almost all of a run is its transient
 column use the KLU solver, and the headroom bench runs one short transient
 a code.
 
-The table below gives the CPU time (user and system) of the `signoff sim`
-runs of the present design named in the results table, with the extracted
-core, while five to ten simulations shared the eight cores.
+The table below gives the CPU time (user and system) of single `signoff
+sim` runs with the extracted core, while five to ten simulations shared the
+eight cores. The function, body_diode and hz_swing rows come from runs of
+the present design, and the others from runs of the design before its
+series resistors were shortened.
 
 | Bench | Runs a corner | CPU time a corner | Solver | Tolerance |
 |---|---|---|---|---|
 | mirror_ac | 2 temperatures, 3 runs at ss | 43 s to 48 s a run (three runs timed together on an otherwise idle machine) | Sparse | default |
 | decision | 2 temperatures | 280 s to 306 s | KLU | trtol 1 |
-| function | 1 | 914 s to 1007 s (extracted), 859 s to 933 s (schematic) | KLU | trtol 1 |
+| function | 1 | 1523 s at tt | KLU | trtol 1 |
 | offset, offset_code1 | 1 nominal, 30 samples at tt | 66 s to 82 s a run | KLU | trtol 1 |
-| body_diode | 1 (ff) | 274 s | KLU | trtol 1 |
+| body_diode | 1 (ff) | 40 s | KLU | default |
+| hz_swing | 1 (ff) | 176 s | KLU | trtol 1 |
 | power | 1 (tt) | 159 s | KLU | trtol 1 |
 | stability | 2 temperatures | 13 s to 16 s | Sparse | default |
 | headroom | 1 (sf, fs) | 29 s to 32 s | KLU | reltol 1e-4 |
 | control | 2 temperatures | 46 s to 67 s | Sparse | reltol 1e-4 |
 
-The function bench takes 15.2 to 16.8 core-minutes a corner on the extracted
-core, over the 15 minutes that the plan allows, and 14.3 to 15.6 on the
-schematic. The time of the whole CI run is given in section 5.
+The function bench takes 25.4 core-minutes at tt, over the 15 minutes that
+the plan allows. A run of the core with the longer resistors, made beside
+it, took 24.7 core-minutes, against 15.2 to 16.8 a corner for that core on
+an earlier day, so the machine's speed moves this figure by more than the
+design does. A sign-off run's function run at tt did not finish within
+30 minutes, so the bench's runs may take 45 minutes (`minutes = 45` in
+signoff/cim_readout.toml). The time of the whole CI run is given in
+section 5.
 
 ## 5 CI run and corner crossings
 
@@ -180,17 +191,17 @@ table below.
 
 | Row | Limit | ss, 1.62 V, 0 C | ff, 1.62 V, 85 C | ss, low R and C | ff, high R and C |
 |---|---|---|---|---|---|
-| loop_stability | at least 45 deg | 55 | 65.69 | 61.78 | 45.52 |
-| headroom | at least 0 mV | 42.84 | 104.7 | 85.85 | 142.5 |
+| loop_stability | at least 45 deg | 57.23 | 67.30 | 62.81 | 48.41 |
+| headroom | at least 0 mV | 42.85 | 104.7 | 85.86 | 142.2 |
 | integration_window | at least 1.2 ns | 2.149 | 1.935 | 2.149 | 2.081 |
 | integration_window_typical | at least 2 ns | 2.149 | 1.935, missed | 2.149 | 2.081 |
-| decision_code0_sum0 | at most 5 ns | 3.992 | 3.287 | 4.084 | 3.003 |
-| decision_code0_sum1 | at most 5 ns | 3.822 | 3.187 | 3.842 | 2.968 |
-| decision_code15_sum15 | at most 5 ns | 4.245 | 3.705 | 4.276 | 3.347 |
-| decision_code15_sum16 | at most 5 ns | 4.104 | 3.457 | 4.126 | 3.268 |
-| decision_code16_sum16 | at most 5 ns | 4.201 | 3.543 | 4.214 | 3.304 |
-| decision_code8_sum8_top | at most 5 ns | 4.274 | 3.532 | 4.316 | 3.277 |
-| decision_code8_sum9_top | at most 5 ns | 4.17 | 3.473 | 4.24 | 3.273 |
+| decision_code0_sum0 | at most 5 ns | 4.010 | 3.289 | 4.110 | 3.002 |
+| decision_code0_sum1 | at most 5 ns | 3.824 | 3.190 | 3.844 | 2.966 |
+| decision_code15_sum15 | at most 5 ns | 4.266 | 3.715 | 4.300 | 3.348 |
+| decision_code15_sum16 | at most 5 ns | 4.111 | 3.458 | 4.150 | 3.268 |
+| decision_code16_sum16 | at most 5 ns | 4.204 | 3.549 | 4.216 | 3.305 |
+| decision_code8_sum8_top | at most 5 ns | 4.281 | 3.533 | 4.327 | 3.278 |
+| decision_code8_sum9_top | at most 5 ns | 4.185 | 3.480 | 4.257 | 3.274 |
 
 Each figure is the worse of 0 C and 85 C where the bench runs both, from the
 `make crossings` run of the present design (decision with the extracted
@@ -208,15 +219,14 @@ crossings` run on the extracted core.
 
 | Corner | Least bandwidth (MHz) | Where | Most peaking (dB) | Where |
 |---|---|---|---|---|
-| tt | 297.4 | 1.62 V, 85 C | 0.496 | 1.98 V, 0 C |
-| ss, high R and C | 304.9 | 1.62 V, 85 C | 1.016, missed | 1.98 V, 0 C |
-| ff, low R and C | 291.3 | 1.62 V, 85 C | 0.105 | 1.98 V, 0 C |
-| sf | 329.8 | 1.62 V, 85 C | 0.722 | 1.98 V, 0 C |
-| fs | 291.5 | 1.62 V, 85 C | 0.398 | 1.98 V, 0 C |
-| ss, low R and C | 274.2 | 1.62 V, 85 C | 0.118 | 1.98 V, 0 C |
-| ff, high R and C | 321.5 | 1.62 V, 85 C | 0.988 | 1.98 V, 0 C |
+| tt | 290.0 | 1.62 V, 85 C | 0.310 | 1.98 V, 0 C |
+| ss, high R and C | 298.7 | 1.62 V, 85 C | 0.766 | 1.98 V, 0 C |
+| ff, low R and C | 282.7 | 1.62 V, 85 C | 0.024 | 1.98 V, 0 C |
+| sf | 322.0 | 1.62 V, 85 C | 0.503 | 1.98 V, 0 C |
+| fs | 284.4 | 1.62 V, 85 C | 0.232 | 1.98 V, 0 C |
+| ss, low R and C | 265.7 | 1.62 V, 85 C | 0.031 | 1.98 V, 0 C |
+| ff, high R and C | 315.7 | 1.62 V, 85 C | 0.740 | 1.98 V, 0 C |
 
-The bandwidth holds at every point. The peaking is largest cold at the
-highest supply and misses 1 dB at ss there, which is the row
-mirror_peaking_high_supply on the pending list (mirror peaking in a read
-failure note). `make crossings` reports that run as failed as well.
+Both limits hold at every point. The bandwidth is least hot at the lowest
+supply, 265.7 MHz at ss with low resistance and capacitance, and the
+peaking is largest cold at the highest supply, 0.766 dB at ss.
