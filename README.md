@@ -176,9 +176,10 @@ section 5.
 ## 5 CI run and corner crossings
 
 The whole `.ci/run` in a fresh clone with an empty HOME, with the extracted
-core in every bench, took 24.4 minutes of wall time on the eight cores
-(1463 s; `.ci/run` of the commit that planted the series-resistor fault in
-the layout script), within the 45 minutes of the plan. Its cim_core
+core in every bench, took 43.9 minutes of wall time on the eight cores
+(2632 s; `.ci/run` of the commit that measured the body diode in a held
+read and shortened the series resistors), within the 45 minutes of the
+plan, with little to spare. Its cim_core
 configuration ended SIGNOFF PASS and cim_readout SIGNOFF OPEN, with every
 open item on the pending list.
 
